@@ -1,0 +1,68 @@
+# ==============================================================================
+# Makefile : lovthermgrid views, own tests and sign-off
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS    := ltg_dcell
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    := tclsh
+SIGNOFF  := signoff run signoff/lovtherm.toml
+
+MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
+GDSS := $(foreach c,$(CELLS),build/gds/$(c).gds)
+LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
+
+LIBTCL := $(wildcard lib/*.tcl)
+
+.PHONY: all views layout lef check-layout sweep signoff test own-tests clean
+
+all: views signoff
+
+views: layout lef
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(GDSS)
+
+build/gds/%.gds build/mag/%.mag: cells/%/%.tcl cells/%/%.spice $(LIBTCL)
+	@mkdir -p build/mag build/gds build/lef build/log
+	cd build/mag && $(MAGIC) ../../cells/$*/$*.tcl > ../log/$*.layout.log 2>&1 </dev/null \
+	  || { tail -40 ../log/$*.layout.log; exit 1; }
+	@test -s build/gds/$*.gds || { echo "no GDS written for $*"; tail -40 build/log/$*.layout.log; exit 1; }
+
+lef: $(LEFS)
+
+build/lef/%.lef: build/mag/%.mag
+	@test -s $@ || { echo "no LEF written for $*"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Own checks
+# ------------------------------------------------------------------------------
+
+check-layout: $(MAGS)
+	$(TCLSH) lib/check_layout_run.tcl $(MAGS)
+
+sweep:
+	$(TCLSH) benches/dcell_sweep.tcl
+
+own-tests: views
+	$(TCLSH) tests/run.tcl
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+signoff: views
+	$(SIGNOFF)
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+test: own-tests signoff
+
+clean:
+	rm -rf build
