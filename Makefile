@@ -58,11 +58,16 @@ own-tests: views
 # ------------------------------------------------------------------------------
 
 signoff: views
-	$(SIGNOFF)
-	@echo "---- signoff/pending"
-	@cat signoff/pending
+	$(SIGNOFF); status=$$?; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-test: own-tests signoff
+# Sign-off first, so that the own tests' closing line is the last line.
+test: views
+	@$(SIGNOFF); signoff_status=$$?; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	echo "---- sign-off exit $$signoff_status"; \
+	$(TCLSH) tests/run.tcl; tests_status=$$?; \
+	test $$signoff_status -eq 0 -a $$tests_status -eq 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,233 @@
+# ==============================================================================
+# ring_deck.tcl : N-stage ltg_dcell ring deck and its result reader
+# ==============================================================================
+
+namespace eval ring {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+}
+
+# ------------------------------------------------------------------------------
+# Device sizes from the cell schematic
+# ------------------------------------------------------------------------------
+
+# Returns a dict NAME -> {w W l L} for every X line of a subckt file.
+proc ring::sizes {path} {
+    if {![file exists $path]} {
+        error "ring::sizes: no file $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*(X\S+)\s} $line -> name]} {
+            continue
+        }
+        if {![regexp -nocase {\sw=([0-9.eE+-]+)} $line -> w]
+            || ![regexp -nocase {\sl=([0-9.eE+-]+)} $line -> l]
+            || ![string is double -strict $w] || ![string is double -strict $l]} {
+            error "ring::sizes: no w= and l= on line '$line'"
+        }
+        dict set result [string toupper $name] [list w $w l $l]
+    }
+    if {![dict size $result]} {
+        error "ring::sizes: no devices in $path"
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+# Options:
+#   -stages N        ring length, odd or even, at least 3
+#   -currents LIST   ideal starving currents in A
+#   -temps LIST      temperatures in C, outer loop
+#   -points LIST     explicit {temp current} pairs, instead of the two lists
+#   -header TEXT     model header (spice::corner_header)
+#   -cell PATH       ltg_dcell schematic
+#   -vdda V          supply
+#   -tstep S -tmax S transient print step and largest step
+#   -skip K -count M frequency from rise K to rise K+M of stage 1
+# Prints one line "point TEMP CURRENT F_MHZ IRING_UA" per point. A ring that
+# does not reach rise K+M prints F_MHZ 0.
+proc ring::deck {args} {
+    variable root
+    set opts [dict create -stages 15 -currents {2e-6} -temps {27} -points {} \
+        -header "" -cell [file join $root cells ltg_dcell ltg_dcell.spice] \
+        -vdda 3.3 -tstep 1e-9 -tmax 1e-9 -skip 4 -count 10 -tstop {}]
+    foreach {key value} $args {
+        if {![dict exists $opts $key]} {
+            error "ring::deck: unknown option '$key'"
+        }
+        dict set opts $key $value
+    }
+    dict with opts {}
+    if {![string is integer -strict ${-stages}] || ${-stages} < 3} {
+        error "ring::deck: stage count '${-stages}' must be an integer of at least 3"
+    }
+    if {${-header} eq ""} {
+        error "ring::deck: no model header"
+    }
+    foreach key {-vdda -tstep -tmax} {
+        set value [dict get $opts $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ring::deck: $key '$value' must be a positive number"
+        }
+    }
+    foreach key {-skip -count} {
+        set value [dict get $opts $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "ring::deck: $key '$value' must be a positive integer"
+        }
+    }
+
+    # points
+    set points ${-points}
+    if {![llength $points]} {
+        foreach t ${-temps} {
+            foreach i ${-currents} {
+                lappend points [list $t $i]
+            }
+        }
+    }
+    if {![llength $points]} {
+        error "ring::deck: no points"
+    }
+    set imin Inf
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "ring::deck: point '$point' is not {temp current}"
+        }
+        lassign $point t i
+        if {![string is double -strict $t] || $t < -273.15} {
+            error "ring::deck: temperature '$t' is not a temperature in C"
+        }
+        if {![string is double -strict $i] || $i <= 0} {
+            error "ring::deck: current '$i' must be a positive number"
+        }
+        set imin [expr {min($imin, $i)}]
+    }
+
+    # The run must reach rise skip+count at the lowest current. The length
+    # is set from a floor of 1 MHz per uA so that a slow ring still ends.
+    set tstop ${-tstop}
+    if {$tstop eq ""} {
+        set fguess [expr {1e12 * $imin * 15.0 / ${-stages}}]
+        set tstop [expr {(${-skip} + ${-count} + 2) / $fguess}]
+    }
+
+    # bias sizes copied from the starving devices
+    set sizes [ring::sizes ${-cell}]
+    foreach name {XMNS XMPS} {
+        if {![dict exists $sizes $name]} {
+            error "ring::deck: no $name in ${-cell}"
+        }
+    }
+    set wn [dict get $sizes XMNS w]
+    set ln [dict get $sizes XMNS l]
+    set wp [dict get $sizes XMPS w]
+    set lp [dict get $sizes XMPS l]
+
+    set n ${-stages}
+    set lines {}
+    lappend lines "* ring deck : $n-stage ltg_dcell ring, frequency and VDDA current"
+    lappend lines ${-header}
+    lappend lines ".include ${-cell}"
+    lappend lines ""
+    lappend lines "* supplies, bias on its own source"
+    lappend lines "vdda vdda 0 ${-vdda}"
+    lappend lines "vddb vddb 0 ${-vdda}"
+    lappend lines "ven  en   0 ${-vdda}"
+    lappend lines "venb enb  0 0"
+    lappend lines ""
+    lappend lines "* starving bias"
+    lappend lines "ibias vddb vbn dc [lindex $points 0 1]"
+    lappend lines "XMB1 vbn vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
+    lappend lines "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
+    lappend lines "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp"
+    lappend lines ""
+    lappend lines "* ring, wrap-around crossed"
+    for {set k 1} {$k <= $n} {incr k} {
+        if {$k == 1} {
+            set inp n$n
+            set inn p$n
+        } else {
+            set inp p[expr {$k - 1}]
+            set inn n[expr {$k - 1}]
+        }
+        lappend lines [format "X%-3d %-4s %-4s %-4s %-4s vbn vbp en enb vdda 0 ltg_dcell" \
+            $k $inp $inn p$k n$k]
+    }
+    lappend lines ""
+    lappend lines "* symmetry breaking kick"
+    lappend lines ".ic v(p1)=[expr {${-vdda} / 2 + 0.2}] v(n1)=[expr {${-vdda} / 2 - 0.2}]"
+    lappend lines ""
+
+    # one transient per point
+    set rise2 [expr {${-skip} + ${-count}}]
+    lappend lines ".control"
+    lappend lines "  set noaskquit"
+    set lastt ""
+    foreach point $points {
+        lassign $point t i
+        if {$t ne $lastt} {
+            lappend lines "  option temp=$t"
+            set lastt $t
+        }
+        lappend lines "  alter ibias dc=$i"
+        lappend lines "  tran ${-tstep} $tstop 0 ${-tmax}"
+        lappend lines "  let vd = v(p1) - v(n1)"
+        lappend lines "  let ta = -1"
+        lappend lines "  let tb = -1"
+        lappend lines "  let f_mhz = 0"
+        lappend lines "  let iring = 0"
+        lappend lines "  meas tran ta when vd=0 rise=${-skip}"
+        lappend lines "  meas tran tb when vd=0 rise=$rise2"
+        lappend lines "  if tb > ta"
+        lappend lines "    if ta > 0"
+        lappend lines "      let f_mhz = ${-count} / (tb - ta) / 1e6"
+        lappend lines "      meas tran iring avg i(vdda) from=\$&ta to=\$&tb"
+        lappend lines "    end"
+        lappend lines "  end"
+        lappend lines "  let iring_ua = -iring * 1e6"
+        lappend lines "  echo \"point $t $i \$&f_mhz \$&iring_ua\""
+        lappend lines "  destroy all"
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+# Reads the point lines of a log; returns a list of {temp current f_mhz
+# iring_ua}. A log with fewer points than expected is an error.
+proc ring::points {text {expected -1}} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*point\s} $line]} {
+            continue
+        }
+        set fields [lrange [string trim $line] 1 end]
+        if {[llength $fields] != 4} {
+            error "ring::points: garbled line '$line'"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                error "ring::points: garbled line '$line'"
+            }
+        }
+        lappend result $fields
+    }
+    if {$expected >= 0 && [llength $result] != $expected} {
+        error "ring::points: [llength $result] points in the log, $expected expected"
+    }
+    return $result
+}
+
+package provide lovtherm::ring 1.0

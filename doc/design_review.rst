@@ -1,0 +1,128 @@
+=====================
+Design Review Table
+=====================
+
+1. Plan Review
+==============
+
+The plan was reviewed before any design work for ordinary operation, for limits, errors and mode changes, and for the budgets. The findings below are kept with their failing case, severity, the fix taken in the plan, and the test or run that covers it. Where the covering part is not built yet, the build step that will cover it is named and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The benches as first planned took hours per sign-off run (1.8 to 4.5 s per simulated us of one starved ring, about 9 s of model loading per ngspice start), past the 30-minute run limit.
+     - serious
+     - Benches are held to about 100 core-minutes. Model headers use the kit's ``combined/continuous`` files (``lib/spice.tcl``), all temperatures of a sample share one ngspice start, and each issue replaces an estimate with a measured time.
+     - ``doc/dcell.rst`` gives the measured sign-off time of this issue. The ring bench time is measured with ``ltg_ring`` (build step 1, next issue).
+   * - DR-2
+     - With ideal currents, a ring whose f goes as about I^0.86 and slows 9% over temperature left -2.22 C after a two-point trim.
+     - serious
+     - ``ltg_dcell`` is sized for a linear f(I) and swept from 0.75 to 1.35 times nominal current and -40 to 125 C at five corners before layout. The reference mix is set from transistor runs in build step 3.
+     - ``make sweep`` (``benches/dcell_sweep.tcl``), reported in ``doc/dcell_sweep.rst``. The accuracy bench covers it with the real bias core (build step 3).
+   * - DR-3
+     - The accuracy, noise and psr benches held rings fed by ideal currents, so the rows never saw the bias core and the PTAT fault patched a cell outside the netlist.
+     - serious
+     - ``ltg_tcore`` holds ``ltg_bias`` and both rings, and these benches hold ``ltg_tcore``.
+     - Build step 3 (accuracy bench on ``ltg_tcore``), listed as ``plan:cell:ltg_tcore``.
+   * - DR-4
+     - A ratio error in the mirror feeding only the sensing ring scales D by a constant, which the two-point trim removes (+0.60 C with the fault against +0.71 C without).
+     - serious
+     - The fault patches the mirror that sets the PTAT share of the reference current, and the hand equations give its error for the chosen unit count first.
+     - Build step 3, listed as ``plan:fault:ptat_mix``.
+   * - DR-5
+     - Two unstarved skewed rings at ff, -40 C, 3.6 V drew 87 to 92 uA, over the 80 uA limit.
+     - serious
+     - Each window is budgeted at its own worst corner, the skewed rings run one after the other and are slowed by longer-L weak devices.
+     - Supply bench at -40 C (build step 6), listed as ``lovtherm:spec:supply_current``.
+   * - DR-6
+     - A ripple counter read during a carry gives a mixed word, wrong by up to 32 periods, in about 0.7% of conversions.
+     - serious
+     - Gray-code coarse counters in the ring's domain, or two captures on opposite phases chosen by the fine phase, with a logic test that strobes at every offset of a period.
+     - Logic tests (build step 4), listed as ``plan:cell:ltg_sampler`` and ``plan:case:shifter_skew``.
+   * - DR-7
+     - A 16-bit process code wraps above 655 MHz of phase rate, a sensing count at WIN = 65,535 needs 21 bits, and WIN = 0 gave a saturated reading with DONE high.
+     - serious
+     - WINP, 24-bit period counts, windows under 16 cycles clamped, OVF, and counters sized for 65,535 cycles at ff, -40 C, 3.6 V with a factor of two.
+     - Logic tests at WIN of 0, 1, 16 and 65,535 (build step 4).
+   * - DR-8
+     - Cells with both guard rings are at least 3.89 um tall, and the recomputed macro came to 24,600 to 32,000 um2.
+     - serious
+     - No samplers on the process rings, one ring pair per ``ltg_sarray``, a 1.0 um keep-out per cell side with merged same-net HV wells, and 2.2 um at the macro edge.
+     - The area of each laid-out cell in its report (``doc/dcell.rst`` for ``ltg_dcell``) and the area row (build step 6).
+   * - DR-9
+     - A minimum-length ``nfet_g5v0d10v5`` leaks 5.6 nA/um at sf, 125 C, 3.6 V, so 1 uA allows about 180 um of such devices.
+     - moderate
+     - Devices that hold VDDA off are at least 0.8 um long or sit under a long-channel header, with a leakage inventory at sf. In ``ltg_dcell`` the starving devices are the long-channel headers and footers that hold VDDA off.
+     - Supply bench power-down figure at 125 C (build step 6), listed as ``lovtherm:spec:powerdown_current``.
+   * - DR-10
+     - A shorted delay cell stops the ring, the frequency measure fails and the run is void, which is no catch.
+     - moderate
+     - Benches print a frequency of 0 for a ring that does not oscillate. The ring deck of ``benches/`` prints 0 for a stalled ring.
+     - The delay-cell short fault fails lvs now. Its ring-bench catch waits for ``ltg_ring`` (``plan:fault:dcell_short_ring``).
+   * - DR-11
+     - Eight ``trnoise`` windows scatter the sigma estimate by about 27%, so a design at 0.15 C would fail some runs.
+     - moderate
+     - The row's figure comes from ``.noise`` integrated through the window, with ``trnoise`` as a second simulation at one point.
+     - Noise bench (build step 4), listed as ``lovtherm:spec:resolution``.
+   * - DR-12
+     - PD stopped only the analog blocks, so DONE could rise on counts from stopped rings, and a mid-window release skipped the settle time.
+     - moderate
+     - PD is synchronised, resets the sequencer and clears DONE, and START while busy is ignored.
+     - Logic tests (build step 4).
+   * - DR-13
+     - With VDD absent, up-shifter latches may hold a random state and enable the bias and rings.
+     - moderate
+     - Lifted enables fall to off without VDD, and an own row holds the VDDA current with VDD at 0 V to 1 uA.
+     - Supply bench (build step 6), listed as ``plan:row:vdd_off_current`` and ``plan:case:vdd_absent_transient``.
+   * - DR-14
+     - The skewed stage had no cell, and START to DONE covered two windows of 100 us.
+     - moderate
+     - ``ltg_nskew`` and ``ltg_pskew`` are primitives, and a temperature conversion takes 100 us with a 90 us window while the process conversion is a separate mode.
+     - Conversion bench (build step 6), listed as ``plan:cell:ltg_nskew`` and ``plan:cell:ltg_top``.
+   * - DR-15
+     - The ring was laid out before the hand equations.
+     - moderate
+     - Build step 1 starts with the ring's hand equation and its f(I, T) sweep.
+     - ``hand/ring.tcl`` with its ngspice comparison in ``tests/test_hand_ring.tcl``, and ``make sweep``, both made before the ``ltg_dcell`` layout.
+
+2. Second Plan Review
+=====================
+
+A second reading of the plan and the specification gave four cases. None of the parts they concern is built yet, so each rule is written into the pending row of the part, and each case stays on ``signoff/pending`` until its part is built and the case is simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - No bench starts the bias core from power-down. At ss, -40 C, a sensing current still 10% low at the window's start and recovering with a 10 us time constant makes the sensing count 1.1% low, about 2.6 C, and a core stuck at zero current passes every row.
+     - serious
+     - A bench releases ``ltg_tcore`` from settled power-down at every corner and at -40, 27 and 125 C, and holds D from 8 us onward to the accuracy bench's D within 0.1 C.
+     - Not built yet: ``plan:case:bias_startup`` (build step 3).
+   * - R2-2
+     - PMOS devices supplied from VDD (sampler slave latch, down-shifter output) would sit in an n-well tied to VDDA. With VDD up first, their sources forward-bias into the well. In normal use they carry up to 1.98 V of reverse body bias. A single-device run (``pfet_g5v0d10v5`` W/L 1/0.5, source at 1.62 V, gate and drain at 0 V, -40 C, run ``tclsh benches/vdd_well_probe.tcl``) gave 4.6 uA with the well at 3.6 V against 22.3 uA with the well at 1.62 V at tt, and 2.5 uA against 17.4 uA at ss.
+     - serious
+     - PMOS devices supplied from VDD get their own n-well and n+ ring tied to VDD, 2.0 um from VDDA wells. The layout check must allow this second n+ ring, and plan Section 4.5 gains its area.
+     - Not built yet: ``plan:case:vdd_wells`` (build step 4).
+   * - R2-3
+     - The VDD-absent figure from ``.op`` has no earlier state, so a cross-coupled up-shifter that holds its enables on after VDD falls can still converge to the off solution and pass.
+     - moderate
+     - Transients at every corner replace the ``.op``: VDD ramped to 0 V with each enable on, and VDDA ramped up with VDD at 0 V, with the settled VDDA current measured.
+     - Not built yet: ``plan:case:vdd_absent_transient`` (build step 6).
+   * - R2-4
+     - The counter clock leaves the ring through ``ltg_ls`` while the sampler strobe arrives through ``ltg_lsup``. With 5 ns in each and a 5 MHz ring, the coarse count is 10 ns older than the fine phase, and a wrap in that gap (5% of strobes) gives a word one period wrong, about 0.67 C.
+     - moderate
+     - The fine phase corrects the coarse count for either sign of skew, and the every-offset logic test includes the shortest and longest simulated delays of both shifters.
+     - Not built yet: ``plan:case:shifter_skew`` (build step 4).

@@ -1,0 +1,47 @@
+# lovthermgrid
+
+lovthermgrid is a library of thick-oxide analog cells for SKY130 (`nfet_g5v0d10v5` and `pfet_g5v0d10v5` on a 3.3 V VDDA) that gives a chip an on-die thermometer and a process monitor. Temperature is read as the ratio of the frequencies of a PTAT-starved ring and a reference ring, counted over a window of the 1.8 V clock, and turned into degrees by trim logic. Two skewed rings give the process codes. Every cell is drawn on the `unithd` row grid, so that it places like a standard cell.
+
+## 1. Commands
+
+The library is built and checked by two commands, run from the repository root.
+
+| Command | What it does |
+|---------|--------------|
+| `make` | builds every view (layouts, GDS, LEF) and runs sign-off |
+| `make test` | builds every view, runs sign-off, prints `signoff/pending`, then runs the own tests, which close with a line `N passed, N failed` |
+
+Further targets are `make check-layout` (the layout check of every built cell) and `make sweep` (the f(I, T) sweep of a 15-stage ring of `ltg_dcell` at five corners, which takes several minutes and is not part of `make test`).
+
+## 2. Sign-off
+
+Sign-off is the `signoff` command of this machine (`signoff run signoff/lovtherm.toml`), configured by `signoff/lovtherm.toml` with the specification's locked limits in `signoff/lovtherm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While the library is being built, the run ends in SIGNOFF OPEN, and every open item is named with its reason in `signoff/pending`, which `make test` prints.
+
+## 3. Tools
+
+The following tools are needed. They are on the `chip` machine kind of this project and are found on PATH.
+
+| Tool | Use |
+|------|-----|
+| `signoff` | sign-off: DRC, LVS, LEF, extraction, specification rows and faults |
+| Magic 8.3 | layout generators, LEF writing, the layout check |
+| Netgen | LVS, through `signoff` |
+| ngspice 45 | benches, sweeps and the hand-equation comparisons |
+| KLayout | the kit's DRC deck, through `signoff` |
+| tclsh 8.6 and tcllib | scripts, benches and the own tests |
+| GNU make, patch | build and fault patches |
+
+The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it needs (Tcl, tcllib, make, patch) and stops with a message when a tool of the machine kind is missing.
+
+## 4. Layout
+
+| Path | Contents |
+|------|----------|
+| `cells/NAME/` | generator (Magic Tcl), schematic, committed LEF of each cell |
+| `lib/` | Tcl packages for layout, technology reading, ngspice runs and the layout check |
+| `hand/` | hand equations |
+| `benches/` | sweeps and sign-off benches |
+| `signoff/` | sign-off configuration, locked limits copy and pending list |
+| `tests/` | own tests, `tests/cases/` for inputs written here, `tests/faults/` for fault patches |
+| `doc/` | datasheets, the design review table and short reports |
+| `build/` | everything built, never committed |
