@@ -17,7 +17,7 @@ LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
 LIBTCL := $(wildcard lib/*.tcl)
 
-.PHONY: all views layout lef check-layout sweep signoff test own-tests clean
+.PHONY: all views layout lef update-lef check-layout sweep signoff test own-tests clean
 
 all: views signoff
 
@@ -29,16 +29,22 @@ views: layout lef
 
 layout: $(GDSS)
 
-build/gds/%.gds build/mag/%.mag: cells/%/%.tcl cells/%/%.spice $(LIBTCL)
+# one Magic run writes the .mag, the GDS and the LEF
+.SECONDEXPANSION:
+build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice lib/tech.tcl lib/layout.tcl
 	@mkdir -p build/mag build/gds build/lef build/log
 	cd build/mag && $(MAGIC) ../../cells/$*/$*.tcl > ../log/$*.layout.log 2>&1 </dev/null \
 	  || { tail -40 ../log/$*.layout.log; exit 1; }
+	@grep -h '^$*:' build/log/$*.layout.log
 	@test -s build/gds/$*.gds || { echo "no GDS written for $*"; tail -40 build/log/$*.layout.log; exit 1; }
+	@test -s build/lef/$*.lef || { echo "no LEF written for $*"; exit 1; }
 
 lef: $(LEFS)
 
-build/lef/%.lef: build/mag/%.mag
-	@test -s $@ || { echo "no LEF written for $*"; exit 1; }
+# The committed LEF is the view that sign-off compares with the one just
+# built, so it is renewed only by this target.
+update-lef: $(LEFS)
+	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
 
 # ------------------------------------------------------------------------------
 # Own checks
