@@ -550,3 +550,12 @@ if {![llength [lsearch -all -glob $testlib::failed "layout check:*"]]} {
 } else {
     puts "layout check: test files kept in $cltest::work"
 }
+
+# Two L-shaped halves that meet only at a corner point leave the diffusion
+# ring open in silicon; the flood fill steps only to edge neighbours, so it
+# counts the ring as closed. Listed as a miss.
+testlib::test "layout check: a ring joined only at a corner point is open" {
+    set halves [list {0 0 50 10} {0 0 10 100} {0 90 50 100} \
+                     {50 100 100 110} {90 -10 100 100} {50 -10 100 0}]
+    testlib::expect "corner-joined ring" [checklayout::enclosed $halves {40 40 60 60}] 0
+}

@@ -74,7 +74,11 @@ proc testlib::misses {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set name [string trim [lindex [split $line :] 0]]
+        set cut [string first " : " $line]
+        if {$cut < 0} {
+            error "misses: no ' : ' between name and reason in '$line'"
+        }
+        set name [string trim [string range $line 0 [expr {$cut - 1}]]]
         dict set result $name $line
     }
     close $fd
