@@ -50,14 +50,18 @@ proc ring::sizes {path} {
 #   -cell PATH       ltg_dcell schematic
 #   -vdda V          supply
 #   -tstep S -tmax S transient print step and largest step
+#   -options TEXT    .option line with the integration tolerances
 #   -skip K -count M frequency from rise K to rise K+M of stage 1
+#   -fguess HZ_PER_A expected frequency per starving current, sets each stop time
+#   -wrap crossed    crossed (ring) or straight (latches, for tests)
 # Prints one line "point TEMP CURRENT F_MHZ IRING_UA" per point. A ring that
 # does not reach rise K+M prints F_MHZ 0.
 proc ring::deck {args} {
     variable root
     set opts [dict create -stages 15 -currents {2e-6} -temps {27} -points {} \
         -header "" -cell [file join $root cells ltg_dcell ltg_dcell.spice] \
-        -vdda 3.3 -tstep 1e-9 -tmax 1e-9 -skip 4 -count 10 -tstop {}]
+        -vdda 3.3 -tstep 1e-9 -tmax 4e-9 -skip 3 -count 5 -fguess 2e12 \
+        -options ".option reltol=1e-4 trtol=1" -wrap crossed]
     foreach {key value} $args {
         if {![dict exists $opts $key]} {
             error "ring::deck: unknown option '$key'"
@@ -71,7 +75,10 @@ proc ring::deck {args} {
     if {${-header} eq ""} {
         error "ring::deck: no model header"
     }
-    foreach key {-vdda -tstep -tmax} {
+    if {${-wrap} ni {crossed straight}} {
+        error "ring::deck: wrap must be crossed or straight, not '${-wrap}'"
+    }
+    foreach key {-vdda -tstep -tmax -fguess} {
         set value [dict get $opts $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "ring::deck: $key '$value' must be a positive number"
@@ -96,7 +103,6 @@ proc ring::deck {args} {
     if {![llength $points]} {
         error "ring::deck: no points"
     }
-    set imin Inf
     foreach point $points {
         if {[llength $point] != 2} {
             error "ring::deck: point '$point' is not {temp current}"
@@ -108,15 +114,6 @@ proc ring::deck {args} {
         if {![string is double -strict $i] || $i <= 0} {
             error "ring::deck: current '$i' must be a positive number"
         }
-        set imin [expr {min($imin, $i)}]
-    }
-
-    # The run must reach rise skip+count at the lowest current. The length
-    # is set from a floor of 1 MHz per uA so that a slow ring still ends.
-    set tstop ${-tstop}
-    if {$tstop eq ""} {
-        set fguess [expr {1e12 * $imin * 15.0 / ${-stages}}]
-        set tstop [expr {(${-skip} + ${-count} + 2) / $fguess}]
     }
 
     # bias sizes copied from the starving devices
@@ -135,7 +132,7 @@ proc ring::deck {args} {
     set lines {}
     lappend lines "* ring deck : $n-stage ltg_dcell ring, frequency and VDDA current"
     lappend lines ${-header}
-    lappend lines ".include ${-cell}"
+    lappend lines ".include [file normalize ${-cell}]"
     lappend lines ""
     lappend lines "* supplies, bias on its own source"
     lappend lines "vdda vdda 0 ${-vdda}"
@@ -149,9 +146,14 @@ proc ring::deck {args} {
     lappend lines "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
     lappend lines "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp"
     lappend lines ""
-    lappend lines "* ring, wrap-around crossed"
+    # Each stage is non-inverting between (INP, INN) and (OUTP, OUTN), so the
+    # crossed wrap-around is the one inversion that makes the ring oscillate.
+    lappend lines "* ring, wrap-around ${-wrap}"
     for {set k 1} {$k <= $n} {incr k} {
-        if {$k == 1} {
+        if {$k == 1 && ${-wrap} eq "straight"} {
+            set inp p$n
+            set inn n$n
+        } elseif {$k == 1} {
             set inp n$n
             set inn p$n
         } else {
@@ -168,6 +170,9 @@ proc ring::deck {args} {
 
     # one transient per point
     set rise2 [expr {${-skip} + ${-count}}]
+    lappend lines "* integration tolerances"
+    lappend lines ${-options}
+    lappend lines ""
     lappend lines ".control"
     lappend lines "  set noaskquit"
     set lastt ""
@@ -178,6 +183,10 @@ proc ring::deck {args} {
             set lastt $t
         }
         lappend lines "  alter ibias dc=$i"
+        # Each run is long enough for rise skip+count at the guessed
+        # frequency. A ring slower than the guess prints 0, and the caller
+        # runs that point again with a smaller guess.
+        set tstop [expr {(${-skip} + ${-count} + 1.5) / (${-fguess} * $i)}]
         lappend lines "  tran ${-tstep} $tstop 0 ${-tmax}"
         lappend lines "  let vd = v(p1) - v(n1)"
         lappend lines "  let ta = -1"

@@ -1,0 +1,427 @@
+# ==============================================================================
+# dcell_sweep.tcl : f(I, T) sweep of the 15-stage ltg_dcell ring
+# ==============================================================================
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root lib spice.tcl]
+source [file join $here ring_deck.tcl]
+source [file join $root hand ring.tcl]
+source [file join $root hand trim.tcl]
+
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+set settings [dict create \
+    -corners  {tt ss ff sf fs} \
+    -temps    {-40 0 27 50 100 125} \
+    -grid     {0.75 0.9 1.0 1.2 1.35} \
+    -i0       2.5e-6 \
+    -stages   15 \
+    -cell     [file join $root cells ltg_dcell ltg_dcell.spice] \
+    -out      [file join $root build sweep] \
+    -jobs     2 \
+    -options  ".option reltol=1e-4 trtol=1" \
+    -tmax     4e-9 \
+    -skip     2 \
+    -stepcheck 1 \
+    -reuse    0 \
+    -worker   "" \
+    -points   ""]
+foreach {key value} $argv {
+    if {![dict exists $settings $key]} {
+        puts stderr "dcell_sweep: unknown option '$key'"
+        exit 2
+    }
+    dict set settings $key $value
+}
+dict with settings {}
+set cell [file normalize ${-cell}]
+set out  [file normalize ${-out}]
+
+# ------------------------------------------------------------------------------
+# One corner: every temperature and current in one ngspice start
+# ------------------------------------------------------------------------------
+
+# frequency guess from the hand equation, a little low
+proc fguess {cell stages} {
+    set f [hand::cell_freq $stages 1e-6 [ring::sizes $cell]]
+    return [expr {0.75 * $f / 1e-6}]
+}
+
+proc run_points {corner points dir {options ""} {tmax ""}} {
+    global cell -stages -options -tmax -skip
+    if {$options eq ""} {
+        set options ${-options}
+    }
+    if {$tmax eq ""} {
+        set tmax ${-tmax}
+    }
+    set guess [fguess $cell ${-stages}]
+    set deck [ring::deck -stages ${-stages} -points $points -cell $cell \
+        -header [spice::corner_header $corner] -options $options -fguess $guess \
+        -tmax $tmax -skip ${-skip} -count 4]
+    set result [ring::points [spice::run $deck $dir] [llength $points]]
+
+    # a point that stopped short is run again with a lower guess
+    set again {}
+    foreach p $result {
+        if {[lindex $p 2] == 0} {
+            lappend again [lrange $p 0 1]
+        }
+    }
+    if {[llength $again]} {
+        set deck [ring::deck -stages ${-stages} -points $again -cell $cell \
+            -header [spice::corner_header $corner] -options $options \
+            -fguess [expr {$guess / 2.5}] -tmax $tmax -skip ${-skip} -count 4]
+        set long [ring::points [spice::run $deck $dir/again] [llength $again]]
+        set merged {}
+        foreach p $result {
+            if {[lindex $p 2] == 0} {
+                set p [lindex $long 0]
+                set long [lrange $long 1 end]
+            }
+            lappend merged $p
+        }
+        set result $merged
+    }
+    return $result
+}
+
+proc corner_points {} {
+    global -temps -grid -i0
+    set points {}
+    foreach t ${-temps} {
+        foreach g ${-grid} {
+            lappend points [list $t [expr {$g * ${-i0}}]]
+        }
+        lappend points [list $t [trim::sense_current ${-i0} $t]]
+    }
+    return $points
+}
+
+if {${-worker} ne ""} {
+    set points ${-points}
+    if {$points eq ""} {
+        set points [corner_points]
+    }
+    set t0 [clock milliseconds]
+    set result [run_points ${-worker} $points [file join $out ${-worker}]]
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set fd [open [file join $out ${-worker}.txt] w]
+    puts $fd "# corner ${-worker}, $seconds s"
+    foreach p $result {
+        puts $fd $p
+    }
+    close $fd
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# Parallel corners
+# ------------------------------------------------------------------------------
+
+file mkdir $out
+set script [file normalize [info script]]
+set queue ${-corners}
+set running 0
+set failed {}
+
+proc launch {} {
+    global queue running script settings out failed
+    while {$running < [dict get $settings -jobs] && [llength $queue]} {
+        set corner [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {[dict get $settings -reuse] && [file exists [file join $out $corner.txt]]} {
+            puts "reused $corner"
+            continue
+        }
+        set args [dict merge $settings [dict create -worker $corner -out $out]]
+        set chan [open "|[list [info nameofexecutable] $script {*}$args] 2>@1" r]
+        fconfigure $chan -blocking 0
+        fileevent $chan readable [list collect $chan $corner]
+        incr running
+        puts "started $corner"
+    }
+    if {!$running} {
+        set ::done 1
+    }
+}
+
+proc collect {chan corner} {
+    global running failed
+    set text [read $chan]
+    if {$text ne ""} {
+        puts -nonewline $text
+    }
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        if {[catch {close $chan} message]} {
+            lappend failed $corner
+            puts "worker $corner failed: $message"
+        } else {
+            puts "finished $corner"
+        }
+        incr running -1
+        launch
+    }
+}
+
+set t0 [clock milliseconds]
+launch
+if {![info exists done]} {
+    vwait done
+}
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {[llength $failed]} {
+    puts "dcell_sweep: corners failed: $failed"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Exponent, residual and tilt
+# ------------------------------------------------------------------------------
+
+proc read_corner {path} {
+    set fd [open $path]
+    set data {}
+    set seconds 0
+    foreach line [split [read $fd] \n] {
+        if {[regexp {^# corner \S+, ([0-9.]+) s} $line -> seconds]} {
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        lappend data $line
+    }
+    close $fd
+    return [list $data $seconds]
+}
+
+# Per temperature: the grid {currents freqs}, the sensing frequency and the
+# reference frequency at I0; f = 0 anywhere is reported, not fitted.
+proc analyse {data} {
+    global -temps -grid -i0
+    set result {}
+    foreach t ${-temps} {
+        set currents {}
+        set freqs {}
+        set fs ""
+        set isense [trim::sense_current ${-i0} $t]
+        foreach p $data {
+            lassign $p pt pi pf pu
+            if {$pt != $t} {
+                continue
+            }
+            if {$pf <= 0} {
+                error "ring stopped at $t C, [expr {$pi * 1e6}] uA"
+            }
+            if {abs($pi - $isense) < 1e-6 * $isense && $fs eq ""} {
+                set fs $pf
+                continue
+            }
+            lappend currents $pi
+            lappend freqs $pf
+        }
+        if {$fs eq ""} {
+            error "no sensing point at $t C"
+        }
+        dict set result $t [dict create grid [list $currents $freqs] fs $fs \
+            fr [trim::interp $currents $freqs ${-i0}] \
+            exponent [trim::exponent $currents $freqs]]
+    }
+    return $result
+}
+
+proc residual_at {an a} {
+    global -temps -i0
+    set fs {}
+    set grids {}
+    foreach t ${-temps} {
+        lappend fs [dict get $an $t fs]
+        lappend grids [dict get $an $t grid]
+    }
+    return [trim::tilt_residual ${-temps} $fs $grids ${-i0} $a]
+}
+
+set corners {}
+foreach corner ${-corners} {
+    lassign [read_corner [file join $out $corner.txt]] data seconds
+    dict set corners $corner data $data
+    dict set corners $corner seconds $seconds
+    if {[catch {analyse $data} an]} {
+        puts "dcell_sweep: $corner: $an"
+        dict set corners $corner an ""
+    } else {
+        dict set corners $corner an $an
+    }
+}
+
+# tilt fitted at tt, or at the first corner when tt is not swept
+set fitcorner [expr {"tt" in ${-corners} ? "tt" : [lindex ${-corners} 0]}]
+set tilt ""
+if {[dict get $corners $fitcorner an] ne ""} {
+    set an [dict get $corners $fitcorner an]
+    set fs {}
+    set grids {}
+    foreach t ${-temps} {
+        lappend fs [dict get $an $t fs]
+        lappend grids [dict get $an $t grid]
+    }
+    set tilt [trim::fit_tilt ${-temps} $fs $grids ${-i0}]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+set report {}
+lappend report "cell      $cell"
+lappend report "i0_ua     [expr {${-i0} * 1e6}]"
+lappend report "options   ${-options}"
+lappend report "wall_s    $wall"
+lappend report "tilt_per_k [expr {$tilt eq "" ? "none" : [format %.4e $tilt]}] (fitted at $fitcorner)"
+lappend report ""
+lappend report [format "%-6s %8s %8s %8s %8s %8s %9s %9s %8s" \
+    corner f27_mhz i27_ua exp_min exp_max res0_c tilt_c at_c run_s]
+set ok 1
+foreach corner ${-corners} {
+    set an [dict get $corners $corner an]
+    set seconds [dict get $corners $corner seconds]
+    if {$an eq ""} {
+        lappend report [format "%-6s %8s" $corner stopped]
+        set ok 0
+        continue
+    }
+    set exps [lmap t ${-temps} {dict get $an $t exponent}]
+    set r0 [residual_at $an 0.0]
+    set rt [expr {$tilt eq "" ? "" : [residual_at $an $tilt]}]
+    set f27 ""
+    set i27 ""
+    foreach p [dict get $corners $corner data] {
+        lassign $p pt pi pf pu
+        if {$pt == 27 && abs($pi - ${-i0}) < 1e-6 * ${-i0}} {
+            set f27 $pf
+            set i27 $pu
+        }
+    }
+    lappend report [format "%-6s %8.4f %8.3f %8.4f %8.4f %8.3f %9.3f %9s %8.1f" \
+        $corner $f27 $i27 [tcl::mathfunc::min {*}$exps] [tcl::mathfunc::max {*}$exps] \
+        [dict get $r0 err] [expr {$rt eq "" ? 0 : [dict get $rt err]}] \
+        [expr {$rt eq "" ? "" : [dict get $rt at]}] $seconds]
+    dict set corners $corner res0 $r0
+    dict set corners $corner rest $rt
+}
+lappend report ""
+lappend report "exponent per temperature"
+lappend report [format "%-6s %s" corner [join [lmap t ${-temps} {format %8s $t}] ""]]
+foreach corner ${-corners} {
+    set an [dict get $corners $corner an]
+    if {$an eq ""} {
+        continue
+    }
+    lappend report [format "%-6s %s" $corner \
+        [join [lmap t ${-temps} {format %8.4f [dict get $an $t exponent]}] ""]]
+}
+lappend report ""
+lappend report "signed error with the tilt, C"
+foreach corner ${-corners} {
+    if {![dict exists $corners $corner rest] || [dict get $corners $corner rest] eq ""} {
+        continue
+    }
+    lappend report [format "%-6s %s" $corner \
+        [join [lmap e [dict get $corners $corner rest errors] {format %8.3f $e}] ""]]
+}
+lappend report ""
+lappend report "signed error with a constant reference, C"
+foreach corner ${-corners} {
+    if {![dict exists $corners $corner res0]} {
+        continue
+    }
+    lappend report [format "%-6s %s" $corner \
+        [join [lmap e [dict get $corners $corner res0 errors] {format %8.3f $e}] ""]]
+}
+set fd [open [file join $out summary.txt] w]
+puts $fd [join $report \n]
+close $fd
+puts [join $report \n]
+
+# ------------------------------------------------------------------------------
+# Direct run of the tilted reference at the fitted corner
+# ------------------------------------------------------------------------------
+
+# The tilted reference currents are simulated exactly once, to bound the
+# error of the log-log interpolation used for the other corners.
+if {$tilt ne "" && ${-stepcheck}} {
+    set points {}
+    foreach t ${-temps} {
+        lappend points [list $t [trim::ref_current ${-i0} $tilt $t]]
+    }
+    set direct [run_points $fitcorner $points [file join $out direct]]
+    set an [dict get $corners $fitcorner an]
+    set ratios {}
+    set worst 0.0
+    foreach t ${-temps} p $direct {
+        set fr [lindex $p 2]
+        set fi [trim::interp {*}[dict get $an $t grid] [lindex $p 1]]
+        set worst [expr {max($worst, abs($fi / $fr - 1))}]
+        lappend ratios [expr {[dict get $an $t fs] / $fr}]
+    }
+    set rd [trim::residual ${-temps} $ratios]
+    set line [format "direct tilted reference at %s: residual %.3f C at %s C, interpolation error %.2e" \
+        $fitcorner [dict get $rd err] [dict get $rd at] $worst]
+    puts $line
+    set fd [open [file join $out summary.txt] a]
+    puts $fd $line
+    close $fd
+}
+# ------------------------------------------------------------------------------
+# Step check at tt, 27 C, I0
+# ------------------------------------------------------------------------------
+
+# The tolerances, not the largest step, set the step in these runs, so the
+# check halves tmax and then cuts reltol tenfold. Halving trtol stops the run
+# with a timestep too small just after the kick, at reltol 1e-4 and 1e-5.
+proc scaled {options key factor} {
+    if {![regexp "$key=(\[0-9.eE+-\]+)" $options -> value]} {
+        error "dcell_sweep: no $key in '$options'"
+    }
+    regsub "$key=\[0-9.eE+-\]+" $options "$key=[expr {$value / $factor}]" options
+    return $options
+}
+
+if {${-stepcheck}} {
+    set point [list [list 27 ${-i0}]]
+    set tight [scaled ${-options} reltol 10]
+    set cases [list \
+        base         ${-options}                  ${-tmax} \
+        tmax_half    ${-options}                  [expr {${-tmax} / 2}] \
+        reltol_tenth $tight                       ${-tmax}]
+    set lines {}
+    set fbase ""
+    foreach {name options tmax} $cases {
+        set t0 [clock milliseconds]
+        set p [lindex [run_points tt $point [file join $out step $name] $options $tmax] 0]
+        set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set f [lindex $p 2]
+        if {$fbase eq ""} {
+            set fbase $f
+        }
+        set sim [expr {(${-skip} + 5.5) / ([fguess $cell ${-stages}] * ${-i0}) * 1e6}]
+        lappend lines [format "step %-12s %-30s tmax %.1e  f %.6f MHz  change %+.2e  %.1f s per us" \
+            $name $options $tmax $f [expr {$f / $fbase - 1}] [expr {$seconds / $sim}]]
+    }
+    set fd [open [file join $out summary.txt] a]
+    foreach line $lines {
+        puts $line
+        puts $fd $line
+    }
+    close $fd
+}
+exit [expr {$ok ? 0 : 1}]

@@ -1,0 +1,126 @@
+# ==============================================================================
+# ring.tcl : hand equations of the starved differential ring
+# ==============================================================================
+
+namespace eval hand {
+    # thick-oxide constants (sky130 g5v0d10v5 models)
+    variable eps_ox    [expr {3.9 * 8.854e-12}]
+    variable tox       11.6e-9
+    variable cov_n     0.275e-15
+    variable cov_p     0.194e-15
+    variable cj_side   0.0
+    variable v_switch  0.75
+}
+
+# ------------------------------------------------------------------------------
+# Argument checks
+# ------------------------------------------------------------------------------
+
+proc hand::positive {what value} {
+    if {![string is double -strict $value] || $value <= 0 || $value == Inf} {
+        error "hand: $what '$value' must be a positive finite number"
+    }
+    return $value
+}
+
+proc hand::stages {value} {
+    if {![string is integer -strict $value] || $value < 3} {
+        error "hand: stage count '$value' must be an integer of at least 3"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Delay and frequency
+# ------------------------------------------------------------------------------
+
+# t_d = C V / I, in s
+proc hand::stage_delay {current cap volts} {
+    positive current $current
+    positive capacitance $cap
+    positive swing $volts
+    return [expr {$cap * $volts / $current}]
+}
+
+# f = 1 / (2 N t_d), in Hz
+proc hand::ring_freq {stages current cap volts} {
+    stages $stages
+    return [expr {1.0 / (2.0 * $stages * [stage_delay $current $cap $volts])}]
+}
+
+# Every node is charged once a period through the full supply, so the mean
+# supply current is 2 N C VDDA f.
+proc hand::ring_current {stages freq cap vdda} {
+    stages $stages
+    positive frequency $freq
+    positive capacitance $cap
+    positive supply $vdda
+    return [expr {2.0 * $stages * $cap * $vdda * $freq}]
+}
+
+# ------------------------------------------------------------------------------
+# Node capacitance
+# ------------------------------------------------------------------------------
+
+# gate oxide capacitance per area, F/m2
+proc hand::cox {} {
+    variable eps_ox
+    variable tox
+    return [expr {$eps_ox / $tox}]
+}
+
+# Gate of one device: W L Cox plus both overlaps. W and L in um, result in F.
+proc hand::gate_cap {type w l} {
+    variable cov_n
+    variable cov_p
+    positive width $w
+    positive length $l
+    set cov [dict get [list n $cov_n p $cov_p] $type]
+    return [expr {[cox] * $w * $l * 1e-12 + 2.0 * $cov * $w}]
+}
+
+# Drain of one device: the gate-drain overlap counts twice because gate and
+# drain swing in opposite directions. The junction term is zero at schematic
+# level, where the models get ad = as = 0.
+proc hand::drain_cap {type w} {
+    variable cov_n
+    variable cov_p
+    variable cj_side
+    positive width $w
+    set cov [dict get [list n $cov_n p $cov_p] $type]
+    return [expr {(2.0 * $cov + $cj_side) * $w}]
+}
+
+# Load on OUTP: the next stage's main inverter gates, this stage's latch
+# gates driven by OUTP, and the drains of XMP2, XMN2, XMP4 and XMN4. Sizes
+# as a dict NAME -> {w W l L} (ring::sizes).
+proc hand::node_cap {sizes} {
+    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4} {
+        if {![dict exists $sizes $name]} {
+            error "hand::node_cap: no device $name"
+        }
+        foreach key {w l} {
+            positive "$name $key" [dict get $sizes $name $key]
+        }
+    }
+    set cap 0.0
+    foreach name {XMP1 XMN1 XMP3 XMN3} {
+        set type [string tolower [string index $name 2]]
+        set cap [expr {$cap + [gate_cap $type [dict get $sizes $name w] [dict get $sizes $name l]]}]
+    }
+    foreach name {XMP2 XMN2 XMP4 XMN4} {
+        set type [string tolower [string index $name 2]]
+        set cap [expr {$cap + [drain_cap $type [dict get $sizes $name w]]}]
+    }
+    return $cap
+}
+
+# Predicted frequency of an N-stage ring of the cell, in Hz. The node moves
+# by about one threshold from its virtual rail before the next stage takes
+# the starving current, so the swing is the thick-oxide threshold.
+proc hand::cell_freq {stages current sizes} {
+    variable v_switch
+    return [ring_freq $stages $current [node_cap $sizes] $v_switch]
+}
+
+package provide lovtherm::hand_ring 1.0

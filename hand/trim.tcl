@@ -1,0 +1,239 @@
+# ==============================================================================
+# trim.tcl : two-point trim residual, tilt fit and log-log helpers
+# ==============================================================================
+
+namespace eval trim {
+    variable kelvin 273.15
+    variable t_ref  300.0
+}
+
+# ------------------------------------------------------------------------------
+# Argument checks
+# ------------------------------------------------------------------------------
+
+proc trim::numbers {what values {positive 0}} {
+    if {![llength $values]} {
+        error "trim: no $what"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "trim: $what value '$value' is not a finite number"
+        }
+        if {$positive && $value <= 0} {
+            error "trim: $what value '$value' must be positive"
+        }
+    }
+    return $values
+}
+
+proc trim::same_length {what a b} {
+    if {[llength $a] != [llength $b]} {
+        error "trim: $what lists differ in length ([llength $a] and [llength $b])"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Currents
+# ------------------------------------------------------------------------------
+
+# sensing current I0 T / 300 K, T in C
+proc trim::sense_current {i0 t} {
+    variable kelvin
+    variable t_ref
+    numbers current $i0 1
+    numbers temperature $t
+    set tk [expr {$t + $kelvin}]
+    if {$tk <= 0} {
+        error "trim: temperature '$t' is below absolute zero"
+    }
+    return [expr {$i0 * $tk / $t_ref}]
+}
+
+# reference current I0 (1 + a (T - 300 K)), T in C
+proc trim::ref_current {i0 a t} {
+    variable kelvin
+    variable t_ref
+    numbers current $i0 1
+    numbers tilt $a
+    numbers temperature $t
+    set i [expr {$i0 * (1.0 + $a * ($t + $kelvin - $t_ref))}]
+    if {$i <= 0} {
+        error "trim: tilt '$a' gives a reference current of $i at $t C"
+    }
+    return $i
+}
+
+# ------------------------------------------------------------------------------
+# Log-log fit and interpolation
+# ------------------------------------------------------------------------------
+
+# least-squares slope of ln f against ln I
+proc trim::exponent {currents freqs} {
+    numbers current $currents 1
+    numbers frequency $freqs 1
+    same_length "current and frequency" $currents $freqs
+    set n [llength $currents]
+    if {$n < 2} {
+        error "trim: an exponent needs at least two points"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach i $currents f $freqs {
+        set x [expr {log($i)}]
+        set y [expr {log($f)}]
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set den [expr {$n * $sxx - $sx * $sx}]
+    if {$den <= 1e-12 * $n * $sxx} {
+        error "trim: the currents are all equal"
+    }
+    return [expr {($n * $sxy - $sx * $sy) / $den}]
+}
+
+# Quadratic through the three grid points nearest to I, in ln f against
+# ln I. I must lie within the grid.
+proc trim::interp {currents freqs i} {
+    numbers current $currents 1
+    numbers frequency $freqs 1
+    numbers current $i 1
+    same_length "current and frequency" $currents $freqs
+    if {[llength $currents] < 3} {
+        error "trim: interpolation needs at least three points"
+    }
+    set pairs [lsort -real -index 0 [lmap a $currents b $freqs {list $a $b}]]
+    set lo [lindex $pairs 0 0]
+    set hi [lindex $pairs end 0]
+    if {$i < $lo * (1 - 1e-9) || $i > $hi * (1 + 1e-9)} {
+        error "trim: current $i is outside the grid $lo to $hi"
+    }
+    for {set k 1} {$k < [llength $pairs]} {incr k} {
+        if {[lindex $pairs $k 0] == [lindex $pairs [expr {$k - 1}] 0]} {
+            error "trim: current [lindex $pairs $k 0] appears twice in the grid"
+        }
+    }
+    set near [lrange [lsort -real -index 0 [lmap p $pairs {
+        list [expr {abs(log([lindex $p 0] / $i))}] {*}$p
+    }]] 0 2]
+    set x [expr {log($i)}]
+    set y 0.0
+    foreach a $near {
+        set xa [expr {log([lindex $a 1])}]
+        set term [expr {log([lindex $a 2])}]
+        foreach b $near {
+            if {$b eq $a} {
+                continue
+            }
+            set xb [expr {log([lindex $b 1])}]
+            set term [expr {$term * ($x - $xb) / ($xa - $xb)}]
+        }
+        set y [expr {$y + $term}]
+    }
+    return [expr {exp($y)}]
+}
+
+# ------------------------------------------------------------------------------
+# Two-point trim
+# ------------------------------------------------------------------------------
+
+# Maps D linearly to temperature through the points at t_lo and t_hi and
+# returns a dict: err (largest |T_est - T|), at (its temperature), signed
+# (its signed error) and errors (signed error at every temperature).
+proc trim::residual {temps ratios {t_lo 0} {t_hi 100}} {
+    numbers temperature $temps
+    numbers ratio $ratios 1
+    same_length "temperature and ratio" $temps $ratios
+    set d_lo ""
+    set d_hi ""
+    foreach t $temps d $ratios {
+        if {$t == $t_lo} { set d_lo $d }
+        if {$t == $t_hi} { set d_hi $d }
+    }
+    if {$d_lo eq "" || $d_hi eq ""} {
+        error "trim: no ratio at the trim points $t_lo and $t_hi C"
+    }
+    if {abs($d_hi - $d_lo) <= 1e-12 * abs($d_lo)} {
+        error "trim: equal ratios at $t_lo and $t_hi C"
+    }
+    set slope [expr {($t_hi - $t_lo) / ($d_hi - $d_lo)}]
+    set worst -1.0
+    set at ""
+    set signed 0.0
+    set errors {}
+    foreach t $temps d $ratios {
+        set e [expr {$t_lo + ($d - $d_lo) * $slope - $t}]
+        lappend errors $e
+        if {abs($e) > $worst} {
+            set worst [expr {abs($e)}]
+            set at $t
+            set signed $e
+        }
+    }
+    return [dict create err $worst at $at signed $signed errors $errors]
+}
+
+# Residual with a tilted reference. fsense holds the sensing ring's frequency
+# at each temperature, grids holds at each temperature the reference ring's
+# {currents freqs} around I0.
+proc trim::tilt_residual {temps fsense grids i0 a} {
+    numbers "sensing frequency" $fsense 1
+    same_length "temperature and frequency" $temps $fsense
+    same_length "temperature and grid" $temps $grids
+    set ratios {}
+    foreach t $temps fs $fsense grid $grids {
+        if {[llength $grid] != 2} {
+            error "trim: grid '$grid' is not {currents freqs}"
+        }
+        set fr [interp {*}$grid [ref_current $i0 $a $t]]
+        lappend ratios [expr {$fs / $fr}]
+    }
+    return [residual $temps $ratios]
+}
+
+# The tilt that gives the least largest residual, by golden section between
+# lo and hi (the largest of the absolute errors is convex in a).
+proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3}} {
+    numbers "tilt bound" [list $lo $hi]
+    if {$hi <= $lo} {
+        error "trim: tilt range $lo to $hi is empty"
+    }
+
+    # keep every reference current inside its grid
+    variable kelvin
+    variable t_ref
+    foreach t $temps grid $grids {
+        set dt [expr {$t + $kelvin - $t_ref}]
+        if {abs($dt) < 1e-9 || [llength $grid] != 2} {
+            continue
+        }
+        set currents [lindex $grid 0]
+        numbers current $currents 1
+        set ends [list [expr {([tcl::mathfunc::min {*}$currents] / $i0 - 1) / $dt}] \
+                       [expr {([tcl::mathfunc::max {*}$currents] / $i0 - 1) / $dt}]]
+        set lo [expr {max($lo, [tcl::mathfunc::min {*}$ends])}]
+        set hi [expr {min($hi, [tcl::mathfunc::max {*}$ends])}]
+    }
+    if {$hi <= $lo} {
+        error "trim: the reference grids leave no tilt range"
+    }
+    set g [expr {(sqrt(5.0) - 1) / 2}]
+    set a [expr {$hi - $g * ($hi - $lo)}]
+    set b [expr {$lo + $g * ($hi - $lo)}]
+    set ea [dict get [tilt_residual $temps $fsense $grids $i0 $a] err]
+    set eb [dict get [tilt_residual $temps $fsense $grids $i0 $b] err]
+    while {$hi - $lo > 1e-8} {
+        if {$ea < $eb} {
+            set hi $b; set b $a; set eb $ea
+            set a [expr {$hi - $g * ($hi - $lo)}]
+            set ea [dict get [tilt_residual $temps $fsense $grids $i0 $a] err]
+        } else {
+            set lo $a; set a $b; set ea $eb
+            set b [expr {$lo + $g * ($hi - $lo)}]
+            set eb [dict get [tilt_residual $temps $fsense $grids $i0 $b] err]
+        }
+    }
+    return [expr {($lo + $hi) / 2}]
+}
+
+package provide lovtherm::trim 1.0

@@ -1,0 +1,120 @@
+# ==============================================================================
+# test_hand_ring.tcl : ring hand equation, ring deck and one ngspice point
+# ==============================================================================
+
+source [file join $root lib spice.tcl]
+source [file join $root hand ring.tcl]
+source [file join $root benches ring_deck.tcl]
+
+# ------------------------------------------------------------------------------
+# Arithmetic
+# ------------------------------------------------------------------------------
+
+testlib::test "hand stage delay and ring frequency" {
+    testlib::expect_near "t_d" [hand::stage_delay 2e-6 10e-15 0.75] 3.75e-9 1e-15
+    testlib::expect_near "f"   [hand::ring_freq 15 2e-6 10e-15 0.75] [expr {1 / (30 * 3.75e-9)}] 1e-3
+    testlib::expect_near "3 stages" [hand::ring_freq 3 1e-6 1e-15 1.0] [expr {1 / 6e-9}] 1e-3
+    testlib::expect_near "current" [hand::ring_current 15 8e6 10e-15 3.3] 7.92e-6 1e-12
+}
+
+testlib::test "hand ring refuses bad input" {
+    testlib::expect_error "negative current" {positive finite} {hand::ring_freq 15 -2e-6 10e-15 0.75}
+    testlib::expect_error "zero current"     {positive finite} {hand::stage_delay 0 10e-15 0.75}
+    testlib::expect_error "garbled current"  {positive finite} {hand::stage_delay 2uA 10e-15 0.75}
+    testlib::expect_error "missing swing"    {positive finite} {hand::stage_delay 2e-6 10e-15 {}}
+    testlib::expect_error "two stages"       {at least 3} {hand::ring_freq 2 2e-6 10e-15 0.75}
+    testlib::expect_error "half a stage"     {at least 3} {hand::ring_freq 15.5 2e-6 10e-15 0.75}
+    testlib::expect_near  "smallest current" [hand::stage_delay 1e-15 1e-15 1.0] 1.0 1e-12
+}
+
+testlib::test "hand node capacitance from the sizes" {
+    testlib::expect_near "cox" [hand::cox] [expr {3.9 * 8.854e-12 / 11.6e-9}] 1e-9
+    set sizes {}
+    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4} {
+        dict set sizes $name {w 1 l 1}
+    }
+    # four gates of 1 um2 with both overlaps, four drains with doubled overlap
+    set cox [expr {[hand::cox] * 1e-12}]
+    set want [expr {4 * $cox + 4 * 0.275e-15 + 4 * 0.194e-15 \
+                    + 4 * 0.275e-15 + 4 * 0.194e-15}]
+    testlib::expect_near "1 um devices" [hand::node_cap $sizes] $want 1e-20
+    testlib::expect_error "missing device" {no device XMN4} {
+        hand::node_cap [dict remove $sizes XMN4]
+    }
+    testlib::expect_error "garbled width" {positive finite} {
+        hand::node_cap [dict set sizes XMP1 {w x l 1}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Ring deck
+# ------------------------------------------------------------------------------
+
+testlib::test "ring deck wraps crossed and copies the bias sizes" {
+    set deck [ring::deck -stages 15 -header "* header" -points {{27 2e-6} {125 2e-6}}]
+    testlib::expect "stage 1" [regexp {\nX1\s+n15\s+p15\s+p1\s+n1\s} $deck] 1
+    testlib::expect "stage 2" [regexp {\nX2\s+p1\s+n1\s+p2\s+n2\s} $deck] 1
+    testlib::expect "stages" [regexp -all {\nX[0-9]+ } $deck] 15
+    set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
+    set w [dict get $sizes XMNS w]
+    set l [dict get $sizes XMNS l]
+    testlib::expect "bias" [regexp "XMB1 vbn vbn 0 +0 +sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l" $deck] 1
+    testlib::expect "points" [regexp -all {\n  tran } $deck] 2
+    testlib::expect "temps" [regexp -all {option temp=} $deck] 2
+}
+
+testlib::test "ring deck refuses bad input" {
+    testlib::expect_error "two stages" {at least 3} {ring::deck -stages 2 -header "*"}
+    testlib::expect_error "no header"  {no model header} {ring::deck}
+    testlib::expect_error "current"    {positive number} {ring::deck -header "*" -points {{27 -1e-6}}}
+    testlib::expect_error "garbled"    {not \{temp current\}} {ring::deck -header "*" -points {{27}}}
+    testlib::expect_error "option"     {unknown option} {ring::deck -header "*" -nokit 1}
+    testlib::expect_error "wrap"       {crossed or straight} {ring::deck -header "*" -wrap twisted}
+    testlib::expect_error "no cell"    {no file} {ring::deck -header "*" -cell /nonexistent.spice}
+}
+
+testlib::test "ring points reader" {
+    set log "x\npoint 27 2e-6 8.9 10.7\npoint 125 2e-6 0 0.5\nend"
+    set p [ring::points $log 2]
+    testlib::expect "first" [lindex $p 0] {27 2e-6 8.9 10.7}
+    testlib::expect "stopped ring" [lindex $p 1 2] 0
+    testlib::expect_error "count" {1 points in the log, 2 expected} {ring::points "point 27 2e-6 8.9 10.7" 2}
+    testlib::expect_error "garbled" {garbled line} {ring::points "point 27 2e-6 x 10.7" 1}
+    testlib::expect_error "short" {garbled line} {ring::points "point 27 2e-6 8.9" 1}
+}
+
+testlib::test "ring sizes reader refuses a line without w and l" {
+    set path [file join $root tests cases dcell_no_l.spice]
+    testlib::expect_error "no l" {no w= and l=} {ring::sizes $path}
+}
+
+# A straight wrap-around leaves the differential loop non-inverting, so the
+# ring latches and must print 0.
+testlib::test "ring that does not oscillate gives 0" {
+    set deck [ring::deck -stages 3 -wrap straight -header [spice::corner_header tt] \
+        -points {{27 2e-6}} -fguess 1e12]
+    set log [spice::run $deck [file join $root build tests ring_latched]]
+    testlib::expect "f" [lindex [ring::points $log 1] 0 2] 0
+}
+
+# ------------------------------------------------------------------------------
+# One point against ngspice
+# ------------------------------------------------------------------------------
+
+# tt, 27 C, 2 uA, 15 stages; the hand figure must be within a factor of 1.5
+testlib::test "hand ring frequency against ngspice" {
+    set cell [file join $root cells ltg_dcell ltg_dcell.spice]
+    set hand [hand::cell_freq 15 2e-6 [ring::sizes $cell]]
+    set deck [ring::deck -stages 15 -header [spice::corner_header tt] \
+        -points {{27 2e-6}} -cell $cell -fguess [expr {0.6 * $hand / 2e-6}]]
+    set log [spice::run $deck [file join $root build tests hand_ring]]
+    set f [expr {[lindex [ring::points $log 1] 0 2] * 1e6}]
+    if {$f <= 0} {
+        error "ring did not oscillate"
+    }
+    set ratio [expr {$hand / $f}]
+    puts "     hand [format %.3f [expr {$hand / 1e6}]] MHz, ngspice [format %.3f [expr {$f / 1e6}]] MHz"
+    if {$ratio > 1.5 || $ratio < 1 / 1.5} {
+        error "hand $hand Hz and ngspice $f Hz differ by more than a factor of 1.5"
+    }
+}
