@@ -288,8 +288,8 @@ lappend report "options   ${-options}"
 lappend report "wall_s    $wall"
 lappend report "tilt_per_k [expr {$tilt eq "" ? "none" : [format %.4e $tilt]}] (fitted at $fitcorner)"
 lappend report ""
-lappend report [format "%-6s %8s %8s %8s %8s %8s %9s %9s %8s" \
-    corner f27_mhz i27_ua exp_min exp_max res0_c tilt_c at_c run_s]
+lappend report [format "%-6s %8s %8s %8s %8s %8s %9s %9s %8s %11s %9s" \
+    corner f27_mhz i27_ua exp_min exp_max res0_c tilt_c at_c run_s own_tilt own_c]
 set ok 1
 foreach corner ${-corners} {
     set an [dict get $corners $corner an]
@@ -311,10 +311,20 @@ foreach corner ${-corners} {
             set i27 $pu
         }
     }
-    lappend report [format "%-6s %8.4f %8.3f %8.4f %8.4f %8.3f %9.3f %9s %8.1f" \
+
+    # the tilt this corner alone would need, for comparison only
+    set fsl {}
+    set grids {}
+    foreach t ${-temps} {
+        lappend fsl [dict get $an $t fs]
+        lappend grids [dict get $an $t grid]
+    }
+    set own [trim::fit_tilt ${-temps} $fsl $grids ${-i0}]
+    set ro [residual_at $an $own]
+    lappend report [format "%-6s %8.4f %8.3f %8.4f %8.4f %8.3f %9.3f %9s %8.1f %11.3e %9.3f" \
         $corner $f27 $i27 [tcl::mathfunc::min {*}$exps] [tcl::mathfunc::max {*}$exps] \
         [dict get $r0 err] [expr {$rt eq "" ? 0 : [dict get $rt err]}] \
-        [expr {$rt eq "" ? "" : [dict get $rt at]}] $seconds]
+        [expr {$rt eq "" ? "" : [dict get $rt at]}] $seconds $own [dict get $ro err]]
     dict set corners $corner res0 $r0
     dict set corners $corner rest $rt
 }
