@@ -17,7 +17,7 @@ LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
 LIBTCL := $(wildcard lib/*.tcl)
 
-.PHONY: all views layout lef update-lef check-layout sweep signoff test own-tests clean
+.PHONY: all views layout lef update-lef check-layout sweep area signoff test own-tests clean
 
 all: views signoff
 
@@ -55,6 +55,9 @@ check-layout: $(MAGS)
 
 sweep:
 	$(TCLSH) benches/dcell_sweep.tcl
+
+area:
+	$(TCLSH) hand/area.tcl build/signoff/lovtherm/report.json
 
 own-tests: views
 	$(TCLSH) tests/run.tcl

@@ -357,6 +357,29 @@ foreach corner ${-corners} {
     lappend report [format "%-6s %s" $corner \
         [join [lmap e [dict get $corners $corner res0 errors] {format %8.3f $e}] ""]]
 }
+
+# gate before layout: one common tilt must hold every corner within 0.3 C
+set gate_limit 0.3
+set names {}
+set sets {}
+foreach corner ${-corners} {
+    set an [dict get $corners $corner an]
+    if {$an eq ""} {
+        continue
+    }
+    lappend names $corner
+    lappend sets [list ${-temps} [lmap t ${-temps} {dict get $an $t fs}] \
+        [lmap t ${-temps} {dict get $an $t grid}]]
+}
+lappend report ""
+if {[llength $names] != [llength ${-corners}]} {
+    set gate_pass 0
+    lappend report "gate: FAIL, a corner has no result"
+} else {
+    lassign [trim::gate $names $sets ${-i0} $gate_limit] gate_pass common worst worst_corner
+    lappend report [format "gate: common tilt %.3e per K, worst residual %.3f C at %s, %s against %.1f C" \
+        $common $worst $worst_corner [expr {$gate_pass ? "PASS" : "FAIL"}] $gate_limit]
+}
 set fd [open [file join $out summary.txt] w]
 puts $fd [join $report \n]
 close $fd
@@ -435,3 +458,12 @@ if {${-stepcheck}} {
     close $fd
 }
 exit [expr {$ok ? 0 : 1}]
+
+# ------------------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------------------
+
+if {!$gate_pass} {
+    puts "dcell_sweep: the common-tilt gate fails"
+    exit 1
+}

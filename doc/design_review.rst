@@ -126,3 +126,43 @@ A second reading of the plan and the specification gave four cases. None of the 
      - moderate
      - The fine phase corrects the coarse count for either sign of skew, and the every-offset logic test includes the shortest and longest simulated delays of both shifters.
      - Not built yet: ``plan:case:shifter_skew`` (build step 4).
+
+3. Review of the Plan Changes
+=============================
+
+The plan changes of ``doc/plan_changes.rst`` (the redrawn area line of ``ltg_dcell`` and the ring term of the accuracy budget) were reviewed with only the plan, the first review and the change in view. The review worked the area sums and budgets and ran two short probes (a 15-stage single-ended NMOS-skew ring at tt, 27 C and at ff, -40 C, 3.6 V for weak-device L from 0.5 to 12 um, and the off current of both device types at 125 C, 3.6 V). The change holds in its cell size and arithmetic, in the current of both windows with the falling reference, and in the sweep range. The findings below were fixed in ``doc/plan_changes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC-1
+     - The tilts needed at sf, tt and fs are -6.8e-4, -5.0e-4 and -3.6e-4 per kelvin. With about 0.56 C per 1e-4 per kelvin of tilt error, one fixed reference mix leaves about 0.9 C at both sf and fs, and fs keeps about 0.76 C even with its own tilt. A later accuracy row at fs could pass near 1.9 C while the ring term is five times its budget.
+     - serious
+     - The fix stays in the cell at build step 1. The sweep reports the residual with one common tilt chosen to minimise the worst corner (-4.33e-4 per kelvin, 1.17 C at sf) and each corner's own tilt, and fails its gate above 0.3 C at any corner.
+     - ``make sweep`` gate, through ``trim::gate`` and its tests in ``tests/test_trim.tcl`` (just inside and just past the limit, worst corner in both orders, missing and garbled corners). The gate fails now and is listed as ``plan:budget:ring_nonlinearity``.
+   * - PC-2
+     - The 30-stage rule does not hold the skewed line at 1,800 um2. A 15-stage NMOS-skew ring reaches 10 to 40 MHz at tt only with a weak-device L of about 5.8 to 13 um (69.8 MHz at L = 4 um), and an L = 8 um stage is about 73 um2, or 130 to 165 um2 with end dummies.
+     - serious
+     - The skewed line takes 73 um2 a stage in the running total. ``ltg_nskew`` and ``ltg_pskew`` are sized and laid out before their line is relied on, and carry no dummies, because their weak device is matched to no other device.
+     - ``hand/area.tcl`` with the 73 um2 estimate now, and the measured areas of ``ltg_nskew`` and ``ltg_pskew`` at build step 5 (``plan:cell:ltg_nskew``, ``plan:cell:ltg_pskew``).
+   * - PC-3
+     - A 6% margin is less than the per-line redraw rule lets through. Three lines each 19% over their estimates add about 1,300 um2 and put the macro near 20,080 um2 without any redraw. The ring check "15 x 255 um2 plus its routing" named no number.
+     - serious
+     - A running total replaces the per-line rule, with a redraw threshold of 18,000 um2. The ring check is 4,785 um2 a ring. Abutting ring stages merge their HV n-wells.
+     - ``tclsh hand/area.tcl`` and ``tests/test_area.tcl`` (17,999 and 18,001 um2, a measured figure in both orders, a missing or garbled report). The total is 19,250 um2 and is listed as ``plan:budget:area_total``.
+   * - PC-4
+     - The PTAT-mix fault's 2.3 C for one unit of four assumed half of the reference from the PTAT branch and a rising reference. With the falling reference (-5.0e-4 per kelvin) the PTAT share is about 0.2 to 0.4, and one unit of four leaves about 1.1 to 2.1 C, possibly under the 2.0 C row.
+     - moderate
+     - The fault's hand equation is redone with the real share before the fault is relied on. The mirror is not coarsened, and a fault that the design does not fail is listed as a miss.
+     - Build step 3, listed as ``plan:fault:ptat_mix``.
+   * - PC-5
+     - The change planned a new four-row layout before the linearity was fixed, although the sweep is step 1's gate before layout, and a new sizing moves the area again.
+     - moderate
+     - ``ltg_dcell`` is laid out again only after the sweep passes its gate, and its starving groups keep a dummy at each end of every row.
+     - The ``make sweep`` gate of PC-1. A layout-check case of a rotated starving group with one dummy missing comes with that layout.

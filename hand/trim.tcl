@@ -194,25 +194,60 @@ proc trim::tilt_residual {temps fsense grids i0 a} {
 # The tilt that gives the least largest residual, by golden section between
 # lo and hi (the largest of the absolute errors is convex in a).
 proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3}} {
+    return [common_tilt [list [list $temps $fsense $grids]] $i0 $lo $hi]
+}
+
+# Largest residual over several corners at tilt a; sets holds one
+# {temps fsense grids} a corner. Returns {err index}.
+proc trim::worst_residual {sets i0 a} {
+    if {![llength $sets]} {
+        error "trim: no corner data"
+    }
+    set worst -1.0
+    set index -1
+    set k 0
+    foreach set $sets {
+        if {[llength $set] != 3} {
+            error "trim: corner data '$set' is not {temps fsense grids}"
+        }
+        set err [dict get [tilt_residual {*}$set $i0 $a] err]
+        if {$err > $worst} {
+            set worst $err
+            set index $k
+        }
+        incr k
+    }
+    return [list $worst $index]
+}
+
+# The one tilt that gives the least largest residual over all corners of
+# sets, by golden section (a largest of convex functions is convex).
+proc trim::common_tilt {sets i0 {lo -2e-3} {hi 2e-3}} {
     numbers "tilt bound" [list $lo $hi]
     if {$hi <= $lo} {
         error "trim: tilt range $lo to $hi is empty"
+    }
+    if {![llength $sets]} {
+        error "trim: no corner data"
     }
 
     # keep every reference current inside its grid
     variable kelvin
     variable t_ref
-    foreach t $temps grid $grids {
-        set dt [expr {$t + $kelvin - $t_ref}]
-        if {abs($dt) < 1e-9 || [llength $grid] != 2} {
-            continue
+    foreach set $sets {
+        lassign $set temps fsense grids
+        foreach t $temps grid $grids {
+            set dt [expr {$t + $kelvin - $t_ref}]
+            if {abs($dt) < 1e-9 || [llength $grid] != 2} {
+                continue
+            }
+            set currents [lindex $grid 0]
+            numbers current $currents 1
+            set ends [list [expr {([tcl::mathfunc::min {*}$currents] / $i0 - 1) / $dt}] \
+                           [expr {([tcl::mathfunc::max {*}$currents] / $i0 - 1) / $dt}]]
+            set lo [expr {max($lo, [tcl::mathfunc::min {*}$ends])}]
+            set hi [expr {min($hi, [tcl::mathfunc::max {*}$ends])}]
         }
-        set currents [lindex $grid 0]
-        numbers current $currents 1
-        set ends [list [expr {([tcl::mathfunc::min {*}$currents] / $i0 - 1) / $dt}] \
-                       [expr {([tcl::mathfunc::max {*}$currents] / $i0 - 1) / $dt}]]
-        set lo [expr {max($lo, [tcl::mathfunc::min {*}$ends])}]
-        set hi [expr {min($hi, [tcl::mathfunc::max {*}$ends])}]
     }
     if {$hi <= $lo} {
         error "trim: the reference grids leave no tilt range"
@@ -220,20 +255,30 @@ proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3}} {
     set g [expr {(sqrt(5.0) - 1) / 2}]
     set a [expr {$hi - $g * ($hi - $lo)}]
     set b [expr {$lo + $g * ($hi - $lo)}]
-    set ea [dict get [tilt_residual $temps $fsense $grids $i0 $a] err]
-    set eb [dict get [tilt_residual $temps $fsense $grids $i0 $b] err]
+    set ea [lindex [worst_residual $sets $i0 $a] 0]
+    set eb [lindex [worst_residual $sets $i0 $b] 0]
     while {$hi - $lo > 1e-8} {
         if {$ea < $eb} {
             set hi $b; set b $a; set eb $ea
             set a [expr {$hi - $g * ($hi - $lo)}]
-            set ea [dict get [tilt_residual $temps $fsense $grids $i0 $a] err]
+            set ea [lindex [worst_residual $sets $i0 $a] 0]
         } else {
             set lo $a; set a $b; set ea $eb
             set b [expr {$lo + $g * ($hi - $lo)}]
-            set eb [dict get [tilt_residual $temps $fsense $grids $i0 $b] err]
+            set eb [lindex [worst_residual $sets $i0 $b] 0]
         }
     }
     return [expr {($lo + $hi) / 2}]
+}
+
+# Sweep gate: the residual with the common tilt must stay within limit at
+# every corner. Returns {pass tilt worst corner}.
+proc trim::gate {corners sets i0 limit} {
+    numbers limit $limit 1
+    same_length "corner name and corner data" $corners $sets
+    set tilt [common_tilt $sets $i0]
+    lassign [worst_residual $sets $i0 $tilt] worst index
+    return [list [expr {$worst <= $limit}] $tilt $worst [lindex $corners $index]]
 }
 
 package provide lovtherm::trim 1.0

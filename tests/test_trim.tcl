@@ -154,3 +154,46 @@ testlib::test "trim tilt fit refuses bad input" {
         trim::tilt_residual $temps [lrange $fs 0 4] $grids 2e-6 0
     }
 }
+
+# ------------------------------------------------------------------------------
+# Common tilt and sweep gate
+# ------------------------------------------------------------------------------
+
+testlib::test "trim common tilt balances two corners, both orders" {
+    set low  [tilt_case 1e-4]
+    set high [tilt_case 3e-4]
+    set a [trim::common_tilt [list $low $high] 2e-6]
+    testlib::expect_near "between" $a 2e-4 2e-5
+    lassign [trim::worst_residual [list $low $high] 2e-6 $a] e1 i1
+    lassign [trim::worst_residual [list $high $low] 2e-6 $a] e2 i2
+    testlib::expect_near "same worst" $e1 $e2 1e-9
+
+    # away from the balance point the worst corner is the far one, in either order
+    lassign [trim::worst_residual [list $low $high] 2e-6 1e-4] - index
+    testlib::expect "far corner first order" $index 1
+    lassign [trim::worst_residual [list $high $low] 2e-6 1e-4] - index
+    testlib::expect "far corner second order" $index 0
+}
+
+testlib::test "trim sweep gate: just inside and just past the limit" {
+    set sets [list [tilt_case 1e-4] [tilt_case 3e-4]]
+    lassign [trim::gate {ss fs} $sets 2e-6 10.0] pass tilt worst corner
+    testlib::expect "loose limit" $pass 1
+    if {$worst < 0.05} {
+        error "worst residual $worst C is too small to test the gate"
+    }
+    lassign [trim::gate {ss fs} $sets 2e-6 [expr {$worst * 1.001}]] pass
+    testlib::expect "just inside" $pass 1
+    lassign [trim::gate {ss fs} $sets 2e-6 [expr {$worst * 0.999}]] pass
+    testlib::expect "just past" $pass 0
+}
+
+testlib::test "trim sweep gate refuses missing or garbled corners" {
+    set sets [list [tilt_case 1e-4] [tilt_case 3e-4]]
+    testlib::expect_error "names" {differ in length} {trim::gate {ss} $sets 2e-6 0.3}
+    testlib::expect_error "none" {no corner data} {trim::gate {} {} 2e-6 0.3}
+    testlib::expect_error "garbled" {not \{temps fsense grids\}} {
+        trim::worst_residual [list [lrange [tilt_case 1e-4] 0 1]] 2e-6 0
+    }
+    testlib::expect_error "limit" {not a finite number} {trim::gate {ss fs} $sets 2e-6 x}
+}
