@@ -101,8 +101,8 @@ testlib::test "ring that does not oscillate gives 0" {
 # One point against ngspice
 # ------------------------------------------------------------------------------
 
-# tt, 27 C, 2 uA, 15 stages; the hand figure must be within a factor of 1.5
-testlib::test "hand ring frequency against ngspice" {
+# tt, 27 C, 2 uA, 15 stages; the hand figures must be within a factor of 1.5
+testlib::test "hand ring frequency and current against ngspice" {
     set cell [file join $root cells ltg_dcell ltg_dcell.spice]
     set hand [hand::cell_freq 15 2e-6 [ring::sizes $cell]]
     set deck [ring::deck -stages 15 -header [spice::corner_header tt] \
@@ -116,5 +116,13 @@ testlib::test "hand ring frequency against ngspice" {
     puts "     hand [format %.3f [expr {$hand / 1e6}]] MHz, ngspice [format %.3f [expr {$f / 1e6}]] MHz"
     if {$ratio > 1.5 || $ratio < 1 / 1.5} {
         error "hand $hand Hz and ngspice $f Hz differ by more than a factor of 1.5"
+    }
+
+    # ring current at the simulated frequency, 2 N C VDDA f
+    set iring [expr {[lindex [ring::points $log 1] 0 3] * 1e-6}]
+    set ihand [hand::ring_current 15 $f [hand::node_cap [ring::sizes $cell]] 3.3]
+    puts "     hand [format %.2f [expr {$ihand * 1e6}]] uA, ngspice [format %.2f [expr {$iring * 1e6}]] uA"
+    if {$iring <= 0 || $ihand / $iring > 1.5 || $ihand / $iring < 1 / 1.5} {
+        error "hand current $ihand A and ngspice $iring A differ by more than a factor of 1.5"
     }
 }
