@@ -26,7 +26,7 @@ set settings [dict create \
     -cell     [file join $root cells ltg_dcell ltg_dcell.spice] \
     -out      [file join $root build sweep] \
     -jobs     2 \
-    -options  ".option reltol=1e-4 trtol=1" \
+    -options  ".option reltol=1e-5 trtol=1" \
     -tmax     4e-9 \
     -skip     2 \
     -stepcheck 1 \
@@ -457,7 +457,6 @@ if {${-stepcheck}} {
     }
     close $fd
 }
-exit [expr {$ok ? 0 : 1}]
 
 # ------------------------------------------------------------------------------
 # Verdict
@@ -465,5 +464,5 @@ exit [expr {$ok ? 0 : 1}]
 
 if {!$gate_pass} {
     puts "dcell_sweep: the common-tilt gate fails"
-    exit 1
 }
+exit [expr {$ok && $gate_pass ? 0 : 1}]
