@@ -100,101 +100,74 @@ largest absolute difference between T_est and T over the six temperatures. The r
 constant (I_ref = I0) and then tilted, I_ref = I0 (1 + a (T - 300 K)), with
 the one tilt a that gives the least residual at tt applied unchanged at the
 other corners. The tilted reference frequency is interpolated in log-log
-through the three grid points nearest to the current. At tt the tilted
-currents are also simulated directly, which gave a residual of 0.143 C
-against 0.135 C from the interpolation, with an interpolation error of
-2.1e-5 in frequency.
+through the three grid points nearest to the current, and at tt the tilted
+currents are also simulated directly to bound that interpolation (Section 6).
 
-The sweep took 1,647 s of wall time on two cores, and 450 to 640 s for each
-corner (36 transients). The figures of Sections 1 and 3 to 6 come from
-``make sweep`` (``tclsh benches/dcell_sweep.tcl``). The attempts of
-Section 7 came from the same script on copies of the cell, with
-``-corners tt -grid "0.9 1.0 1.2" -i0 2e-6 -cell FILE``.
+The sweep at reltol 1e-5 took 1,345 s of wall time in five parallel workers, and 1,203 to 1,345 s for each corner (36 transients). The figures of Sections 1 and 4 to 6 come from ``tclsh benches/dcell_sweep.tcl -jobs 5 -options ".option reltol=1e-5 trtol=1"`` at commit 1910b0a (``make sweep`` runs the same with two workers, and reltol 1e-5 is now its default). The own tilts and the gate of Section 6 come from the same points, analysed again by ``tclsh benches/dcell_sweep.tcl -reuse 1 -stepcheck 0`` at commit 99ec6ee. An earlier sweep at reltol 1e-4 (1,647 s on two cores) gave residuals within 0.07 C of these. The attempts of Section 7 came from the same script on copies of the cell, with ``-corners tt -grid "0.9 1.0 1.2" -i0 2e-6 -cell FILE`` at reltol 1e-4.
 
 4. Step Check
 =============
 
-The transient runs with reltol = 1e-4, trtol = 1 and a largest step (tmax)
-of 4 ns. The local truncation error, not tmax, sets the step. Early probes
-with a step set by tmax alone converged only to first order, with the period
-moving 7% from 2 to 1 ns and 0.1% from 0.5 to 0.25 ns. The check at tt,
-27 C and I0 gives the following changes of frequency (printed by
-``make sweep``).
+The transient runs with reltol = 1e-5, trtol = 1 and a largest step (tmax) of 4 ns. The local truncation error, not tmax, sets the step. Early probes with a step set by tmax alone converged only to first order, with the period moving 7% from 2 to 1 ns and 0.1% from 0.5 to 0.25 ns. The check at tt, 27 C and I0 gives the following changes of frequency (printed by the sweep).
 
 ============== ====================== ====== ============ ========== ============
 Case           Options                tmax   f            Change     Run time
 ============== ====================== ====== ============ ========== ============
-base           reltol=1e-4 trtol=1    4 ns   5.591340 MHz            8.2 s per us
-tmax halved    reltol=1e-4 trtol=1    2 ns   5.591340 MHz 0          8.8 s per us
-reltol tenth   reltol=1e-5 trtol=1    4 ns   5.592860 MHz +2.7e-4    21.4 s per us
+base           reltol=1e-5 trtol=1    4 ns   5.592860 MHz            16.1 s per us
+tmax halved    reltol=1e-5 trtol=1    2 ns   5.592860 MHz 0          16.8 s per us
+reltol tenth   reltol=1e-6 trtol=1    4 ns   5.593060 MHz +3.6e-5    31.4 s per us
 ============== ====================== ====== ============ ========== ============
 
-Halving tmax leaves the frequency unchanged, because tmax does not set the
-step. The tolerance moves it by more than 1e-4, so the 1e-4 criterion is not
-met on the tolerance. Halving trtol stops the run with a timestep too small
-just after the kick, so it is not in the table. On the provisional sizes at
-2 uA, halving trtol at reltol 1e-5 moved the period by 4.9e-5, so reltol 1e-5
-would meet the criterion at about 2.6 times the run time. That sweep was not
-run, and the effect of the tolerance on the residual has not been measured.
+Cutting the tolerance tenfold moves the frequency by 3.6e-5, within the 1e-4 criterion of plan Section 7.5. At reltol 1e-4 the same cut moved it by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stops the run with a timestep too small just after the kick, so it is not in the table.
 
 5. Exponent
 ===========
 
-The exponent of f against I is the slope of a log-log fit over the five grid
-points at each temperature. The exponents are listed below (``make sweep``).
+The exponent of f against I is the slope of a log-log fit over the five grid points at each temperature. The exponents are listed below.
 
 ====== ======== ======== ======== ======== ======== ========
 Corner -40 C    0 C      27 C     50 C     100 C    125 C
 ====== ======== ======== ======== ======== ======== ========
-tt     0.930    0.919    0.911    0.905    0.892    0.885
-ss     0.934    0.929    0.922    0.916    0.901    0.894
-ff     0.919    0.909    0.901    0.896    0.883    0.877
-sf     0.913    0.898    0.888    0.881    0.866    0.858
-fs     0.973    0.972    0.974    0.966    0.946    0.935
+tt     0.930    0.919    0.912    0.906    0.892    0.885
+ss     0.935    0.930    0.922    0.916    0.902    0.894
+ff     0.920    0.909    0.902    0.896    0.884    0.877
+sf     0.914    0.899    0.889    0.882    0.866    0.858
+fs     0.974    0.972    0.975    0.966    0.947    0.936
 ====== ======== ======== ======== ======== ======== ========
 
-The exponent falls with temperature at every corner, by 0.04 to 0.06 from -40
-to 125 C. The 1.35 I0 point at ss and -40 C sits about 1e-3 below a smooth
-curve in log-log, which lowers the exponent there and does not enter the
-residual.
+The exponent falls with temperature at every corner, by 0.04 to 0.06 from -40 to 125 C.
 
 6. Residual After Trim
 ======================
 
-The tilt fitted at tt is a = -5.03e-4 per kelvin, so the reference current
-falls by 8.3% from -40 to 125 C. The residual after the two-point trim at 0
-and 100 C is given below for each corner (``make sweep``).
+The tilt fitted at tt is a = -5.05e-4 per kelvin, so the reference current falls by 8.3% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner.
 
 ========== ============ ============ ============ ======================================
 Corner     f at 27 C    Constant     Tilted       Signed error with the tilt at -40, 27,
            and I0       reference    reference    50 and 125 C
 ========== ============ ============ ============ ======================================
-tt         5.591 MHz    2.64 C       0.135 C      +0.135, -0.023, -0.002, -0.135
-ss         5.405 MHz    2.54 C       0.268 C      +0.248, -0.057, -0.031, -0.268
-ff         5.801 MHz    2.56 C       0.191 C      +0.191, +0.052, +0.046, -0.146
-sf         6.060 MHz    3.62 C       0.783 C      -0.783, +0.308, +0.397, -0.699
-fs         4.896 MHz    1.85 C       1.536 C      +1.536, -0.350, -0.222, -0.282
+tt         5.593 MHz    2.64 C       0.137 C      +0.137, -0.025, -0.009, -0.137
+ss         5.406 MHz    2.52 C       0.277 C      +0.277, -0.038, -0.006, -0.236
+ff         5.803 MHz    2.70 C       0.117 C      +0.071, -0.022, -0.003, -0.117
+sf         6.061 MHz    3.64 C       0.793 C      -0.793, +0.320, +0.430, -0.621
+fs         4.895 MHz    1.83 C       1.593 C      +1.593, -0.350, -0.235, -0.276
 ========== ============ ============ ============ ======================================
 
-The aim of 0.3 C with the tt tilt is met at tt, ss and ff and missed at sf
-(0.78 C) and fs (1.54 C). The skewed corners move the exponent in opposite
-directions (sf lower, fs higher), so a tilt fitted at tt does not fit them.
-The tilt that each corner would need on its own, and the residual it leaves,
-are listed below. These figures come from the swept points through the
-procedures of ``hand/trim.tcl`` and are not printed by ``make sweep``.
+At tt the tilted currents were also simulated directly, which gave a residual of 0.147 C against 0.137 C from the interpolation, with an interpolation error of 2.3e-5 in frequency.
+
+The aim of 0.3 C with the tt tilt is met at tt, ss and ff and missed at sf (0.79 C) and fs (1.59 C). The skewed corners move the exponent in opposite directions (sf lower, fs higher), so a tilt fitted at tt does not fit them. The tilt that each corner would need on its own, and the residual it leaves, are listed below.
 
 ====== ============ ===========
 Corner Own tilt a   Residual
 ====== ============ ===========
-tt     -5.03e-4/K   0.135 C
-ss     -5.05e-4/K   0.261 C
-ff     -4.98e-4/K   0.163 C
-sf     -6.75e-4/K   0.146 C
-fs     -3.56e-4/K   0.756 C
+tt     -5.05e-4/K   0.137 C
+ss     -5.00e-4/K   0.252 C
+ff     -5.10e-4/K   0.100 C
+sf     -6.68e-4/K   0.093 C
+fs     -3.49e-4/K   0.771 C
 ====== ============ ===========
 
-One tilt per corner would therefore meet the aim everywhere except at fs, and
-the miss at sf comes from the spread of the needed tilt between corners.
+One tilt per corner would therefore meet the aim everywhere except at fs, and the miss at sf comes from the spread of the needed tilt between corners. The sweep's gate takes the one common tilt that gives the least largest residual over the five corners. It is -4.30e-4 per kelvin and leaves 1.20 C at fs, so the gate fails against 0.3 C and ``make sweep`` exits non-zero.
 
 7. Sizing Attempts
 ==================
@@ -237,11 +210,6 @@ gave the lowest residual with the tilt, and B was chosen.
 8. Limits
 =========
 
-* The aim of 0.3 C with the tt tilt is missed at sf (0.78 C) and fs
-  (1.54 C). A wider XMNS (attempt G) made sf worse. The topology is kept,
-  and the spread of the needed tilt between sf and fs is the open point for
-  the reference mix of the bias core.
-* The frequency is read from rise 2. The attempt G needed four periods to
-  settle at sf, so a cell with a slower start needs ``-skip 4``.
-* The residuals are for the schematic without layout parasitics, with ideal
-  currents and with the bias mirror of Section 3.
+* The aim of 0.3 C is missed at sf (0.79 C) and fs (1.59 C) with the tt tilt, and at fs (1.20 C) with the best common tilt. A wider XMNS (attempt G) made sf worse. The topology is kept, and the ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``).
+* The frequency is read from rise 2. The attempt G needed four periods to settle at sf, so a cell with a slower start needs ``-skip 4``.
+* The residuals are for the schematic without layout parasitics, with ideal currents and with the bias mirror of Section 3.
