@@ -31,6 +31,7 @@ set settings [dict create \
     -skip     2 \
     -stepcheck 1 \
     -reuse    0 \
+    -report   0 \
     -worker   "" \
     -points   ""]
 foreach {key value} $argv {
@@ -137,6 +138,9 @@ proc launch {} {
     while {$running < [dict get $settings -jobs] && [llength $queue]} {
         set corner [lindex $queue 0]
         set queue [lrange $queue 1 end]
+        if {[dict get $settings -report]} {
+            continue
+        }
         if {[dict get $settings -reuse] && [file exists [file join $out $corner.txt]]} {
             puts "reused $corner"
             continue
@@ -187,20 +191,32 @@ if {[llength $failed]} {
 # Exponent, residual and tilt
 # ------------------------------------------------------------------------------
 
+# Reads a worker's file: "# corner NAME, SECONDS s", other comment lines,
+# and one "TEMP CURRENT F_MHZ IRING_UA" line a point. Anything else fails.
 proc read_corner {path} {
+    if {![file exists $path]} {
+        error "no result file $path"
+    }
     set fd [open $path]
     set data {}
-    set seconds 0
+    set seconds ""
     foreach line [split [read $fd] \n] {
         if {[regexp {^# corner \S+, ([0-9.]+) s} $line -> seconds]} {
             continue
         }
-        if {[string trim $line] eq ""} {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
             continue
+        }
+        if {[llength $line] != 4 || [lsearch -not [lmap v $line {string is double -strict $v}] 1] >= 0} {
+            close $fd
+            error "unreadable line in $path: '$line'"
         }
         lappend data $line
     }
     close $fd
+    if {$seconds eq "" || ![llength $data]} {
+        error "no corner header or no points in $path"
+    }
     return [list $data $seconds]
 }
 
@@ -239,20 +255,25 @@ proc analyse {data} {
     return $result
 }
 
+# {temps fsense grids} of one analysed corner, as trim::common_tilt takes it
+proc corner_set {an} {
+    global -temps
+    return [list ${-temps} [lmap t ${-temps} {dict get $an $t fs}] \
+        [lmap t ${-temps} {dict get $an $t grid}]]
+}
+
 proc residual_at {an a} {
-    global -temps -i0
-    set fs {}
-    set grids {}
-    foreach t ${-temps} {
-        lappend fs [dict get $an $t fs]
-        lappend grids [dict get $an $t grid]
-    }
-    return [trim::tilt_residual ${-temps} $fs $grids ${-i0} $a]
+    global -i0
+    return [trim::tilt_residual {*}[corner_set $an] ${-i0} $a]
 }
 
 set corners {}
 foreach corner ${-corners} {
-    lassign [read_corner [file join $out $corner.txt]] data seconds
+    if {[catch {read_corner [file join $out $corner.txt]} result]} {
+        puts "dcell_sweep: $corner: $result"
+        exit 1
+    }
+    lassign $result data seconds
     dict set corners $corner data $data
     dict set corners $corner seconds $seconds
     if {[catch {analyse $data} an]} {
@@ -267,14 +288,7 @@ foreach corner ${-corners} {
 set fitcorner [expr {"tt" in ${-corners} ? "tt" : [lindex ${-corners} 0]}]
 set tilt ""
 if {[dict get $corners $fitcorner an] ne ""} {
-    set an [dict get $corners $fitcorner an]
-    set fs {}
-    set grids {}
-    foreach t ${-temps} {
-        lappend fs [dict get $an $t fs]
-        lappend grids [dict get $an $t grid]
-    }
-    set tilt [trim::fit_tilt ${-temps} $fs $grids ${-i0}]
+    set tilt [trim::fit_tilt {*}[corner_set [dict get $corners $fitcorner an]] ${-i0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -313,13 +327,7 @@ foreach corner ${-corners} {
     }
 
     # the tilt this corner alone would need, for comparison only
-    set fsl {}
-    set grids {}
-    foreach t ${-temps} {
-        lappend fsl [dict get $an $t fs]
-        lappend grids [dict get $an $t grid]
-    }
-    set own [trim::fit_tilt ${-temps} $fsl $grids ${-i0}]
+    set own [trim::fit_tilt {*}[corner_set $an] ${-i0}]
     set ro [residual_at $an $own]
     lappend report [format "%-6s %8.4f %8.3f %8.4f %8.4f %8.3f %9.3f %9s %8.1f %11.3e %9.3f" \
         $corner $f27 $i27 [tcl::mathfunc::min {*}$exps] [tcl::mathfunc::max {*}$exps] \
@@ -368,8 +376,7 @@ foreach corner ${-corners} {
         continue
     }
     lappend names $corner
-    lappend sets [list ${-temps} [lmap t ${-temps} {dict get $an $t fs}] \
-        [lmap t ${-temps} {dict get $an $t grid}]]
+    lappend sets [corner_set $an]
 }
 lappend report ""
 if {[llength $names] != [llength ${-corners}]} {

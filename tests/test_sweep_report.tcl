@@ -1,0 +1,88 @@
+# ==============================================================================
+# test_sweep_report.tcl : report and gate of the f(I, T) sweep
+# ==============================================================================
+
+namespace eval sweeptest {
+    variable script [file join $root benches dcell_sweep.tcl]
+    variable cases  [file join $root tests cases sweep]
+}
+
+# Runs the sweep's report on the result files of dir; returns {status output}.
+proc sweeptest::report {dir args} {
+    variable script
+    set status [catch {
+        exec [info nameofexecutable] $script -report 1 -stepcheck 0 -out $dir {*}$args 2>@1
+    } output]
+    return [list $status $output]
+}
+
+# fresh copy of the committed sweep results
+proc sweeptest::copy {name} {
+    variable cases
+    set dir [file join $::root build tests sweep $name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach file [glob -directory $cases *.txt] {
+        file copy $file $dir
+    }
+    return $dir
+}
+
+# A ring with f = k I exactly: D is T / 300 K and every residual is zero.
+proc sweeptest::linear {name} {
+    set dir [file join $::root build tests sweep $name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach corner {tt ss ff sf fs} k {2.2 2.1 2.3 2.4 2.0} {
+        set fd [open [file join $dir $corner.txt] w]
+        puts $fd "# corner $corner, 1.0 s"
+        foreach t {-40 0 27 50 100 125} {
+            foreach i [list 1.875e-6 2.25e-6 2.5e-6 3e-6 3.375e-6 [trim::sense_current 2.5e-6 $t]] {
+                puts $fd "$t $i [expr {$k * $i * 1e6}] 10.0"
+            }
+        }
+        close $fd
+    }
+    return $dir
+}
+
+source [file join $root hand trim.tcl]
+
+testlib::test "sweep report: committed results fail the gate at fs" {
+    lassign [sweeptest::report [sweeptest::copy real]] status output
+    testlib::expect "status" $status 1
+    if {![regexp {gate: common tilt (\S+) per K, worst residual (\S+) C at (\S+), FAIL} $output -> tilt worst corner]} {
+        error "no failing gate line in:\n$output"
+    }
+    testlib::expect "corner" $corner fs
+    testlib::expect_near "worst" $worst 1.201 0.002
+    if {![regexp -line {^tt\s+5\.5929\s+\S+\s+\S+\s+\S+\s+2\.644\s+0\.137} $output]} {
+        error "tt line differs from the recorded sweep:\n$output"
+    }
+}
+
+testlib::test "sweep report: a linear ring passes the gate" {
+    lassign [sweeptest::report [sweeptest::linear linear]] status output
+    testlib::expect "status" $status 0
+    if {![regexp {worst residual 0\.000 C at \S+, PASS} $output]} {
+        error "no passing gate line in:\n$output"
+    }
+}
+
+testlib::test "sweep report: a garbled corner file fails" {
+    set dir [sweeptest::copy garbled]
+    set fd [open [file join $dir sf.txt] a]
+    puts $fd "27 2.5e-6 six 13.0"
+    close $fd
+    lassign [sweeptest::report $dir] status output
+    testlib::expect "status" $status 1
+    testlib::expect "message" [regexp {sf: unreadable line} $output] 1
+}
+
+testlib::test "sweep report: a missing corner file fails" {
+    set dir [sweeptest::copy missing]
+    file delete [file join $dir ff.txt]
+    lassign [sweeptest::report $dir] status output
+    testlib::expect "status" $status 1
+    testlib::expect "message" [regexp {ff: no result file} $output] 1
+}
