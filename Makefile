@@ -31,7 +31,7 @@ layout: $(GDSS)
 
 # one Magic run writes the .mag, the GDS and the LEF
 .SECONDEXPANSION:
-build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice lib/tech.tcl lib/layout.tcl
+build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.spice lib/tech.tcl lib/layout.tcl lib/schematic.tcl
 	@mkdir -p build/mag build/gds build/lef build/log
 	cd build/mag && $(MAGIC) ../../cells/$*/$*.tcl > ../log/$*.layout.log 2>&1 </dev/null \
 	  || { tail -40 ../log/$*.layout.log; exit 1; }

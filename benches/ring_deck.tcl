@@ -6,33 +6,17 @@ namespace eval ring {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 }
+source [file join $ring::root lib schematic.tcl]
 
 # ------------------------------------------------------------------------------
 # Device sizes from the cell schematic
 # ------------------------------------------------------------------------------
 
-# Returns a dict NAME -> {w W l L} for every X line of a subckt file.
-proc ring::sizes {path} {
-    if {![file exists $path]} {
-        error "ring::sizes: no file $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+# Returns a dict NAME -> {w W l L} for every device of the cell's subckt.
+proc ring::sizes {path {name ltg_dcell}} {
     set result {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*(X\S+)\s} $line -> name]} {
-            continue
-        }
-        if {![regexp -nocase {\sw=([0-9.eE+-]+)} $line -> w]
-            || ![regexp -nocase {\sl=([0-9.eE+-]+)} $line -> l]
-            || ![string is double -strict $w] || ![string is double -strict $l]} {
-            error "ring::sizes: no w= and l= on line '$line'"
-        }
-        dict set result [string toupper $name] [list w $w l $l]
-    }
-    if {![dict size $result]} {
-        error "ring::sizes: no devices in $path"
+    dict for {inst device} [schematic::devices $path $name] {
+        dict set result [string toupper $inst] [list w [dict get $device w] l [dict get $device l]]
     }
     return $result
 }

@@ -22,6 +22,7 @@
 # Units: every coordinate here is in um, rounded to the 5 nm grid on paint.
 
 source [file join [file dirname [info script]] tech.tcl]
+source [file join [file dirname [info script]] schematic.tcl]
 
 namespace eval layout {
     variable scale   200
@@ -162,57 +163,6 @@ proc layout::via1 {x y} {
     paint_at metal1 $x $y [expr {$v + 2 * $d}] $v
     paint_at metal2 $x $y $v [expr {$v + 2 * $d}]
     paint_at via1 $x $y $v $v
-}
-
-# ------------------------------------------------------------------------------
-# Schematic devices
-# ------------------------------------------------------------------------------
-
-# Returns {name {d g s b model w l} ...} for the X lines of one subckt.
-proc layout::read_subckt {path name} {
-    if {![file readable $path]} {
-        error "layout::read_subckt: cannot read '$path'"
-    }
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
-    set inside 0
-    set devices {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
-            set inside [expr {$found eq $name}]
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^x} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 6} {
-            error "layout::read_subckt: short device line '$line'"
-        }
-        lassign $words inst d g s b model
-        set params {}
-        foreach word [lrange $words 6 end] {
-            if {![regexp -nocase {^(w|l)=([0-9.eE+-]+)u?$} $word -> key value]} {
-                continue
-            }
-            dict set params [string tolower $key] [expr {double($value)}]
-        }
-        if {![dict exists $params w] || ![dict exists $params l]} {
-            error "layout::read_subckt: no w= or l= in '$line'"
-        }
-        dict set devices $inst [dict create d $d g $g s $s b $b model $model \
-                                    w [dict get $params w] l [dict get $params l]]
-    }
-    if {![dict size $devices]} {
-        error "layout::read_subckt: no devices of $name in '$path'"
-    }
-    return $devices
 }
 
 # ------------------------------------------------------------------------------

@@ -85,7 +85,7 @@ testlib::test "ring points reader" {
 
 testlib::test "ring sizes reader refuses a line without w and l" {
     set path [file join $root tests cases dcell_no_l.spice]
-    testlib::expect_error "no l" {no w= and l=} {ring::sizes $path}
+    testlib::expect_error "no l" {no w= or l=} {ring::sizes $path}
 }
 
 # A straight wrap-around leaves the differential loop non-inverting, so the

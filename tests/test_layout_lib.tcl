@@ -20,7 +20,7 @@ set spice [file join $root cells ltg_dcell ltg_dcell.spice]
 # ------------------------------------------------------------------------------
 
 testlib::test "layout reads every device of the delay cell" {
-    set devices [layout::read_subckt $spice ltg_dcell]
+    set devices [schematic::devices $spice ltg_dcell]
     testlib::expect "count" [dict size $devices] 12
     testlib::expect "XMNS gate" [dict get $devices XMNS g] VBN
     testlib::expect "XMPS model" [dict get $devices XMPS model] sky130_fd_pr__pfet_g5v0d10v5
@@ -32,25 +32,25 @@ testlib::test "layout reads every device of the delay cell" {
 
 testlib::test "layout reader refuses a missing file" {
     testlib::expect_error "missing" {cannot read} {
-        layout::read_subckt [file join $cases no_such.spice] ltg_dcell
+        schematic::devices [file join $cases no_such.spice] ltg_dcell
     }
 }
 
 testlib::test "layout reader refuses a device without w" {
     testlib::expect_error "no w" {no w= or l=} {
-        layout::read_subckt [file join $cases dcell_no_w.spice] ltg_dcell
+        schematic::devices [file join $cases dcell_no_w.spice] ltg_dcell
     }
 }
 
 testlib::test "layout reader refuses a cut device line" {
     testlib::expect_error "short" {short device line} {
-        layout::read_subckt [file join $cases dcell_short_line.spice] ltg_dcell
+        schematic::devices [file join $cases dcell_short_line.spice] ltg_dcell
     }
 }
 
 testlib::test "layout reader refuses a file without the subckt" {
     testlib::expect_error "other" {no devices of nokit_cell} {
-        layout::read_subckt $spice nokit_cell
+        schematic::devices $spice nokit_cell
     }
 }
 

@@ -14,7 +14,7 @@ set started   [::tcl::clock::milliseconds]
 # Devices from the schematic
 # ------------------------------------------------------------------------------
 
-set schematic [layout::read_subckt [file join $here $cell.spice] $cell]
+set schematic [schematic::devices [file join $here $cell.spice] $cell]
 
 set wmax 1.0
 set models {

@@ -1,0 +1,52 @@
+# ==============================================================================
+# schematic.tcl : device list of a subckt in a SPICE schematic
+# ==============================================================================
+
+namespace eval schematic {}
+
+# Returns {name {d g s b model w l} ...} for the X lines of one subckt.
+proc schematic::devices {path name} {
+    if {![file readable $path]} {
+        error "schematic::devices: cannot read '$path'"
+    }
+    set fd [open $path]
+    set lines [split [read $fd] \n]
+    close $fd
+    set inside 0
+    set devices {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
+            set inside [expr {$found eq $name}]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 6} {
+            error "schematic::devices: short device line '$line'"
+        }
+        lassign $words inst d g s b model
+        set params {}
+        foreach word [lrange $words 6 end] {
+            if {![regexp -nocase {^(w|l)=([0-9.eE+-]+)u?$} $word -> key value]} {
+                continue
+            }
+            dict set params [string tolower $key] [expr {double($value)}]
+        }
+        if {![dict exists $params w] || ![dict exists $params l]} {
+            error "schematic::devices: no w= or l= in '$line'"
+        }
+        dict set devices $inst [dict create d $d g $g s $s b $b model $model \
+                                    w [dict get $params w] l [dict get $params l]]
+    }
+    if {![dict size $devices]} {
+        error "schematic::devices: no devices of $name in '$path'"
+    }
+    return $devices
+}
