@@ -70,7 +70,7 @@ testlib::test "ring deck refuses bad input" {
     testlib::expect_error "garbled"    {not \{temp current\}} {ring::deck -header "*" -points {{27}}}
     testlib::expect_error "option"     {unknown option} {ring::deck -header "*" -nokit 1}
     testlib::expect_error "wrap"       {crossed or straight} {ring::deck -header "*" -wrap twisted}
-    testlib::expect_error "no cell"    {no file} {ring::deck -header "*" -cell /nonexistent.spice}
+    testlib::expect_error "no cell"    {cannot read} {ring::deck -header "*" -cell /nonexistent.spice}
 }
 
 testlib::test "ring points reader" {
