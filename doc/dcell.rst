@@ -14,21 +14,21 @@ The devices are sized as follows (W and L in um, ``cells/ltg_dcell/ltg_dcell.spi
 ====== =============== ====== ====== =====================
 Device Role            W      L      Gate
 ====== =============== ====== ====== =====================
-XMPS   PMOS starving   1      4      VBP
-XMNS   NMOS starving   0.5    4      VBN
+XMPS   PMOS starving   2      2      VBP
+XMNS   NMOS starving   1      2      VBN
 XMPE   PMOS enable     2      0.5    ENB
 XMNE   NMOS enable     1      0.5    EN
-XMP1   main inverter   4      0.5    INP, drives OUTN
-XMN1   main inverter   2      0.5    INP, drives OUTN
-XMP2   main inverter   4      0.5    INN, drives OUTP
-XMN2   main inverter   2      0.5    INN, drives OUTP
+XMP1   main inverter   3      0.5    INP, drives OUTN
+XMN1   main inverter   3      0.5    INP, drives OUTN
+XMP2   main inverter   3      0.5    INN, drives OUTP
+XMN2   main inverter   3      0.5    INN, drives OUTP
 XMP3   latch           0.42   2      OUTP, drives OUTN
 XMN3   latch           0.42   2      OUTP, drives OUTN
 XMP4   latch           0.42   2      OUTN, drives OUTP
 XMN4   latch           0.42   2      OUTN, drives OUTP
 ====== =============== ====== ====== =====================
 
-The long, narrow starving devices hold their current as the virtual rails move, and the inner devices are strong against them, which keeps f close to proportional to I (Section 4). The starving devices are also the long-channel headers and footers that hold VDDA off in power-down.
+The inner devices are strong against the starving devices, which keeps f close to proportional to I, and main inverters of equal P and N width keep the exponent of f against I alike at the skewed corners. The starving devices run at a low saturation voltage (W/L of 1 and 0.5 at L = 2 um), which keeps the tilt that each corner needs close to the others (Section 4). They are also the long-channel headers and footers that hold VDDA off in power-down.
 
 2. Pins
 =======
@@ -38,7 +38,7 @@ Every pin is on met1, centred on a met1 track of the kit's technology LEF. The b
 ======= ========= ============================= =================================
 Pin     Direction Position                      Function
 ======= ========= ============================= =================================
-INP     input     y = 3.57 um, x 17.55-19.71 um positive input
+INP     input     y = 3.57 um, x 11.57-14.65 um positive input
 INN     input     y = 3.91 um                   negative input
 OUTP    output    y = 4.25 um                   positive output
 OUTN    output    y = 4.59 um                   negative output
@@ -53,21 +53,21 @@ VSS     ground    met1 rail, y 0-0.34 um        ground
 3. Operating Point
 ==================
 
-The nominal starving current is I0 = 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents and the bias branch not counted (run ``tclsh benches/dcell_sweep.tcl -jobs 5 -options ".option reltol=1e-5 trtol=1"``, commit 1910b0a).
+The nominal starving current is I0 = 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents and the bias branch not counted (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit 1a7b11e).
 
-====== =========== ===========
+====== =========== ============
 Corner Frequency   Ring current
-====== =========== ===========
-tt     5.593 MHz   12.30 uA
-ss     5.406 MHz   11.58 uA
-ff     5.803 MHz   13.11 uA
-sf     6.061 MHz   13.19 uA
-fs     4.895 MHz   11.12 uA
-====== =========== ===========
+====== =========== ============
+tt     5.599 MHz   12.61 uA
+ss     5.466 MHz   11.95 uA
+ff     5.760 MHz   13.37 uA
+sf     5.780 MHz   13.18 uA
+fs     5.456 MHz   12.25 uA
+====== =========== ============
 
-The tt frequency lies in the plan's 5 to 10 MHz band for the sensing ring at 27 C. The ring draws about 4.9 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing.
+The tt frequency lies in the plan's 5 to 10 MHz band for the sensing ring at 27 C. The ring draws about 5.0 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep is 19.9 uA, at ff, 125 C and 1.35 I0.
 
-The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the device sizes and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.44 MHz and 9.0 uA at 2 uA, tt and 27 C, against 4.56 MHz and 10.1 uA from ngspice. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
+The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the device sizes and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.37 MHz and 9.15 uA at 2 uA, tt and 27 C, against 4.54 MHz and 10.27 uA from ngspice. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
 
 4. Linearity and Residual After Trim
 ====================================
@@ -76,37 +76,37 @@ A 15-stage ring of the cell was swept before layout from 0.75 to 1.35 times I0 a
 
 ====== =============== ========== ============ ============ =========
 Corner Exponent,       Constant   tt tilt      Own tilt     Own
-       least, greatest reference  -5.05e-4/K   per K        residual
+       least, greatest reference  -5.64e-4/K   per K        residual
 ====== =============== ========== ============ ============ =========
-tt     0.885, 0.930    2.64 C     0.137 C      -5.05e-4     0.137 C
-ss     0.894, 0.935    2.52 C     0.277 C      -5.00e-4     0.252 C
-ff     0.877, 0.920    2.70 C     0.117 C      -5.10e-4     0.100 C
-sf     0.858, 0.914    3.64 C     0.793 C      -6.68e-4     0.093 C
-fs     0.936, 0.975    1.83 C     1.593 C      -3.49e-4     0.771 C
+tt     0.899, 0.955    3.07 C     0.122 C      -5.64e-4     0.122 C
+ss     0.902, 0.956    2.92 C     0.261 C      -5.44e-4     0.151 C
+ff     0.896, 0.954    3.18 C     0.197 C      -5.84e-4     0.132 C
+sf     0.905, 0.969    3.29 C     0.470 C      -6.23e-4     0.278 C
+fs     0.895, 0.947    2.84 C     0.305 C      -5.32e-4     0.134 C
 ====== =============== ========== ============ ============ =========
 
-The aim of 0.3 C with one tilt fitted at tt is met at tt, ss and ff and missed at sf (0.79 C) and fs (1.59 C). The best common tilt over the five corners is -4.30e-4 per kelvin and leaves 1.20 C at fs, so the sweep's gate fails and the ring term stays open in ``signoff/pending``. The own-tilt columns and the gate come from the same points, analysed again with ``tclsh benches/dcell_sweep.tcl -reuse 1 -stepcheck 0`` at commit 99ec6ee. The review of the plan changes (``doc/design_review.rst``, PC-1) explains why one reference mix cannot fix both skewed corners.
+The aim of 0.3 C with one tilt fitted at tt is met at tt, ss and ff and missed at sf (0.47 C) and, narrowly, at fs (0.305 C). Each corner with its own tilt stays under 0.3 C, and the best common tilt over the five corners (-5.83e-4 per kelvin) leaves 0.41 C at sf, so the sweep's gate fails and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs and 1.20 C with the best common tilt.
 
-At tt, 27 C and I0 the frequency does not move when the largest step is halved, because the tolerances set the step, and moves by 3.6e-5 when reltol is cut from 1e-5 to 1e-6. The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion. At reltol 1e-4 the same check moved the frequency by 2.7e-4, and the residuals of that earlier sweep differ from the table above by at most 0.07 C.
+At tt, 27 C and I0 the frequency does not move when the largest step is halved, because the tolerances set the step, and moves by 5.4e-6 when reltol is cut from 1e-5 to 1e-6. The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
 
 5. Layout
 =========
 
 The cell is drawn by ``cells/ltg_dcell/ltg_dcell.tcl`` in Magic from the sizes in its schematic, which the generator reads at build time. It is three ``unithd`` rows high, with the VSS rail on met1 along the bottom edge and VDDA along the top. The NMOS devices sit in a closed p+ ring tied to VSS, and the PMOS devices in an HV n-well inside a closed n+ ring tied to VDDA. The n-well and HVI keep 1.0 um from every edge, and the LEF carries that keep-out as OBS on met3 to met5. The starving devices form the matched groups ``starve_n`` and ``starve_p``, each with a dummy of the same size at both ends. Devices wider than 1.0 um are drawn as 1.0 um fingers, because the keep-out and both rings leave no room for wider ones in three rows.
 
-The size and area are given below (run ``make views`` and ``signoff run signoff/lovtherm.toml``, commit 99ec6ee).
+The size and area are given below (run ``make views`` and ``signoff run signoff/lovtherm.toml``, commit 1a7b11e).
 
 =============== ===================================
 Quantity        Value
 =============== ===================================
-width           31.28 um (68 sites)
+width           25.76 um (56 sites)
 height          8.16 um (3 rows)
-area            255.2 um2 (figure ``ltg_dcell.area_um2``)
+area            210.2 um2 (figure ``ltg_dcell.area_um2``)
 plan line       150 um2 (plan Section 4.5)
-wiring          38.0 fF (figure ``ltg_dcell.wiring_fF``)
+wiring          46.6 fF (figure ``ltg_dcell.wiring_fF``)
 =============== ===================================
 
-The cell is 70% over its plan line, mostly because of the 4 um starving devices and their dummies, which take about 14 um of each row. The estimate was redrawn with a running total in ``doc/plan_changes.rst``, and its review is in ``doc/design_review.rst``.
+The cell is 40% over its plan line, because the keep-out and both rings leave room for 1.0 um fingers only, and the starving groups with their dummies take 7.6 um of the NMOS row and 9.4 um of the PMOS row. The estimate was redrawn with a running total in ``doc/plan_changes.rst``, and its review is in ``doc/design_review.rst``.
 
 6. Sign-off
 ===========
@@ -121,7 +121,7 @@ The cell is 70% over its plan line, mostly because of the 4 um starving devices 
 7. Run Time
 ===========
 
-The run times below were measured on this machine (8 cores, commit 99ec6ee for the sign-off run).
+The run times below were measured on this machine (8 cores, commit 1a7b11e for the sign-off run and the sweep).
 
 ======================================= ============ ===============================
 Run                                     Wall time    Notes
@@ -130,7 +130,7 @@ Run                                     Wall time    Notes
 ``signoff run signoff/lovtherm.toml``   15 s         drc, lvs, pex, lef, two faults
 ``tclsh tests/run.tcl``                 about 50 s   own tests, about one core
 ``.ci/run`` on a clean clone            66 s         views, sign-off and own tests
-``make sweep`` at reltol 1e-5           1,345 s      five workers, outside CI
+``make sweep`` at reltol 1e-5           1,839 s      five workers, outside CI
 ======================================= ============ ===============================
 
-A sweep point costs about 16 s per simulated us at reltol 1e-5 against 8 s at reltol 1e-4, so a whole sweep on two cores takes about 50 minutes, and it is kept out of CI.
+A sweep point costs about 21 s per simulated us at reltol 1e-5, about 2.5 times as much as at reltol 1e-4, so a whole sweep on two cores takes about 75 minutes, and it is kept out of CI.

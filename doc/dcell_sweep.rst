@@ -15,19 +15,19 @@ rails vtop and vbot through the enable switches. Two main inverters
 OUTN sit on those rails. The topology is fixed, and only W and L were sized.
 
 The cell is sized as follows (``cells/ltg_dcell/ltg_dcell.spice``, W and L in
-um, every device a single finger).
+um).
 
 ====== ============== ====== ====== ==============================
 Device Role           W      L      Note
 ====== ============== ====== ====== ==============================
-XMPS   PMOS starving  1      4      long L, mirrors the bias diode
-XMNS   NMOS starving  0.5    4      long L, mirrors the bias diode
+XMPS   PMOS starving  2      2      mirrors the bias diode
+XMNS   NMOS starving  1      2      mirrors the bias diode
 XMPE   PMOS enable    2      0.5    gate ENB
 XMNE   NMOS enable    1      0.5    gate EN
-XMP1   main inverter  4      0.5    INP to OUTN
-XMN1   main inverter  2      0.5    INP to OUTN
-XMP2   main inverter  4      0.5    INN to OUTP
-XMN2   main inverter  2      0.5    INN to OUTP
+XMP1   main inverter  3      0.5    INP to OUTN
+XMN1   main inverter  3      0.5    INP to OUTN
+XMP2   main inverter  3      0.5    INN to OUTP
+XMN2   main inverter  3      0.5    INN to OUTP
 XMP3   latch          0.42   2      OUTP to OUTN
 XMN3   latch          0.42   2      OUTP to OUTN
 XMP4   latch          0.42   2      OUTN to OUTP
@@ -35,10 +35,10 @@ XMN4   latch          0.42   2      OUTN to OUTP
 ====== ============== ====== ====== ==============================
 
 The total gate area is 16.9 um2 per cell. The nominal starving current I0 is
-2.5 uA. At tt and 27 C the 15-stage ring then runs at 5.59 MHz and draws
-12.3 uA from VDDA (ring only, bias branch excluded). The largest ring current
-of the sweep is 18.7 uA at ff and 125 C with the sensing current (3.32 uA),
-and 19.0 uA at 1.35 I0.
+2.5 uA. At tt and 27 C the 15-stage ring then runs at 5.60 MHz and draws
+12.6 uA from VDDA (ring only, bias branch excluded). The largest ring current
+of the sweep is 19.6 uA at ff and 125 C with the sensing current (3.32 uA),
+and 19.9 uA at 1.35 I0.
 
 Each stage is non-inverting from (INP, INN) to (OUTP, OUTN), so a ring is
 closed with the wrap-around crossed (last OUTP to first INN, last OUTN to
@@ -70,10 +70,12 @@ drain junction           0              ad = as = 0 at schematic level
 swing V                  0.75 V         thick-oxide threshold
 ======================== ============== =====================================
 
-For the chosen sizes C is 20.0 fF, and the equation gives 4.44 MHz at 2 uA
-for 15 stages. ngspice gives 4.56 MHz at tt and 27 C, a ratio of 0.97. The
-test ``hand ring frequency against ngspice`` in ``tests/test_hand_ring.tcl``
-fails when the two differ by more than a factor of 1.5.
+For the chosen sizes C is 20.4 fF, and the equation gives 4.37 MHz at 2 uA
+for 15 stages. ngspice gives 4.54 MHz at tt and 27 C, a ratio of 0.96. The
+ring current 2 N C VDDA f gives 9.15 uA against 10.27 uA from ngspice. The
+test ``hand ring frequency and current against ngspice`` in
+``tests/test_hand_ring.tcl`` fails when either pair differs by more than a
+factor of 1.5.
 
 3. Sweep
 ========
@@ -103,7 +105,7 @@ other corners. The tilted reference frequency is interpolated in log-log
 through the three grid points nearest to the current, and at tt the tilted
 currents are also simulated directly to bound that interpolation (Section 6).
 
-The sweep at reltol 1e-5 took 1,345 s of wall time in five parallel workers, and 1,203 to 1,345 s for each corner (36 transients). The figures of Sections 1 and 4 to 6 come from ``tclsh benches/dcell_sweep.tcl -jobs 5 -options ".option reltol=1e-5 trtol=1"`` at commit 1910b0a (``make sweep`` runs the same with two workers, and reltol 1e-5 is now its default). The own tilts and the gate of Section 6 come from the same points, analysed again by ``tclsh benches/dcell_sweep.tcl -reuse 1 -stepcheck 0`` at commit 99ec6ee. An earlier sweep at reltol 1e-4 (1,647 s on two cores) gave residuals within 0.07 C of these. The attempts of Section 7 came from the same script on copies of the cell, with ``-corners tt -grid "0.9 1.0 1.2" -i0 2e-6 -cell FILE`` at reltol 1e-4.
+The sweep of the chosen sizes took 1,839 s of wall time in five parallel workers, and 1,587 to 1,839 s for each corner (36 transients at reltol 1e-5). The figures of Sections 1 and 4 to 6 come from ``tclsh benches/dcell_sweep.tcl -jobs 5`` at commit 1a7b11e (``make sweep`` runs the same with two workers), and the worker files of that run are kept in ``tests/cases/sweep/``, where the tests of the report read them. The attempts of Section 7 came from the same script on copies of the cell, as listed there.
 
 4. Step Check
 =============
@@ -113,12 +115,12 @@ The transient runs with reltol = 1e-5, trtol = 1 and a largest step (tmax) of 4 
 ============== ====================== ====== ============ ========== ============
 Case           Options                tmax   f            Change     Run time
 ============== ====================== ====== ============ ========== ============
-base           reltol=1e-5 trtol=1    4 ns   5.592860 MHz            16.1 s per us
-tmax halved    reltol=1e-5 trtol=1    2 ns   5.592860 MHz 0          16.8 s per us
-reltol tenth   reltol=1e-6 trtol=1    4 ns   5.593060 MHz +3.6e-5    31.4 s per us
+base           reltol=1e-5 trtol=1    4 ns   5.598630 MHz            20.8 s per us
+tmax halved    reltol=1e-5 trtol=1    2 ns   5.598630 MHz 0          25.0 s per us
+reltol tenth   reltol=1e-6 trtol=1    4 ns   5.598600 MHz -5.4e-6    43.7 s per us
 ============== ====================== ====== ============ ========== ============
 
-Cutting the tolerance tenfold moves the frequency by 3.6e-5, within the 1e-4 criterion of plan Section 7.5. At reltol 1e-4 the same cut moved it by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stops the run with a timestep too small just after the kick, so it is not in the table.
+Cutting the tolerance tenfold moves the frequency by 5.4e-6, within the 1e-4 criterion of plan Section 7.5. On the earlier sizes (attempt B) the same cut from reltol 1e-4 moved the frequency by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stops the run with a timestep too small just after the kick, so it is not in the table.
 
 5. Exponent
 ===========
@@ -128,88 +130,75 @@ The exponent of f against I is the slope of a log-log fit over the five grid poi
 ====== ======== ======== ======== ======== ======== ========
 Corner -40 C    0 C      27 C     50 C     100 C    125 C
 ====== ======== ======== ======== ======== ======== ========
-tt     0.930    0.919    0.912    0.906    0.892    0.885
-ss     0.935    0.930    0.922    0.916    0.902    0.894
-ff     0.920    0.909    0.902    0.896    0.884    0.877
-sf     0.914    0.899    0.889    0.882    0.866    0.858
-fs     0.974    0.972    0.975    0.966    0.947    0.936
+tt     0.955    0.941    0.931    0.924    0.907    0.899
+ss     0.956    0.942    0.934    0.926    0.910    0.902
+ff     0.954    0.939    0.929    0.921    0.905    0.896
+sf     0.969    0.953    0.943    0.934    0.915    0.905
+fs     0.947    0.934    0.926    0.918    0.903    0.895
 ====== ======== ======== ======== ======== ======== ========
 
-The exponent falls with temperature at every corner, by 0.04 to 0.06 from -40 to 125 C.
+The exponent falls with temperature at every corner, by about 0.055 from -40 to 125 C, and the corners lie within 0.02 of each other at every temperature.
 
 6. Residual After Trim
 ======================
 
-The tilt fitted at tt is a = -5.05e-4 per kelvin, so the reference current falls by 8.3% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner.
+The tilt fitted at tt is a = -5.64e-4 per kelvin, so the reference current falls by 9.3% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner.
 
 ========== ============ ============ ============ ======================================
 Corner     f at 27 C    Constant     Tilted       Signed error with the tilt at -40, 27,
            and I0       reference    reference    50 and 125 C
 ========== ============ ============ ============ ======================================
-tt         5.593 MHz    2.64 C       0.137 C      +0.137, -0.025, -0.009, -0.137
-ss         5.406 MHz    2.52 C       0.277 C      +0.277, -0.038, -0.006, -0.236
-ff         5.803 MHz    2.70 C       0.117 C      +0.071, -0.022, -0.003, -0.117
-sf         6.061 MHz    3.64 C       0.793 C      -0.793, +0.320, +0.430, -0.621
-fs         4.895 MHz    1.83 C       1.593 C      +1.593, -0.350, -0.235, -0.276
+tt         5.599 MHz    3.07 C       0.122 C      +0.122, -0.007, +0.020, -0.122
+ss         5.466 MHz    2.92 C       0.261 C      +0.261, -0.044, -0.034, -0.086
+ff         5.760 MHz    3.18 C       0.197 C      +0.023, +0.027, +0.054, -0.197
+sf         5.780 MHz    3.29 C       0.470 C      -0.047, +0.095, +0.159, -0.470
+fs         5.456 MHz    2.84 C       0.305 C      +0.305, -0.061, -0.063, -0.033
 ========== ============ ============ ============ ======================================
 
-At tt the tilted currents were also simulated directly, which gave a residual of 0.147 C against 0.137 C from the interpolation, with an interpolation error of 2.3e-5 in frequency.
+At tt the tilted currents were also simulated directly, which gave a residual of 0.124 C against 0.122 C from the interpolation, with an interpolation error of 5.6e-6 in frequency.
 
-The aim of 0.3 C with the tt tilt is met at tt, ss and ff and missed at sf (0.79 C) and fs (1.59 C). The skewed corners move the exponent in opposite directions (sf lower, fs higher), so a tilt fitted at tt does not fit them. The tilt that each corner would need on its own, and the residual it leaves, are listed below.
+The aim of 0.3 C with the tt tilt is met at tt, ss and ff, and missed at sf (0.47 C) and, by 0.005 C, at fs (0.305 C). The tilt that each corner would need on its own, and the residual it leaves, are listed below.
 
 ====== ============ ===========
 Corner Own tilt a   Residual
 ====== ============ ===========
-tt     -5.05e-4/K   0.137 C
-ss     -5.00e-4/K   0.252 C
-ff     -5.10e-4/K   0.100 C
-sf     -6.68e-4/K   0.093 C
-fs     -3.49e-4/K   0.771 C
+tt     -5.64e-4/K   0.122 C
+ss     -5.44e-4/K   0.151 C
+ff     -5.84e-4/K   0.132 C
+sf     -6.23e-4/K   0.278 C
+fs     -5.32e-4/K   0.134 C
 ====== ============ ===========
 
-One tilt per corner would therefore meet the aim everywhere except at fs, and the miss at sf comes from the spread of the needed tilt between corners. The sweep's gate takes the one common tilt that gives the least largest residual over the five corners. It is -4.30e-4 per kelvin and leaves 1.20 C at fs, so the gate fails against 0.3 C and ``make sweep`` exits non-zero.
+The needed tilts now lie within 0.91e-4 per kelvin of each other, inside the 1.1e-4 per kelvin that the review of the plan changes (PC-1) gives for 0.3 C at every corner, and each corner's own residual is under 0.3 C. The sweep's gate takes the one common tilt that gives the least largest residual over the five corners. It is -5.83e-4 per kelvin and leaves 0.41 C at sf, so the gate still fails against 0.3 C and ``make sweep`` exits non-zero.
 
 7. Sizing Attempts
 ==================
 
-Every attempt except G was swept at tt over the six temperatures with the
-grid 0.9, 1.0 and 1.2 I0 plus the sensing point, at I0 = 2 uA and with rises
-3 to 8, before the chosen sizes (B) were swept at every corner at
-I0 = 2.5 uA. Sizes are W/L in um for the starving P and N, the enable P and
-N, the inverter P and N, and the latch.
+The attempts below are listed in the order they were made. A to G were swept at tt over the six temperatures with the grid 0.9, 1.0 and 1.2 I0 plus the sensing point, at I0 = 2 uA, reltol 1e-4 and rises 3 to 8 (G at sf only, I0 = 2.5 uA). B was then swept at every corner at I0 = 2.5 uA and reltol 1e-5, where it left 0.137, 0.277, 0.117, 0.793 and 1.593 C at tt, ss, ff, sf and fs with the tt tilt, and 1.20 C at fs with the best common tilt (``tclsh benches/dcell_sweep.tcl -jobs 5`` at commit 1910b0a, with the gate from a second analysis of the same points at commit 99ec6ee). N4 to RS2 were swept at tt, sf and fs with the grid 0.9, 1.0 and 1.2 I0 plus the sensing point at I0 = 2.5 uA (``tclsh benches/dcell_sweep.tcl -corners "tt sf fs" -grid "0.9 1.0 1.2" -stepcheck 0 -cell FILE``), N4 and R33 at reltol 1e-4 and the others at 1e-5. Sizes are W/L in um for the starving P and N, the enable P and N, the inverter P and N, and the latch.
 
-======== ================================================ ========= ========== ========== ========== ============ ==========
-Attempt  Sizes                                            Gate area f at 2 uA  Exponent   Residual   Residual     Tilt a
-                                                                    and 27 C              constant   with tilt    per K
-======== ================================================ ========= ========== ========== ========== ============ ==========
-A        2/2, 1/2; 2/0.5, 1/0.5; 2/0.5, 1/0.5; 0.42/1     12.2 um2  8.9 MHz    0.93 (1)   not swept  not swept
-C        1/4, 0.5/4; 2/0.5, 1/0.5; 2/0.5, 1/0.5; 0.42/1   12.2 um2  8.61 MHz   0.94-0.89  3.08 C     0.154 C      -5.17e-4
-D        8/2, 4/2; 2/0.5, 1/0.5; 2/0.5, 1/0.5; 0.42/1     30.2 um2  9.41 MHz   0.96-0.91  2.13 C     0.282 C      -4.33e-4
-E        8/1, 4/1; 4/0.5, 2/0.5; 2/0.5, 1/0.5; 0.42/1     19.7 um2  10.36 MHz  0.99-0.94  2.46 C     0.408 C      -4.91e-4
-F        8/2, 4/2; 4/0.5, 2/0.5; 4/0.5, 2/0.5; 0.42/2     36.4 um2  5.43 MHz   0.97-0.91  2.47 C     0.389 C      -5.12e-4
-B        1/4, 0.5/4; 2/0.5, 1/0.5; 4/0.5, 2/0.5; 0.42/2   16.9 um2  4.56 MHz   0.93-0.89  2.62 C     0.067 C      -4.88e-4
-B, ss    as B                                             16.9 um2             0.94-0.90  2.40 C     0.296 C (2)  tt tilt
-G (3)    1/4, 1/4; rest as B                              18.9 um2             0.91-0.85  3.80 C     0.966 C (2)  tt tilt
-======== ================================================ ========= ========== ========== ========== ============ ==========
+======= ============================================== ========= ========= =================== ===================
+Attempt Sizes                                          f at 27 C Tilt a    Residual with tt    Own tilts tt, sf,
+                                                       at tt     per K     tilt: tt, sf, fs    fs (1e-4 per K)
+======= ============================================== ========= ========= =================== ===================
+A       2/2, 1/2; 2/0.5, 1/0.5; 2/0.5, 1/0.5; 0.42/1   8.9 MHz   not swept not swept           not swept
+C       1/4, 0.5/4; 2/0.5, 1/0.5; 2/0.5, 1/0.5; 0.42/1 8.61 MHz  -5.17e-4  0.154 C at tt       not run
+D       8/2, 4/2; 2/0.5, 1/0.5; 2/0.5, 1/0.5; 0.42/1   9.41 MHz  -4.33e-4  0.282 C at tt       not run
+E       8/1, 4/1; 4/0.5, 2/0.5; 2/0.5, 1/0.5; 0.42/1   10.36 MHz -4.91e-4  0.408 C at tt       not run
+F       8/2, 4/2; 4/0.5, 2/0.5; 4/0.5, 2/0.5; 0.42/2   5.43 MHz  -5.12e-4  0.389 C at tt       not run
+G       1/4, 1/4; 2/0.5, 1/0.5; 4/0.5, 2/0.5; 0.42/2   sf only   tt tilt   0.966 C at sf       not run
+B       1/4, 0.5/4; 2/0.5, 1/0.5; 4/0.5, 2/0.5; 0.42/2 5.593 MHz -5.05e-4  0.137, 0.793, 1.593 -5.05, -6.68, -3.49
+N4      as B, inverter N 4/0.5                         4.376 MHz -6.31e-4  0.191, 1.096, 0.734 -6.31, -8.29, -5.43
+R33     as B, inverters 3/0.5, 3/0.5                   5.513 MHz -6.33e-4  0.103, 1.027, 0.677 -6.33, -8.38, -5.57
+S2      as B, starving 2/2, 1/2                        5.791 MHz -5.34e-4  0.063, 0.326, 0.743 -5.34, -6.08, -4.61
+RS      as R33, starving 2/2, 1/2 (chosen)             5.599 MHz -5.64e-4  0.122, 0.469, 0.305 -5.64, -6.23, -5.33
+RS2     as RS, starving 4/1, 2/1                       5.785 MHz -5.77e-4  0.127, 0.431, 0.288 -5.77, -6.28, -5.47
+======= ============================================== ========= ========= =================== ===================
 
-Notes to the table:
-
-1. From 1 and 2 uA at 27 C only, with a step set by a 1 ns tmax, which the
-   step check showed to be too coarse (Section 4).
-2. With the tilt fitted at tt.
-3. At sf only, I0 = 2.5 uA, rises 4 to 8. The same cell measured from rise 2
-   gave a wrong exponent of 0.66 at 125 C, because its start-up needs four
-   periods at sf. With a tilt fitted at sf itself it leaves 0.024 C.
-
-The wide starving devices of D, E and F (lower saturation voltage) raise the
-exponent towards 1 but leave a larger residual with the tilt, because the
-exponent still falls by about 0.045 over temperature, with more curvature.
-The long narrow starving devices with strong inverters and a weak latch of B
-gave the lowest residual with the tilt, and B was chosen.
+The attempts show two levers. The ratio of the main inverters sets the level of the exponent at the skewed corners: at a P to N width ratio of about 1 the 27 C exponents of sf and fs are equal, while at 2 (B) fs sits 0.09 higher. The ratio alone (N4, R33) only moved the worst corner from fs to sf. The starving devices' saturation voltage sets the spread of the tilt between corners: the same gate area at four times the W/L (S2) halved the spread of the own tilts. The two levers add in RS, which has the smallest spread of the attempts swept at every corner. RS2 goes one step further along the second lever and gains 0.04 C at sf. It was not swept at ss and ff and was not adopted. A wider NMOS starving device alone (G) made sf worse. Single-point probes at 27 C of a stronger and a weaker latch (0.42/1 and 0.42/4) and of wider inverters (P 8/0.5, and P 2/0.5 with N 4/0.5) moved the sf to fs spread of the exponent little or pushed the exponent above 1, and were not swept.
 
 8. Limits
 =========
 
-* The aim of 0.3 C is missed at sf (0.79 C) and fs (1.59 C) with the tt tilt, and at fs (1.20 C) with the best common tilt. A wider XMNS (attempt G) made sf worse. The topology is kept, and the ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``).
-* The frequency is read from rise 2. The attempt G needed four periods to settle at sf, so a cell with a slower start needs ``-skip 4``.
-* The residuals are for the schematic without layout parasitics, with ideal currents and with the bias mirror of Section 3.
+* The aim of 0.3 C is missed at sf (0.47 C) and at fs (0.305 C) with the tt tilt, and at sf (0.41 C) with the best common tilt. The ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``).
+* The frequency is read from rise 2. The attempt G needed four periods to settle at sf, so a cell with a slower start needs ``-skip 4``. The start-up of the chosen cell was not checked apart from the smooth exponents of Section 5.
+* The residuals are for the schematic without layout parasitics, with ideal currents and with the bias mirror of Section 3. Wider starving devices run at a lower overdrive, so a given threshold mismatch gives more current mismatch, which was not evaluated here.

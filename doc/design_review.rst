@@ -145,7 +145,7 @@ The plan changes of ``doc/plan_changes.rst`` (the redrawn area line of ``ltg_dce
      - The tilts needed at sf, tt and fs are -6.8e-4, -5.0e-4 and -3.6e-4 per kelvin. With about 0.56 C per 1e-4 per kelvin of tilt error, one fixed reference mix leaves about 0.9 C at both sf and fs, and fs keeps about 0.76 C even with its own tilt. A later accuracy row at fs could pass near 1.9 C while the ring term is five times its budget.
      - serious
      - The fix stays in the cell at build step 1. The sweep reports the residual with one common tilt chosen to minimise the worst corner (-4.33e-4 per kelvin, 1.17 C at sf) and each corner's own tilt, and fails its gate above 0.3 C at any corner.
-     - ``make sweep`` gate, through ``trim::gate`` and its tests in ``tests/test_trim.tcl`` (just inside and just past the limit, worst corner in both orders, missing and garbled corners). The gate fails now and is listed as ``plan:budget:ring_nonlinearity``.
+     - ``make sweep`` gate, through ``trim::gate`` and its tests in ``tests/test_trim.tcl`` (just inside and just past the limit, worst corner in both orders, missing and garbled corners) and ``tests/test_sweep_report.tcl``. After the resize the needed tilts lie within 0.9e-4 per kelvin and the common tilt leaves 0.41 C at sf, so the gate still fails and is listed as ``plan:budget:ring_nonlinearity``.
    * - PC-2
      - The 30-stage rule does not hold the skewed line at 1,800 um2. A 15-stage NMOS-skew ring reaches 10 to 40 MHz at tt only with a weak-device L of about 5.8 to 13 um (69.8 MHz at L = 4 um), and an L = 8 um stage is about 73 um2, or 130 to 165 um2 with end dummies.
      - serious
@@ -155,7 +155,7 @@ The plan changes of ``doc/plan_changes.rst`` (the redrawn area line of ``ltg_dce
      - A 6% margin is less than the per-line redraw rule lets through. Three lines each 19% over their estimates add about 1,300 um2 and put the macro near 20,080 um2 without any redraw. The ring check "15 x 255 um2 plus its routing" named no number.
      - serious
      - A running total replaces the per-line rule, with a redraw threshold of 18,000 um2. The ring check is 4,785 um2 a ring. Abutting ring stages merge their HV n-wells.
-     - ``tclsh hand/area.tcl`` and ``tests/test_area.tcl`` (17,999 and 18,001 um2, a measured figure in both orders, a missing or garbled report). The total is 19,250 um2 and is listed as ``plan:budget:area_total``.
+     - ``tclsh hand/area.tcl`` and ``tests/test_area.tcl`` (17,999 and 18,001 um2, a measured figure in both orders, a missing or garbled report). The total was 19,250 um2 with the first sizing and is 17,560 um2 with the resized cell (210.2 um2), under the threshold.
    * - PC-4
      - The PTAT-mix fault's 2.3 C for one unit of four assumed half of the reference from the PTAT branch and a rising reference. With the falling reference (-5.0e-4 per kelvin) the PTAT share is about 0.2 to 0.4, and one unit of four leaves about 1.1 to 2.1 C, possibly under the 2.0 C row.
      - moderate

@@ -48,15 +48,15 @@ proc sweeptest::linear {name} {
 
 source [file join $root hand trim.tcl]
 
-testlib::test "sweep report: committed results fail the gate at fs" {
+testlib::test "sweep report: committed results fail the gate at sf" {
     lassign [sweeptest::report [sweeptest::copy real]] status output
     testlib::expect "status" $status 1
     if {![regexp {gate: common tilt (\S+) per K, worst residual (\S+) C at (\S+), FAIL} $output -> tilt worst corner]} {
         error "no failing gate line in:\n$output"
     }
-    testlib::expect "corner" $corner fs
-    testlib::expect_near "worst" $worst 1.201 0.002
-    if {![regexp -line {^tt\s+5\.5929\s+\S+\s+\S+\s+\S+\s+2\.644\s+0\.137} $output]} {
+    testlib::expect "corner" $corner sf
+    testlib::expect_near "worst" $worst 0.408 0.002
+    if {![regexp -line {^tt\s+5\.5986\s+\S+\s+\S+\s+\S+\s+3\.071\s+0\.122} $output]} {
         error "tt line differs from the recorded sweep:\n$output"
     }
 }
