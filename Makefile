@@ -15,8 +15,6 @@ MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 GDSS := $(foreach c,$(CELLS),build/gds/$(c).gds)
 LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-LIBTCL := $(wildcard lib/*.tcl)
-
 .PHONY: all views layout lef update-lef check-layout sweep area signoff test own-tests clean
 
 all: views signoff
