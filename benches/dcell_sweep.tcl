@@ -366,7 +366,9 @@ foreach corner ${-corners} {
         [join [lmap e [dict get $corners $corner res0 errors] {format %8.3f $e}] ""]]
 }
 
-# gate before layout: one common tilt must hold every corner within 0.3 C
+# Gate before layout: the tilt fitted at tt, as the reference mix is set from
+# tt runs, must hold every corner within 0.3 C. The best common tilt is
+# printed beside it for comparison.
 set gate_limit 0.3
 set names {}
 set sets {}
@@ -379,13 +381,15 @@ foreach corner ${-corners} {
     lappend sets [corner_set $an]
 }
 lappend report ""
-if {[llength $names] != [llength ${-corners}]} {
+if {[llength $names] != [llength ${-corners}] || $tilt eq ""} {
     set gate_pass 0
     lappend report "gate: FAIL, a corner has no result"
 } else {
-    lassign [trim::gate $names $sets ${-i0} $gate_limit] gate_pass common worst worst_corner
-    lappend report [format "gate: common tilt %.3e per K, worst residual %.3f C at %s, %s against %.1f C" \
-        $common $worst $worst_corner [expr {$gate_pass ? "PASS" : "FAIL"}] $gate_limit]
+    lassign [trim::gate $names $sets ${-i0} $gate_limit $tilt] gate_pass - worst worst_corner
+    lassign [trim::gate $names $sets ${-i0} $gate_limit] - common cworst ccorner
+    lappend report [format "common tilt %.3e per K: worst residual %.3f C at %s" $common $cworst $ccorner]
+    lappend report [format "gate: tt tilt %.3e per K, worst residual %.3f C at %s, %s against %.1f C" \
+        $tilt $worst $worst_corner [expr {$gate_pass ? "PASS" : "FAIL"}] $gate_limit]
 }
 set fd [open [file join $out summary.txt] w]
 puts $fd [join $report \n]
@@ -470,6 +474,6 @@ if {${-stepcheck}} {
 # ------------------------------------------------------------------------------
 
 if {!$gate_pass} {
-    puts "dcell_sweep: the common-tilt gate fails"
+    puts "dcell_sweep: the gate on the residual after trim fails"
 }
 exit [expr {$ok && $gate_pass ? 0 : 1}]

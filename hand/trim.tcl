@@ -271,12 +271,16 @@ proc trim::common_tilt {sets i0 {lo -2e-3} {hi 2e-3}} {
     return [expr {($lo + $hi) / 2}]
 }
 
-# Sweep gate: the residual with the common tilt must stay within limit at
-# every corner. Returns {pass tilt worst corner}.
-proc trim::gate {corners sets i0 limit} {
+# Sweep gate: the residual with the given tilt (the one fitted at tt, as the
+# reference mix is set) must stay within limit at every corner; with no tilt
+# given, the common tilt is used. Returns {pass tilt worst corner}.
+proc trim::gate {corners sets i0 limit {tilt ""}} {
     numbers limit $limit 1
     same_length "corner name and corner data" $corners $sets
-    set tilt [common_tilt $sets $i0]
+    if {$tilt eq ""} {
+        set tilt [common_tilt $sets $i0]
+    }
+    numbers tilt $tilt
     lassign [worst_residual $sets $i0 $tilt] worst index
     return [list [expr {$worst <= $limit}] $tilt $worst [lindex $corners $index]]
 }

@@ -51,11 +51,14 @@ source [file join $root hand trim.tcl]
 testlib::test "sweep report: committed results fail the gate at sf" {
     lassign [sweeptest::report [sweeptest::copy real]] status output
     testlib::expect "status" $status 1
-    if {![regexp {gate: common tilt (\S+) per K, worst residual (\S+) C at (\S+), FAIL} $output -> tilt worst corner]} {
+    if {![regexp {gate: tt tilt (\S+) per K, worst residual (\S+) C at (\S+), FAIL} $output -> tilt worst corner]} {
         error "no failing gate line in:\n$output"
     }
     testlib::expect "corner" $corner sf
-    testlib::expect_near "worst" $worst 0.408 0.002
+    testlib::expect_near "worst" $worst 0.470 0.002
+    if {![regexp {common tilt \S+ per K: worst residual 0\.40[78] C at sf} $output]} {
+        error "no common-tilt line in:\n$output"
+    }
     if {![regexp -line {^tt\s+5\.5986\s+\S+\s+\S+\s+\S+\s+3\.071\s+0\.122} $output]} {
         error "tt line differs from the recorded sweep:\n$output"
     }

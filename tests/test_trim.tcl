@@ -197,3 +197,18 @@ testlib::test "trim sweep gate refuses missing or garbled corners" {
     }
     testlib::expect_error "limit" {not a finite number} {trim::gate {ss fs} $sets 2e-6 x}
 }
+
+testlib::test "trim sweep gate judges a given tilt" {
+    set sets [list [tilt_case 1e-4] [tilt_case 3e-4]]
+    lassign [trim::gate {ss fs} $sets 2e-6 10.0] - common cworst
+    lassign [trim::gate {ss fs} $sets 2e-6 10.0 1e-4] pass tilt worst corner
+    testlib::expect "tilt kept" $tilt 1e-4
+    testlib::expect "far corner" $corner fs
+    if {!($worst > $cworst)} {
+        error "a tilt off the balance point gave $worst C, not more than $cworst C"
+    }
+    lassign [trim::gate {ss fs} $sets 2e-6 [expr {$worst * 0.999}] 1e-4] pass
+    testlib::expect "just past" $pass 0
+    testlib::expect_error "garbled tilt" {not a finite number} {trim::gate {ss fs} $sets 2e-6 0.3 x}
+}
+
