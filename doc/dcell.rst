@@ -85,7 +85,7 @@ sf     0.905, 0.969    3.29 C     0.470 C      -6.23e-4     0.278 C
 fs     0.895, 0.947    2.84 C     0.305 C      -5.32e-4     0.134 C
 ====== =============== ========== ============ ============ =========
 
-The aim of 0.3 C with one tilt fitted at tt is met at tt, ss and ff and missed at sf (0.47 C) and, narrowly, at fs (0.305 C). Each corner with its own tilt stays under 0.3 C, and the best common tilt over the five corners (-5.83e-4 per kelvin) leaves 0.41 C at sf, so the sweep's gate fails and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs and 1.20 C with the best common tilt.
+The aim of 0.3 C with one tilt fitted at tt is met at tt, ss and ff and missed at sf (0.47 C) and, narrowly, at fs (0.305 C). Each corner with its own tilt stays under 0.3 C, and the best common tilt over the five corners (-5.83e-4 per kelvin) leaves 0.41 C at sf. The sweep's gate judges the tt tilt, as the reference mix is set at tt, so it fails with 0.47 C at sf and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs and 1.20 C with the best common tilt.
 
 At tt, 27 C and I0 the frequency does not move when the largest step is halved, because the tolerances set the step, and moves by 5.4e-6 when reltol is cut from 1e-5 to 1e-6. The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
 

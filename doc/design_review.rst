@@ -145,7 +145,7 @@ The plan changes of ``doc/plan_changes.rst`` (the redrawn area line of ``ltg_dce
      - The tilts needed at sf, tt and fs are -6.8e-4, -5.0e-4 and -3.6e-4 per kelvin. With about 0.56 C per 1e-4 per kelvin of tilt error, one fixed reference mix leaves about 0.9 C at both sf and fs, and fs keeps about 0.76 C even with its own tilt. A later accuracy row at fs could pass near 1.9 C while the ring term is five times its budget.
      - serious
      - The fix stays in the cell at build step 1. The sweep reports the residual with one common tilt chosen to minimise the worst corner (-4.33e-4 per kelvin, 1.17 C at sf) and each corner's own tilt, and fails its gate above 0.3 C at any corner.
-     - ``make sweep`` gate, through ``trim::gate`` and its tests in ``tests/test_trim.tcl`` (just inside and just past the limit, worst corner in both orders, missing and garbled corners) and ``tests/test_sweep_report.tcl``. After the resize the needed tilts lie within 0.9e-4 per kelvin and the common tilt leaves 0.41 C at sf, so the gate still fails and is listed as ``plan:budget:ring_nonlinearity``.
+     - ``make sweep`` gate, through ``trim::gate`` and its tests in ``tests/test_trim.tcl`` (just inside and just past the limit, worst corner in both orders, missing and garbled corners) and ``tests/test_sweep_report.tcl``. After the resize the needed tilts lie within 0.9e-4 per kelvin, the tt tilt leaves 0.47 C and the common tilt 0.41 C at sf, so the gate still fails and is listed as ``plan:budget:ring_nonlinearity``.
    * - PC-2
      - The 30-stage rule does not hold the skewed line at 1,800 um2. A 15-stage NMOS-skew ring reaches 10 to 40 MHz at tt only with a weak-device L of about 5.8 to 13 um (69.8 MHz at L = 4 um), and an L = 8 um stage is about 73 um2, or 130 to 165 um2 with end dummies.
      - serious
@@ -155,7 +155,7 @@ The plan changes of ``doc/plan_changes.rst`` (the redrawn area line of ``ltg_dce
      - A 6% margin is less than the per-line redraw rule lets through. Three lines each 19% over their estimates add about 1,300 um2 and put the macro near 20,080 um2 without any redraw. The ring check "15 x 255 um2 plus its routing" named no number.
      - serious
      - A running total replaces the per-line rule, with a redraw threshold of 18,000 um2. The ring check is 4,785 um2 a ring. Abutting ring stages merge their HV n-wells.
-     - ``tclsh hand/area.tcl`` and ``tests/test_area.tcl`` (17,999 and 18,001 um2, a measured figure in both orders, a missing or garbled report). The total was 19,250 um2 with the first sizing and is 17,560 um2 with the resized cell (210.2 um2), under the threshold.
+     - ``tclsh hand/area.tcl`` and ``tests/test_area.tcl`` (17,999 and 18,001 um2, a measured figure in both orders, a missing or garbled report). The total was 19,250 um2 with the first sizing and 17,560 um2 with the resized cell (210.2 um2) on the plan's estimates, and 20,330 um2 with the unlaid lines scaled as PC-6 asks.
    * - PC-4
      - The PTAT-mix fault's 2.3 C for one unit of four assumed half of the reference from the PTAT branch and a rising reference. With the falling reference (-5.0e-4 per kelvin) the PTAT share is about 0.2 to 0.4, and one unit of four leaves about 1.1 to 2.1 C, possibly under the 2.0 C row.
      - moderate
@@ -166,3 +166,48 @@ The plan changes of ``doc/plan_changes.rst`` (the redrawn area line of ``ltg_dce
      - moderate
      - ``ltg_dcell`` is laid out again only after the sweep passes its gate, and its starving groups keep a dummy at each end of every row.
      - The ``make sweep`` gate of PC-1. A layout-check case of a rotated starving group with one dummy missing comes with that layout.
+
+4. Second Review of the Plan Changes
+====================================
+
+After ``ltg_dcell`` was resized (210.2 um2, 0.47 C at sf with the tt tilt), the updated ``doc/plan_changes.rst`` was reviewed again in the same way, with a few single-thread probes (15-stage single-ended skewed rings and one diode-connected device, without parasitics). The review found the area sums, the accuracy sum, the 0.56 C per 1e-4 per kelvin of tilt error, the PTAT-mix fault figures, the curvature line, the current of both windows and the sweep range to hold. The findings below were fixed in ``doc/plan_changes.rst`` and the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC-6
+     - 7,740 um2 of the parts were still DRC-minimum estimates of the kind that came in 40% over for ``ltg_dcell``. An overrun of 26% on every unlaid line breaks the 20,000 um2 limit, and 4.5% breaks the 18,000 um2 threshold, while the change named nothing that gives area back.
+     - serious
+     - The unlaid lines are scaled by 1.40 in the running total (20,330 um2, over the threshold and the limit), no margin is claimed, and the levers that give area back are listed in build order, the merged n-wells of ring stages first (about 570 um2).
+     - ``tclsh hand/area.tcl`` with the scaled lines, and its tests, listed as ``plan:budget:area_total``.
+   * - PC-7
+     - The ring term assumed an exact reference tilt. One unit of M in the PTAT branch moves the tilt by about 7.8e-4 / M per kelvin, so half a step leaves 0.55 C with units of four, and the budget sum reaches 1.72 C or more.
+     - serious
+     - A 0.1 C budget line for the tilt step (at most 0.36e-4 per kelvin), tuned by the ``ltg_rarray`` series count of the CTAT resistor, while the PTAT mirror keeps its coarse units for the fault.
+     - The accuracy bench at tt with the mix one unit either side of the chosen one, against the hand equation's step (build step 3), listed as ``plan:budget:tilt_step``.
+   * - PC-8
+     - The gate judged the best common tilt (0.41 C at sf), while plan Section 4.4 and build step 3 set the mix at tt, which leaves 0.47 C at sf. A cell passing the gate at 0.30 C could carry about 0.36 C once the mix is set at tt.
+     - moderate
+     - The gate judges the tilt fitted at tt, and prints the common tilt beside it.
+     - ``trim::gate`` with a given tilt and its test ``trim sweep gate judges a given tilt``, and ``tests/test_sweep_report.tcl`` (0.470 C at sf).
+   * - PC-9
+     - A ring target of 15 x 210.2 um2 x 1.25 already held the routing share, so adding the share again in the total counts a ring on target at 4,925 um2, and laid-out leaf cells would be counted on top of their block's estimate.
+     - moderate
+     - The per-ring target is dropped. Each line of the running total is counted at one level only, a block's measured area replacing its line and its leaf cells, and ``ltg_top`` alone once it exists.
+     - ``hand/area.tcl``, whose parts list holds one line per block, and its test of a measured figure replacing an estimate in both orders.
+   * - PC-10
+     - The 73 um2 skewed stage was quoted at L = 8 um with no width. At W = 1 um a 15-stage NMOS-skew ring draws 54.7 uA at ff, -40 C, 3.6 V against the 45 uA line, and a longer L costs about 400 um2.
+     - moderate
+     - The weak device is sized from the 45 uA line first. W/L 0.5/8 draws 36.6 uA and runs at 24.5 MHz at tt, 27 C, with no change of area, and is the basis of the skewed line.
+     - The supply bench's process window at ff, -40 C, 3.6 V on the extracted ``ltg_pmon`` (build steps 5 and 6), listed as ``plan:cell:ltg_nskew`` and ``lovtherm:spec:supply_current``.
+   * - PC-11
+     - The five-corner sweep became a gate with no place in the 100 core-minute budget of plan Section 7.5, and it was run with five workers.
+     - moderate
+     - The sweep is a build-step run outside CI (about 140 core-minutes), recorded with its command and commit, and ``make sweep`` uses two workers.
+     - The run-time table of ``doc/dcell.rst``.

@@ -7,13 +7,17 @@ namespace eval area {
     variable threshold 18000.0
     variable limit     20000.0
 
-    # part, count, estimate per part in um2, where the estimate comes from
+    # Part, count, estimate per part in um2, and where the estimate comes
+    # from. Each line is counted at one level only: a block's measured area
+    # replaces the line once the block is laid out, and leaf cells inside it
+    # are not added. The DRC-minimum estimates of plan Section 4.5 are scaled
+    # by 1.40, the overrun of the laid-out ltg_dcell over its own estimate.
     variable parts {
         ltg_dcell       30  150   {plan Section 4.5}
-        skewed_stage    30  73    {plan change review PC-2, 15-stage rings, no dummies}
-        ltg_sarray      2   1300  {plan Section 4.5}
-        shifter         10  45    {plan Section 4.5}
-        ltg_bias        1   2500  {plan Section 4.5}
+        skewed_stage    30  73    {plan change review PC-2, weak device 0.5/8, no dummies}
+        ltg_sarray      2   1820  {plan Section 4.5 x 1.40}
+        shifter         10  63    {plan Section 4.5 x 1.40}
+        ltg_bias        1   3500  {plan Section 4.5 x 1.40}
     }
 }
 
