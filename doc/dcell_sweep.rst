@@ -169,7 +169,7 @@ sf     -6.23e-4/K   0.278 C
 fs     -5.32e-4/K   0.134 C
 ====== ============ ===========
 
-The needed tilts now lie within 0.91e-4 per kelvin of each other, inside the 1.1e-4 per kelvin that the review of the plan changes (PC-1) gives for 0.3 C at every corner, and each corner's own residual is under 0.3 C. The sweep's gate judges the tilt fitted at tt, as the reference mix is set from runs at tt, and fails against 0.3 C with 0.47 C at sf, so ``make sweep`` exits non-zero. The one common tilt that gives the least largest residual over the five corners is printed beside it. It is -5.83e-4 per kelvin and leaves 0.41 C at sf (the gate and the common tilt come from ``tclsh benches/dcell_sweep.tcl -report 1 -stepcheck 0`` on the same points).
+The needed tilts now lie within 0.91e-4 per kelvin of each other, inside the 1.1e-4 per kelvin that the review of the plan changes (PC-1) gives for 0.3 C at every corner, and each corner's own residual is under 0.3 C. The sweep's gate judges the tilt fitted at tt, as the reference mix is set from runs at tt, and fails against 0.3 C with 0.47 C at sf, so ``make sweep`` exits non-zero. The one common tilt that gives the least largest residual over the five corners is printed beside it. It is -5.83e-4 per kelvin and leaves 0.41 C at sf (the gate and the common tilt come from ``tclsh benches/dcell_sweep.tcl -report 1 -stepcheck 0`` on the same points at commit 43163cd).
 
 7. Sizing Attempts
 ==================
