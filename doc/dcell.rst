@@ -129,7 +129,7 @@ Run                                     Wall time    Notes
 ``make views``                          about 2 s    one Magic run
 ``signoff run signoff/lovtherm.toml``   15 s         drc, lvs, pex, lef, two faults
 ``tclsh tests/run.tcl``                 about 50 s   own tests, about one core
-``.ci/run`` on a clean clone            66 s         views, sign-off and own tests
+``.ci/run`` on a clean clone            69 s         64 s on two cores
 ``make sweep`` at reltol 1e-5           1,839 s      five workers, outside CI
 ======================================= ============ ===============================
 
