@@ -431,19 +431,23 @@ proc layout::lane_add {lane x1 x2 net} {
     dict lappend lanes $lane [list $x1 $x2 $net]
 }
 
+# 1 when no piece {a b net} of another net comes within space of lo to hi
+proc layout::span_free {pieces lo hi net space} {
+    foreach piece $pieces {
+        lassign $piece a b other
+        if {$other ne $net && $lo < $b + $space - 1e-6 && $hi > $a - $space + 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc layout::lane_free {lane x1 x2 net} {
     variable lanes
     if {![dict exists $lanes $lane]} {
         return 1
     }
-    set s [r m1_space]
-    foreach piece [dict get $lanes $lane] {
-        lassign $piece a b other
-        if {$other ne $net && $x1 < $b + $s - 1e-6 && $x2 > $a - $s + 1e-6} {
-            return 0
-        }
-    }
-    return 1
+    return [span_free [dict get $lanes $lane] $x1 $x2 $net [r m1_space]]
 }
 
 # met2 track occupancy: x -> list of {y1 y2 net}
@@ -453,14 +457,7 @@ proc layout::track_free {x y1 y2 net} {
     if {![dict exists $tracks $key]} {
         return 1
     }
-    set s [r m2_space]
-    foreach piece [dict get $tracks $key] {
-        lassign $piece a b other
-        if {$other ne $net && $y1 < $b + $s - 1e-6 && $y2 > $a - $s + 1e-6} {
-            return 0
-        }
-    }
-    return 1
+    return [span_free [dict get $tracks $key] $y1 $y2 $net [r m2_space]]
 }
 
 proc layout::track_add {x y1 y2 net} {
