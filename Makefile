@@ -15,7 +15,7 @@ MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 GDSS := $(foreach c,$(CELLS),build/gds/$(c).gds)
 LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-.PHONY: all views layout lef update-lef check-layout sweep area signoff test own-tests clean
+.PHONY: all views layout lef update-lef check-layout placement-search sweep area signoff test own-tests clean
 
 all: views signoff
 
@@ -50,6 +50,11 @@ update-lef: $(LEFS)
 
 check-layout: $(MAGS)
 	$(TCLSH) lib/check_layout_run.tcl $(MAGS)
+
+# least clean gap of a cell to kit standard cells on each side
+CELL ?= ltg_dcell
+placement-search: build/gds/$(CELL).gds
+	$(TCLSH) lib/placement_search.tcl $(CELL)
 
 sweep:
 	$(TCLSH) benches/dcell_sweep.tcl

@@ -1,0 +1,467 @@
+# ==============================================================================
+# placement.tcl : library cell beside kit standard cells, clean or not
+# ==============================================================================
+
+namespace eval placement {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable sides {top bottom left right}
+}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+# Outline of a cell from its LEF (SIZE, with the origin at 0 0).
+proc placement::outline {lef cell} {
+    if {![file exists $lef]} {
+        error "placement: no LEF $lef"
+    }
+    set fd [open $lef]
+    set text [read $fd]
+    close $fd
+    if {![regexp "\\nMACRO $cell\\s*\\n(.*?)\\nEND $cell" $text -> body]} {
+        error "placement: $lef has no MACRO $cell"
+    }
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h] ||
+        ![string is double -strict $w] || ![string is double -strict $h] ||
+        $w <= 0 || $h <= 0} {
+        error "placement: no readable SIZE for $cell in $lef"
+    }
+    if {[regexp {\n\s*ORIGIN\s+(\S+)\s+(\S+)\s*;} $body -> ox oy] &&
+        (abs($ox) > 1e-9 || abs($oy) > 1e-9)} {
+        error "placement: $cell has its origin at $ox $oy, not 0 0"
+    }
+    return [list $w $h]
+}
+
+# Stated gap of each side and what the case 0.5 um closer must report:
+# lines "side gap expect ...", expect being "join" or a DRC rule name.
+proc placement::read_sides {path} {
+    variable sides
+    if {![file exists $path]} {
+        error "placement: no side table $path"
+    }
+    set fd [open $path]
+    set lines [split [read $fd] \n]
+    close $fd
+    set result {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words side gap
+        set expect [lrange $words 2 end]
+        if {$side ni $sides || ![string is double -strict $gap] || $gap < 0 ||
+            ![llength $expect]} {
+            error "placement: unparsed line '$line' in $path"
+        }
+        if {[dict exists $result $side]} {
+            error "placement: side $side twice in $path"
+        }
+        dict set result $side [dict create gap $gap expect $expect]
+    }
+    foreach side $sides {
+        if {![dict exists $result $side]} {
+            error "placement: no $side side in $path"
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Magic's result file
+# ------------------------------------------------------------------------------
+
+# Reads the lines that placement_magic.tcl writes. Every line must be
+# understood, both phases must be complete, and the file must end in done.
+proc placement::parse_result {text} {
+    set result [dict create phases {}]
+    set done 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$done} {
+            error "placement: line after done: '$line'"
+        }
+        if {![regexp {^placement: (\S+)\s*(.*)$} $line -> key rest]} {
+            error "placement: unparsed line '$line'"
+        }
+        set words [regexp -all -inline {\S+} $rest]
+        switch -- $key {
+            cell {
+                lassign $words cell - side - gap
+                if {[llength $words] != 5 || [lindex $words 1] ne "side" ||
+                    [lindex $words 3] ne "gap" || ![string is double -strict $gap]} {
+                    error "placement: unparsed line '$line'"
+                }
+                dict set result cell $cell
+                dict set result side $side
+                dict set result gap $gap
+            }
+            bbox {
+                if {[llength $words] != 4 || ![string is list $words]} {
+                    error "placement: unparsed line '$line'"
+                }
+                foreach v $words {
+                    if {![string is double -strict $v]} {
+                        error "placement: unparsed line '$line'"
+                    }
+                }
+                dict set result bbox $words
+            }
+            kit {
+                dict set result kit $words
+            }
+            phase {
+                lassign $words phase what count
+                if {[llength $words] != 3 || $what ne "kit" ||
+                    ![string is integer -strict $count] || $count < 1} {
+                    error "placement: unparsed line '$line'"
+                }
+                dict set result phases $phase [dict create kit $count drc {} where {} total "" ext ""]
+            }
+            drc {
+                set num {(-?[0-9.]+)}
+                if {![regexp "^(\\S+)\\s+(\\d+)\\s+$num\\s+$num\\s+$num\\s+$num\\s+(.+)\$" \
+                          $rest -> phase count x1 y1 x2 y2 text]} {
+                    error "placement: unparsed line '$line'"
+                }
+                need_phase $result $phase $line
+                set data [dict get $result phases $phase]
+                dict lappend data drc $text $count
+                dict lappend data where $text [list $x1 $y1 $x2 $y2]
+                dict set result phases $phase $data
+            }
+            drc_total {
+                lassign $words phase count
+                if {[llength $words] != 2 || ![string is integer -strict $count]} {
+                    error "placement: unparsed line '$line'"
+                }
+                need_phase $result $phase $line
+                dict set result phases $phase total $count
+            }
+            ext {
+                lassign $words phase file
+                if {[llength $words] != 2} {
+                    error "placement: unparsed line '$line'"
+                }
+                need_phase $result $phase $line
+                dict set result phases $phase ext $file
+            }
+            error {
+                error "placement: Magic reported: $rest"
+            }
+            done {
+                set done 1
+            }
+            default {
+                error "placement: unparsed line '$line'"
+            }
+        }
+    }
+    if {!$done} {
+        error "placement: the result ends before done"
+    }
+    foreach key {cell side gap bbox} {
+        if {![dict exists $result $key]} {
+            error "placement: the result has no $key line"
+        }
+    }
+    if {[lsort [dict keys [dict get $result phases]]] ne {a b}} {
+        error "placement: the result does not hold phases a and b"
+    }
+    dict for {phase data} [dict get $result phases] {
+        set sum 0
+        foreach {text count} [dict get $data drc] {
+            incr sum $count
+        }
+        if {[dict get $data total] eq "" || [dict get $data ext] eq ""} {
+            error "placement: phase $phase has no drc_total or ext line"
+        }
+        if {$sum != [dict get $data total]} {
+            error "placement: phase $phase lists $sum DRC errors, total says [dict get $data total]"
+        }
+    }
+    return $result
+}
+
+proc placement::need_phase {result phase line} {
+    if {![dict exists $result phases $phase]} {
+        error "placement: line for an unknown phase: '$line'"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Joined nets from the top cell's extraction
+# ------------------------------------------------------------------------------
+
+proc placement::find {parentVar node} {
+    upvar 1 $parentVar parent
+    while {[dict exists $parent $node] && [dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+# Groups of nodes that a top cell's .ext joins by its merge lines, and the
+# groups that hold a node of instance lib and a node of a kit instance.
+# Returns a list of {lib_nodes kit_nodes}. kits is the number of kit
+# instances that the .ext must hold.
+proc placement::ext_joins {text kits} {
+    set uses {}
+    set parent {}
+    foreach line [split $text \n] {
+        if {[string match "use *" $line]} {
+            if {![regexp {^use\s+(\S+)\s+(\S+)\s} $line -> master id]} {
+                error "placement: unparsed use line '$line'"
+            }
+            dict set uses $id $master
+        } elseif {[string match "merge *" $line]} {
+            if {![regexp {^merge\s+"([^"]+)"\s+"([^"]+)"} $line -> a b]} {
+                error "placement: unparsed merge line '$line'"
+            }
+            foreach node [list $a $b] {
+                if {![dict exists $parent $node]} {
+                    dict set parent $node $node
+                }
+            }
+            set ra [find parent $a]
+            set rb [find parent $b]
+            if {$ra ne $rb} {
+                dict set parent $ra $rb
+            }
+        }
+    }
+    if {![dict exists $uses lib]} {
+        error "placement: the extraction holds no library instance"
+    }
+    set found [llength [lsearch -all -glob [dict keys $uses] kit_*]]
+    if {$found != $kits} {
+        error "placement: the extraction holds $found kit instances, the arrangement $kits"
+    }
+    set groups {}
+    foreach node [dict keys $parent] {
+        dict lappend groups [find parent $node] $node
+    }
+    set joins {}
+    dict for {root nodes} $groups {
+        set lib [lsort [lsearch -all -inline -glob $nodes lib/*]]
+        set kit [lsort [lsearch -all -inline -glob $nodes kit_*/*]]
+        if {[llength $lib] && [llength $kit]} {
+            lappend joins [list $lib $kit]
+        }
+    }
+    return $joins
+}
+
+# ------------------------------------------------------------------------------
+# One arrangement
+# ------------------------------------------------------------------------------
+
+# Places cell at gap from kit cells on one side, in both phases, and returns
+# the parsed result with each phase's joins. Options: -gds, -lef, -kit (kit
+# library name), -dir (run folder), -magic (command prefix).
+proc placement::run {cell side gap args} {
+    variable root
+    variable here
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set opts [dict create \
+        -gds   [file join $root build gds $cell.gds] \
+        -lef   [file join $root cells $cell $cell.lef] \
+        -kit   sky130_fd_sc_hd \
+        -dir   [file join $root build placement $cell [format %s_%.3f $side $gap]] \
+        -magic [list magic -dnull -noconsole -rcfile \
+                    [file join $pdk sky130A libs.tech magic sky130A.magicrc]]]
+    foreach {key value} $args {
+        if {![dict exists $opts $key]} {
+            error "placement::run: unknown option $key"
+        }
+        dict set opts $key $value
+    }
+    if {![string is double -strict $gap] || $gap < 0} {
+        error "placement: gap '$gap' is not a length of 0 or more"
+    }
+    lassign [outline [dict get $opts -lef] $cell] width height
+    set kit [dict get $opts -kit]
+    set dir [dict get $opts -dir]
+    file delete -force $dir
+    file mkdir $dir
+
+    # parameters for the Magic side
+    set param [dict create \
+        cell   $cell \
+        gds    [file normalize [dict get $opts -gds]] \
+        width  $width \
+        height $height \
+        side   $side \
+        gap    [format %.3f $gap] \
+        kitdir [file join $pdk sky130A libs.ref $kit mag] \
+        tap    ${kit}__tapvpwrvgnd_1 \
+        inv    ${kit}__inv_1 \
+        out    [file normalize $dir]]
+    set fd [open [file join $dir place.tcl] w]
+    puts $fd "array set param [list $param]"
+    puts $fd "source [list [file join $here placement_magic.tcl]]"
+    close $fd
+
+    set log [file join $dir magic.log]
+    set status [catch {
+        exec {*}[dict get $opts -magic] [file join $dir place.tcl] \
+            < /dev/null > $log 2>@1
+    } message]
+    set resfile [file join $dir result.txt]
+    if {![file exists $resfile]} {
+        error "placement: Magic wrote no result ($message); see $log"
+    }
+    set fd [open $resfile]
+    set text [read $fd]
+    close $fd
+    set result [parse_result $text]
+    if {$status} {
+        error "placement: Magic failed ($message); see $log"
+    }
+
+    # the library cell must lie inside its LEF outline
+    lassign [dict get $result bbox] x1 y1 x2 y2
+    if {$x1 < -1e-6 || $y1 < -1e-6 || $x2 > $width + 1e-6 || $y2 > $height + 1e-6} {
+        error "placement: $cell reaches $x1 $y1 $x2 $y2, outside its $width x $height outline"
+    }
+
+    dict for {phase data} [dict get $result phases] {
+        set ext [file join $dir [dict get $data ext]]
+        if {![file exists $ext]} {
+            error "placement: no extraction $ext"
+        }
+        set fd [open $ext]
+        set joins [ext_joins [read $fd] [dict get $data kit]]
+        close $fd
+        dict set result phases $phase joins $joins
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Verdicts
+# ------------------------------------------------------------------------------
+
+# Sums both phases: DRC error count, rule names, HV-to-LV n-well spacing
+# errors, and joined nets. Clean means no DRC error and no join.
+proc placement::judge {result} {
+    set errors 0
+    set rules {}
+    set hv_lv 0
+    set joins {}
+    dict for {phase data} [dict get $result phases] {
+        incr errors [dict get $data total]
+        foreach {text count} [dict get $data drc] {
+            if {[regexp {\(([^()]+)\)\s*$} $text -> rule]} {
+                lappend rules $rule
+            } else {
+                lappend rules $text
+            }
+            if {[regexp {HV nwell to LV nwell} $text]} {
+                incr hv_lv $count
+            }
+        }
+        foreach join [dict get $data joins] {
+            lappend joins [concat $phase $join]
+        }
+    }
+    return [dict create \
+        clean  [expr {$errors == 0 && ![llength $joins]}] \
+        errors $errors \
+        rules  [lsort -unique $rules] \
+        hv_lv  $hv_lv \
+        joins  $joins]
+}
+
+# 1 when a verdict reports every expected item: "join" for a joined net,
+# "hv_lv" for the HV-to-LV n-well spacing error, else a DRC rule name.
+proc placement::reports {verdict expect} {
+    foreach item $expect {
+        switch -- $item {
+            join  { if {![llength [dict get $verdict joins]]} { return 0 } }
+            hv_lv { if {[dict get $verdict hv_lv] == 0} { return 0 } }
+            default {
+                if {$item ni [dict get $verdict rules]} { return 0 }
+            }
+        }
+    }
+    return 1
+}
+
+# One line a verdict, for logs and the search's report.
+proc placement::describe {verdict} {
+    if {[dict get $verdict clean]} {
+        return clean
+    }
+    set text "[dict get $verdict errors] DRC errors"
+    if {[llength [dict get $verdict rules]]} {
+        append text " ([join [dict get $verdict rules] {, }])"
+    }
+    foreach join [dict get $verdict joins] {
+        lassign $join phase lib kit
+        set ports {}
+        foreach node $kit {
+            lappend ports [lindex [split $node /] end]
+        }
+        append text "; phase $phase joins [join $lib { }] with\
+                     [llength $kit] kit nodes ([join [lsort -unique $ports] {, }])"
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Least clean gap
+# ------------------------------------------------------------------------------
+
+# Least gap on a grid of resolution such that the arrangement is clean there
+# and at every coarse step above it up to hi. clean is a command prefix
+# called with a gap that returns 1 or 0. The coarse scan runs down from hi,
+# and the last coarse step is cut in half down to the resolution, so a clean
+# island inside one coarse step under the least gap is not seen.
+proc placement::least_gap {clean lo hi step resolution} {
+    foreach {name v} [list lo $lo hi $hi step $step resolution $resolution] {
+        if {![string is double -strict $v]} {
+            error "placement::least_gap: $name '$v' is not a number"
+        }
+    }
+    if {$step <= 0 || $resolution <= 0 || $hi < $lo} {
+        error "placement::least_gap: needs lo <= hi and positive steps"
+    }
+    set n [expr {round(($hi - $lo) / $resolution)}]
+    set k [expr {max(1, round($step / $resolution))}]
+    if {![{*}$clean [expr {$lo + $n * $resolution}]]} {
+        error "placement::least_gap: not clean at the largest gap $hi"
+    }
+    set good $n
+    set bad -1
+    for {set j [expr {$n - $k}]} {$j >= 0} {incr j -$k} {
+        if {[{*}$clean [expr {$lo + $j * $resolution}]]} {
+            set good $j
+        } else {
+            set bad $j
+            break
+        }
+    }
+    if {$bad < 0 && $good > 0} {
+        if {[{*}$clean $lo]} {
+            set good 0
+        } else {
+            set bad 0
+        }
+    }
+    while {$bad >= 0 && $good - $bad > 1} {
+        set mid [expr {($good + $bad) / 2}]
+        if {[{*}$clean [expr {$lo + $mid * $resolution}]]} {
+            set good $mid
+        } else {
+            set bad $mid
+        }
+    }
+    return [format %.3f [expr {$lo + $good * $resolution}]]
+}
