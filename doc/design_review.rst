@@ -211,3 +211,58 @@ After ``ltg_dcell`` was resized (210.2 um2, 0.47 C at sf with the tt tilt), the 
      - moderate
      - The sweep is a build-step run outside CI (about 140 core-minutes), recorded with its command and commit, and ``make sweep`` uses two workers.
      - The run-time table of ``doc/dcell.rst``.
+
+5. Findings on the Landed Work
+==============================
+
+Measuring the first laid-out cell against the plan, and a later review of the plan changes that followed, gave the findings below. Each was shown by a run before the plan was fixed, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - The locked accuracy row with 40 samples runs only those samples at tt and never a corner with nominal devices. A ring that leaves 2.5 C at sf with nominal devices would pass it.
+     - serious
+     - The locked limits gain ``inaccuracy_trim2_corners`` and the stretch row ``inaccuracy_trim1_corners`` on the same figures without samples, so the five corners are judged. The PTAT-mix fault is aimed at the corner row, which costs 5 runs where the sample row costs 40.
+     - Both rows are now in ``signoff/lovtherm.limits.toml`` and are judged by the accuracy bench on ``ltg_tcore`` (build step 3), listed as ``lovtherm:spec:inaccuracy_trim2_corners`` and ``plan:stretch:inaccuracy_trim1_corners``. The PTAT-mix fault will name ``spec:inaccuracy_trim2_corners`` (``plan:fault:ptat_mix``).
+   * - DR-17
+     - A ``sky130_fd_sc_hd`` tap or inverter placed against the side of ``ltg_dcell`` with its 1.0 um keep-out gives nwell.8 and nwell.2a errors in Magic's full DRC. The cell's own sign-off cannot show this, so the error would first appear in a chip.
+     - serious
+     - Plan Section 6.2 gives two placement rules. A primitive is placed only among library cells in a VDDA region, and a cell that a chip places next to 1.8 V logic keeps 2.2 um on every side. Each datasheet states the rule of its cell.
+     - ``tests/test_placement.tcl`` (run by ``make test``) places the built ``ltg_dcell`` beside, above and below kit tap and inverter cells read from the kit at run time, in both row orientations, runs Magic's full DRC and extracts the arrangement. It must be clean at each side's stated gap (top 1.15 um, bottom 0.38 um, left 1.19 um, right 1.11 um, stated in ``doc/dcell.rst`` with the hand figure) and fail 0.5 um closer. ``ltg_ring`` gets the same test with its own issue (``plan:cell:ltg_ring``), and the chip-level cells at build step 6 (``plan:case:chip_cell_rails``).
+   * - DR-18
+     - A 15-stage ring of the laid-out ``ltg_dcell`` costs about 7 s per simulated us at reltol 1e-4, so the 45 accuracy runs come to about 85 core-minutes against 25 planned. The error of reltol 1e-4 changes sign over temperature and survives the trim (0.41 C at sf against 0.48 C at reltol 1e-5).
+     - moderate
+     - Each ring is measured over one or two periods after one period of settling, the PTAT-mix fault runs on the 5-run corner row, and KLU is tried. The bench runs at the loosest tolerance whose trimmed error stays within 0.1 C of reltol 1e-5 at every corner, and the datasheet takes its figures from reltol 1e-5 runs. Each bench measures its line of the run-time table, which now totals 111 to 141 core-minutes.
+     - The accuracy bench's measured run time and its tolerance choice (build step 3), listed as ``plan:case:accuracy_tolerance``.
+   * - DR-19
+     - ngspice 45 applies no temperature coefficient to the voltage-dependent ``res_xhigh_po`` body. A 0.35 um by 20 um unit reads 147.30 kOhm at -40 C and 147.27 kOhm at 125 C, while the model card gives tc1 near -2.47e-3 per kelvin. A PTAT current set by it spans 0.78 to 1.33 times nominal in simulation against 0.66 to 1.69 in silicon, and one probe with the coefficients applied left 0.85 C after trim where the plain simulation showed 0.47 C.
+     - serious
+     - Every bench that simulates this resistor over temperature applies the model's tc1 and tc2 itself, and the hand equations use the same coefficients. The ring's f(I, T) is characterised over 0.6 to 1.8 times the nominal current.
+     - A test of the corrected resistance at -40 and 125 C against the formula and a plain resistor, with the bias hand equations and ``ltg_rarray`` (build step 2), listed as ``plan:case:resistor_tc``. The f(I, T) sweep over 0.6 to 1.8 times the nominal current in the ring repair issue, listed as ``plan:case:sweep_silicon_range``.
+   * - DR-20
+     - Started from three wavefronts at tt, 27 C and 2.5 uA, the 15-stage ring of ``ltg_dcell`` ran at 17.1 MHz for the whole 3 us run instead of 5.6 MHz. Ring nodes float in power-down, so a later enable can start in this mode and leave D off by about a factor of three. The ring bench started only from 0 V.
+     - serious
+     - Plan Section 2 gives every stage a defined power-down state on both outputs, whose release leaves one wavefront, and every bench starts from it. The ring bench releases it after a three-wavefront start and fails above 1.5 times the fundamental.
+     - The ring bench after the cell change, in the repair issue that follows ``ltg_ring``, listed as ``plan:case:ring_powerdown_state``.
+   * - DR-21
+     - The met1 rails of a ``sky130_fd_sc_hd`` cell reach 0.24 um past its edge. A block with VDDA and VSS rails at its edges, placed beside or under a 1.8 V row, joins VDDA to VPWR or VGND, and DRC reads the touching metal as one legal shape.
+     - serious
+     - A cell that a chip places next to 1.8 V logic keeps all of its metal, rails included, 0.4 um inside its top and bottom edges and 0.14 um inside its sides. The placement test extracts the arrangement and fails when a net of the cell joins a net of a kit cell.
+     - The join check of ``tests/test_placement.tcl``. With a kit row 0.24 um below ``ltg_dcell``, Magic's full DRC is clean while the cell's VSS rail joins the kit's VPWR, and the test must report that join. The metal rule of the chip-level cells waits for build step 6 (``plan:case:chip_cell_rails``).
+   * - DR-22
+     - A ``nfet_g5v0d10v5`` of W/L 5/2 um at about 1 uA gave 4.3% current sigma per device over 60 samples and 6.1% for a 1:1 ratio. In the mirror that sets the PTAT share this is about 0.27 C of tilt a sigma and about 0.6 C at the worst of 40 samples, three times the mismatch line.
+     - serious
+     - The mirrors that set the PTAT share are sized for matching, with W/L at most 0.5 and at least 10 um2 of gate (about 1.3% per device), and the mismatch hand equation carries the term.
+     - The ``ltg_mirror`` Monte Carlo (build step 2) and the accuracy bench's samples (build step 3), listed as ``plan:case:ptat_mirror_matching``.
+   * - DR-23
+     - The bias line left out each ring's VBN and VBP diodes, which carry at least one stage's current (3.3 uA for the sensing ring at ff, 125 C). The bias then comes to about 14 uA as simulated and 18 uA with the resistor coefficients of DR-19, against 8 uA, and diodes widened to the 10 um2 noise area at L = 2 um would take the total to about 85 uA.
+     - moderate
+     - The bias line counts the diodes at silicon currents (66 uA in all for the temperature window), and the noise area is met by units in series at the starving devices' L.
+     - The bias bench (build step 3) and the supply row (build step 6), listed as ``plan:case:bias_diodes``.
