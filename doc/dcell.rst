@@ -108,7 +108,27 @@ wiring          46.6 fF (figure ``ltg_dcell.wiring_fF``)
 
 The cell is 40% over its plan line, because the keep-out and both rings leave room for 1.0 um fingers only, and the starving groups with their dummies take 7.6 um of the NMOS row and 9.4 um of the PMOS row. The estimate was redrawn with a running total in ``doc/plan_changes.rst``, and its review is in ``doc/design_review.rst``.
 
-6. Sign-off
+6. Placement
+============
+
+``ltg_dcell`` is a primitive, so it follows the first placement rule of plan Section 6.2. It is placed only in rows of its own VDDA region, among cells of this library. Beside another cell of the library its 1.0 um keep-out meets the 2.0 um spacing of HV n-wells, or the two n-wells merge on VDDA.
+
+The cell is not meant to stand beside 1.8 V logic, but the gaps at which it can are measured. The least gaps at which ``sky130_fd_sc_hd`` tap and inverter cells, in both row orientations, are clean in Magic's full DRC and join none of the cell's nets are given below (run ``make placement-search CELL=ltg_dcell``, commit 36c88a9). Each equals the hand figure of ``hand/placement.tcl``, taken from the built layout and the kit's cell views. On the sides and the top it is the 2.0 um HV-to-LV n-well spacing (nwell.8), less the cell's n-well margin, plus the 0.19 um by which the kit's n-well reaches past its edge. At the bottom the n-well is 4.07 um inside the edge, so the gap is the 0.24 um reach of the kit's met1 rail plus the 0.14 um met1 spacing.
+
+====== ========= ======================== ==================== ==========================
+Side   Least gap Set by                   Cell's n-well margin On the placement grid
+====== ========= ======================== ==================== ==========================
+top    1.15 um   nwell.8                  1.04 um              one empty row (2.72 um)
+bottom 0.38 um   met1.2 to the kit's rail 4.07 um              one empty row (2.72 um)
+left   1.19 um   nwell.8                  1.00 um              three sites (1.38 um)
+right  1.11 um   nwell.8                  1.08 um              three sites (1.38 um)
+====== ========= ======================== ==================== ==========================
+
+The test ``tests/test_placement.tcl``, run by ``make test``, builds each arrangement from the built GDS and the kit's cells, read from ``$PDK_ROOT`` at run time. It holds the cell to these gaps (``cells/ltg_dcell/ltg_dcell.place``). Each side must be clean at its gap. At 0.5 um less, the top and both sides must report the HV-to-LV n-well spacing error. The bottom is set by the rails and not by the n-well, so its closer case (abutted) must report the joined nets instead. There VSS joins the kit's VPWR in one orientation and its VGND in the other. With the kit row 0.20 to 0.24 um below the cell, Magic's full DRC is clean while VSS joins VPWR, because touching metal reads as one legal shape, and the test holds that case to a join (design review DR-21).
+
+Each arrangement is built in two phases, one with the first row in orientation N and one in FS. Above and below the cell, one row of abutting tap and inverter pairs runs 3.68 um past both sides. Beside the cell, one row stands against each of its three rows, and the kit cell nearest to the cell alternates between tap and inverter, so that both kit cells face it in both orientations. For the extraction, substrate isolation is drawn over the cell, so that the substrate shared by VSS and the kit's VGND does not count as a join.
+
+7. Sign-off
 ===========
 
 ``signoff run signoff/lovtherm.toml`` judges ``ltg_dcell`` for drc, lvs, pex and lef, and compares the committed LEF with the one just built. All of these pass, and the run ends in SIGNOFF OPEN because the specification rows wait for blocks that are not built yet (``signoff/pending``). Two faults are planted in copies of the project, and both are caught:
@@ -118,7 +138,7 @@ The cell is 40% over its plan line, because the keep-out and both rings leave ro
 
 ``make check-layout`` passes on the cell. Its own tests build faulty copies of the cell (a ring deleted or cut, a pin moved 5 nm, a dummy erased, the n-well pushed 10 nm into the keep-out) and a missing and a garbled layout file, and each gives its expected verdict.
 
-7. Run Time
+8. Run Time
 ===========
 
 The run times below were measured on this machine (8 cores, commit 1a7b11e for the sign-off run and the sweep).

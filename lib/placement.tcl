@@ -12,14 +12,20 @@ namespace eval placement {
 # Inputs
 # ------------------------------------------------------------------------------
 
-# Outline of a cell from its LEF (SIZE, with the origin at 0 0).
-proc placement::outline {lef cell} {
-    if {![file exists $lef]} {
-        error "placement: no LEF $lef"
+# Whole text of a file; what names it in the error when it is missing.
+proc placement::text_of {path what} {
+    if {![file exists $path]} {
+        error "placement: no $what $path"
     }
-    set fd [open $lef]
+    set fd [open $path]
     set text [read $fd]
     close $fd
+    return $text
+}
+
+# Outline of a cell from its LEF (SIZE, with the origin at 0 0).
+proc placement::outline {lef cell} {
+    set text [text_of $lef LEF]
     if {![regexp "\\nMACRO $cell\\s*\\n(.*?)\\nEND $cell" $text -> body]} {
         error "placement: $lef has no MACRO $cell"
     }
@@ -39,12 +45,7 @@ proc placement::outline {lef cell} {
 # lines "side gap expect ...", expect being "join" or a DRC rule name.
 proc placement::read_sides {path} {
     variable sides
-    if {![file exists $path]} {
-        error "placement: no side table $path"
-    }
-    set fd [open $path]
-    set lines [split [read $fd] \n]
-    close $fd
+    set lines [split [text_of $path "side table"] \n]
     set result {}
     foreach line $lines {
         set line [string trim $line]
@@ -317,10 +318,7 @@ proc placement::run {cell side gap args} {
     if {![file exists $resfile]} {
         error "placement: Magic wrote no result ($message); see $log"
     }
-    set fd [open $resfile]
-    set text [read $fd]
-    close $fd
-    set result [parse_result $text]
+    set result [parse_result [text_of $resfile result]]
     if {$status} {
         error "placement: Magic failed ($message); see $log"
     }
@@ -332,14 +330,8 @@ proc placement::run {cell side gap args} {
     }
 
     dict for {phase data} [dict get $result phases] {
-        set ext [file join $dir [dict get $data ext]]
-        if {![file exists $ext]} {
-            error "placement: no extraction $ext"
-        }
-        set fd [open $ext]
-        set joins [ext_joins [read $fd] [dict get $data kit]]
-        close $fd
-        dict set result phases $phase joins $joins
+        set ext [text_of [file join $dir [dict get $data ext]] extraction]
+        dict set result phases $phase joins [ext_joins $ext [dict get $data kit]]
     }
     return $result
 }

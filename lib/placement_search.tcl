@@ -16,7 +16,8 @@ if {![llength $sides]} {
 
 # one arrangement, logged
 proc clean_at {cell side gap} {
-    set verdict [placement::judge [placement::run $cell $side $gap]]
+    set dir [file join $placement::root build placement search $cell [format %s_%.3f $side $gap]]
+    set verdict [placement::judge [placement::run $cell $side $gap -dir $dir]]
     puts [format "  %-6s %.3f um  %s" $side $gap [placement::describe $verdict]]
     flush stdout
     return [dict get $verdict clean]

@@ -11,10 +11,7 @@ namespace eval placement_test {
 
 proc placement_test::text {name} {
     variable cases
-    set fd [open [file join $cases $name]]
-    set text [read $fd]
-    close $fd
-    return $text
+    return [placement::text_of [file join $cases $name] case]
 }
 
 # the good result with one line replaced, dropped or added
