@@ -141,16 +141,18 @@ Each arrangement is built in two phases, one with the first row in orientation N
 8. Run Time
 ===========
 
-The run times below were measured on this machine (8 cores, commit 1a7b11e for the sign-off run and the sweep).
+The run times below were measured on this machine (8 cores). The sweep was run at commit 1a7b11e, the placement search at commit 36c88a9, and the other runs at commit 6bbe665.
 
-======================================= ============ ===============================
+======================================= ============ =========================================
 Run                                     Wall time    Notes
-======================================= ============ ===============================
+======================================= ============ =========================================
 ``make views``                          about 2 s    one Magic run
-``signoff run signoff/lovtherm.toml``   15 s         drc, lvs, pex, lef, two faults
-``tclsh tests/run.tcl``                 about 50 s   own tests, about one core
-``.ci/run`` on a clean clone            69 s         64 s on two cores
+``signoff run signoff/lovtherm.toml``   17 s         drc, lvs, pex, lef, lock, two faults
+``tclsh tests/run.tcl``                 80 s         own tests, about one core, about 40 s
+                                                     in the placement test
+``.ci/run`` on a clean clone            91 s         two cores (``taskset -c 0,1``), empty HOME
+``make placement-search``               338 s        one core, outside CI
 ``make sweep`` at reltol 1e-5           1,839 s      five workers, outside CI
-======================================= ============ ===============================
+======================================= ============ =========================================
 
 A sweep point costs about 21 s per simulated us at reltol 1e-5, about 2.5 times as much as at reltol 1e-4, so a whole sweep on two cores takes about 75 minutes, and it is kept out of CI.
