@@ -42,7 +42,8 @@ proc placement::outline {lef cell} {
 }
 
 # Stated gap of each side and what the case 0.5 um closer must report:
-# lines "side gap expect ...", expect being "join" or a DRC rule name.
+# lines "side gap expect ...", each expect being "join", "hv_lv" or a DRC
+# rule name, as placement::reports reads them.
 proc placement::read_sides {path} {
     variable sides
     set lines [split [text_of $path "side table"] \n]
@@ -115,6 +116,11 @@ proc placement::parse_result {text} {
                 dict set result bbox $words
             }
             kit {
+                lassign $words tap tw th inv iw ih
+                if {[llength $words] != 6 || $tap ne "tap" || $inv ne "inv" ||
+                    [llength [lsearch -all -not -regexp [list $tw $th $iw $ih] {^[0-9.]+$}]]} {
+                    error "placement: unparsed line '$line'"
+                }
                 dict set result kit $words
             }
             phase {

@@ -64,6 +64,9 @@ testlib::test "placement result: garbled, cut short or failed runs fail" {
     testlib::expect_error "unknown key" {unparsed line} {
         placement::parse_result [placement_test::edited {drc_total b} "placement: drcs b 3"]
     }
+    testlib::expect_error "kit sizes" {unparsed line} {
+        placement::parse_result [placement_test::edited {kit tap} "placement: kit tap 0.46 inv 1.38"]
+    }
     testlib::expect_error "stray line" {unparsed line} {
         placement::parse_result [placement_test::edited {kit tap} "Segmentation fault"]
     }
