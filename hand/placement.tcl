@@ -2,6 +2,8 @@
 # placement.tcl : least gap to kit cells from n-well and metal
 # ==============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib check_layout.tcl]
+
 namespace eval hand_place {
     # HV n-well to LV n-well (nwell.8) and met1 spacing (met1.2), in um
     variable hv_lv_space 2.0
@@ -11,40 +13,27 @@ namespace eval hand_place {
 # Extents of a layer's rectangles in a .mag file, in um, and the
 # FIXED_BBOX if the file has one: {layer {x1 y1 x2 y2} ... bbox {...}}.
 proc hand_place::read_mag {path layers} {
-    if {![file exists $path]} {
-        error "hand placement: no layout $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    if {![regexp {(?n)^magscale\s+(\d+)\s+(\d+)$} $text -> a b]} {
-        error "hand placement: no magscale in $path"
-    }
-    # sky130A: one lambda is 0.01 um, and magscale a b makes a unit a/b lambda
-    set unit [expr {0.01 * $a / double($b)}]
+    set mag [checklayout::mag_nm [checklayout::read_mag $path] 10]
+    set um [expr {[dict get $mag unit_nm] / 1000.0}]
     set result {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+    foreach layer $layers {
+        if {![dict exists $mag paint $layer]} {
             continue
         }
-        if {$layer in $layers && [string match "rect *" $line]} {
-            set nums [lrange $line 1 4]
-            if {[llength $line] != 5 || ![string is list $nums] ||
-                [llength [lsearch -all -not -regexp $nums {^-?\d+$}]]} {
-                error "hand placement: unparsed line '$line' in $path"
-            }
-            lassign [lmap v $nums {expr {$v * $unit}}] x1 y1 x2 y2
-            if {[dict exists $result $layer]} {
-                lassign [dict get $result $layer] p q r s
-                set x1 [expr {min($x1, $p)}]; set y1 [expr {min($y1, $q)}]
-                set x2 [expr {max($x2, $r)}]; set y2 [expr {max($y2, $s)}]
-            }
-            dict set result $layer [list $x1 $y1 $x2 $y2]
+        set rects [dict get $mag paint $layer]
+        set extent {}
+        foreach k {0 1 2 3} f {min min max max} {
+            set edge [tcl::mathfunc::$f {*}[lmap r $rects {lindex $r $k}]]
+            lappend extent [expr {$edge / 1000.0}]
         }
-        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> p q r s]} {
-            dict set result bbox [lmap v [list $p $q $r $s] {expr {$v * $unit}}]
+        dict set result $layer $extent
+    }
+    if {[dict exists $mag props FIXED_BBOX]} {
+        set bbox [dict get $mag props FIXED_BBOX]
+        if {[llength $bbox] != 4 || ![checklayout::ints $bbox]} {
+            error "hand placement: unreadable FIXED_BBOX '$bbox' in $path"
         }
+        dict set result bbox [lmap v $bbox {expr {$v * $um}}]
     }
     return $result
 }

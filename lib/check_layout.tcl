@@ -456,10 +456,16 @@ proc checklayout::read_mag {path} {
                 set ok [expr {[llength $words] >= 2}]
             }
             rlabel - label {
-                set ok [expr {[llength $words] >= 7 && [ints [lrange $words 2 6]]}]
+                # rlabel may carry the sticky flag s, as flabel does
+                set at 2
+                if {$key eq "rlabel" && [lindex $words 2] eq "s"} {
+                    set at 3
+                }
+                set ok [expr {[llength $words] >= $at + 5
+                              && [ints [lrange $words $at [expr {$at + 4}]]]}]
                 if {$ok} {
-                    lappend labels [list [lrange $words 7 end] [lindex $words 1] \
-                        [lrange $words 2 5] 0]
+                    lappend labels [list [lrange $words $at+5 end] [lindex $words 1] \
+                        [lrange $words $at [expr {$at + 3}]] 0]
                 }
             }
             flabel {

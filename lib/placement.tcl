@@ -2,6 +2,8 @@
 # placement.tcl : library cell beside kit standard cells, clean or not
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] check_layout.tcl]
+
 namespace eval placement {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
@@ -206,14 +208,6 @@ proc placement::need_phase {result phase line} {
 # Joined nets from the top cell's extraction
 # ------------------------------------------------------------------------------
 
-proc placement::find {parentVar node} {
-    upvar 1 $parentVar parent
-    while {[dict exists $parent $node] && [dict get $parent $node] ne $node} {
-        set node [dict get $parent $node]
-    }
-    return $node
-}
-
 # Groups of nodes that a top cell's .ext joins by its merge lines, and the
 # groups that hold a node of instance lib and a node of a kit instance.
 # Returns a list of {lib_nodes kit_nodes}. kits is the number of kit
@@ -236,11 +230,7 @@ proc placement::ext_joins {text kits} {
                     dict set parent $node $node
                 }
             }
-            set ra [find parent $a]
-            set rb [find parent $b]
-            if {$ra ne $rb} {
-                dict set parent $ra $rb
-            }
+            checklayout::union parent $a $b
         }
     }
     if {![dict exists $uses lib]} {
@@ -252,7 +242,7 @@ proc placement::ext_joins {text kits} {
     }
     set groups {}
     foreach node [dict keys $parent] {
-        dict lappend groups [find parent $node] $node
+        dict lappend groups [checklayout::find parent $node] $node
     }
     set joins {}
     dict for {root nodes} $groups {

@@ -298,6 +298,7 @@ testlib::test "layout check: .mag reader takes labels, ports and magscale" {
         "flabel metal1 s 0 0 10 20 0 FreeSans 340 0 0 0 IN"
         "port 1 nsew signal input"
         "rlabel comment 0 0 100 100 0 group:pair"
+        "rlabel comment s 0 0 0 0 4 inv_1"
         "<< properties >>" "string FIXED_BBOX 0 0 92 544"
         "<< end >>"} \n]\n]
     set mag [checklayout::mag_nm [checklayout::read_mag $path] 10]
@@ -305,6 +306,7 @@ testlib::test "layout check: .mag reader takes labels, ports and magscale" {
     testlib::expect "rect"   [dict get $mag paint metal1] {{0 0 50 100}}
     testlib::expect "pin"    [lindex [dict get $mag labels] 0] {IN metal1 {0 0 50 100} 1}
     testlib::expect "group"  [lindex [dict get $mag labels] 1] {group:pair comment {0 0 500 500} 0}
+    testlib::expect "sticky" [lindex [dict get $mag labels] 2] {inv_1 comment {0 0 0 0} 0}
     testlib::expect "bbox"   [dict get $mag props FIXED_BBOX] {0 0 92 544}
 }
 

@@ -365,10 +365,10 @@ testlib::test "hand placement: the larger of the n-well and metal terms, either 
 
 testlib::test "hand placement: a missing or garbled layout fails" {
     set c $placement_test::cases
-    testlib::expect_error "missing" {no layout} {
+    testlib::expect_error "missing" {layout file missing} {
         hand_place::read_mag [file join $c no_such.mag] nwell
     }
-    testlib::expect_error "garbled" {unparsed line 'rect 10 x 20 40'} {
+    testlib::expect_error "garbled" {cannot read 'rect 10 x 20 40'} {
         hand_place::read_mag [file join $c garbled.mag] nwell
     }
     testlib::expect_error "no bbox" {has no FIXED_BBOX} {
