@@ -5,7 +5,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS    := ltg_dcell
+CELLS    := ltg_dcell ltg_ring ltg_ring7
+RINGS    := ltg_ring ltg_ring7
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh
@@ -15,7 +16,7 @@ MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 GDSS := $(foreach c,$(CELLS),build/gds/$(c).gds)
 LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-.PHONY: all views layout lef update-lef check-layout placement-search sweep area signoff test own-tests clean
+.PHONY: all views layout lef update-lef update-views check-layout placement-search sweep area signoff test own-tests clean
 
 all: views signoff
 
@@ -37,12 +38,21 @@ build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*
 	@test -s build/gds/$*.gds || { echo "no GDS written for $*"; tail -40 build/log/$*.layout.log; exit 1; }
 	@test -s build/lef/$*.lef || { echo "no LEF written for $*"; exit 1; }
 
+# The rings tile the built stage, and their generator writes the schematic too.
+$(foreach r,$(RINGS),build/gds/$(r).gds build/mag/$(r).mag build/lef/$(r).lef): \
+    build/mag/ltg_dcell.mag build/lef/ltg_dcell.lef cells/ltg_ring/ltg_ring.tcl \
+    lib/ring_plan.tcl lib/check_layout.tcl
+
 lef: $(LEFS)
 
 # The committed LEF is the view that sign-off compares with the one just
 # built, so it is renewed only by this target.
 update-lef: $(LEFS)
 	for c in $(CELLS); do cp build/lef/$$c.lef cells/$$c/$$c.lef; done
+
+# The same for the LEF and the schematics that the ring generator writes.
+update-views: update-lef
+	for c in $(RINGS); do cp build/spice/$$c.spice cells/$$c/$$c.spice; done
 
 # ------------------------------------------------------------------------------
 # Own checks
