@@ -117,10 +117,24 @@ proc hand::node_cap {sizes} {
 
 # Predicted frequency of an N-stage ring of the cell, in Hz. The node moves
 # by about one threshold from its virtual rail before the next stage takes
-# the starving current, so the swing is the thick-oxide threshold.
-proc hand::cell_freq {stages current sizes} {
+# the starving current, so the swing is the thick-oxide threshold. wire is
+# the wiring capacitance of one output node, 0 for the schematic.
+proc hand::cell_freq {stages current sizes {wire 0}} {
     variable v_switch
-    return [ring_freq $stages $current [node_cap $sizes] $v_switch]
+    if {![string is double -strict $wire] || $wire < 0 || $wire == Inf} {
+        error "hand: wiring capacitance '$wire' must be a finite number of at least 0"
+    }
+    return [ring_freq $stages $current [expr {[node_cap $sizes] + $wire}] $v_switch]
+}
+
+# Wiring capacitance of one output node of a laid-out ring, in F: the
+# extracted wiring of the whole ring (fF) shared by its 2N output nodes. The
+# share counts the wiring of the stages' inner nodes and buses too, about a
+# fifth of the whole in ltg_ring, so it runs high by about that much.
+proc hand::wire_per_node {stages wiring_ff} {
+    stages $stages
+    positive "wiring capacitance" $wiring_ff
+    return [expr {$wiring_ff * 1e-15 / (2.0 * $stages)}]
 }
 
 package provide lovtherm::hand_ring 1.0

@@ -5,10 +5,12 @@
 # The ring is one row of stages folded back on itself. Stages 1 to (N+1)/2
 # stand at the even positions from left to right, the rest come back on the
 # odd positions, mirrored, so that every connection but two spans two cell
-# widths and all of them run in the same sense through their cells. The
-# connection at the fold and the crossed wrap-around are shorter, and every
-# connection is padded to the length of the longest, so that every stage
-# drives the same metal.
+# widths and all of them run in the same sense through their cells. Each
+# connection climbs from its landing on the stage's met2 by a met3 jog to a
+# met4 run, one run height for each chain and polarity. The connection at the
+# fold and the crossed wrap-around are shorter, and every connection is
+# padded to the same met3 and met4 lengths, so that every stage drives the
+# same metal.
 #
 # Units: nanometres throughout, so that lengths compare exactly.
 
@@ -17,22 +19,31 @@ source [file join [file dirname [info script]] check_layout.tcl]
 namespace eval ringplan {
     variable channel {INP INN OUTP OUTN}
 
-    # met3 wire and via2 landing (nm)
-    variable wire      300
-    variable space     300
-    variable pad3      340
+    # via2 landing on met2, met3 jogs, via3 and met4 runs (nm)
     variable pad2_w    280
     variable pad2_h    370
     variable m2_space  140
+    variable wire      300
+    variable space     300
+    variable pad3      340
+    variable via3      320
+    variable pad3v_h   400
+    variable pad4      340
+    variable land_gap  640
+    variable run_gap   1500
     variable keepout   1000
+    variable margin    200
 }
 
 # ------------------------------------------------------------------------------
 # Stage order and nets
 # ------------------------------------------------------------------------------
 
+# Plain decimal only: Tcl also reads " 7", +7, 0x0f and 015 (octal 13) as
+# integers, and the schematic heading prints the count as written.
 proc ringplan::check_stages {stages} {
-    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
+    if {![regexp {^[1-9][0-9]*$} $stages] || ![string is integer -strict $stages] ||
+        $stages < 3 || $stages % 2 == 0} {
         error "ringplan: stage count '$stages' must be an odd integer of at least 3"
     }
 }
@@ -200,190 +211,366 @@ proc ringplan::landings {mag tracks} {
 # Feedback wiring
 # ------------------------------------------------------------------------------
 
-# x of a landing in ring coordinates, or "" where the pin cannot land on y
-proc ringplan::place_x {landings pin y position mirrored width} {
-    if {![dict exists $landings $pin $y]} {
-        return ""
+# Run of each wire: {chain polarity}. The upper chain is driven by stages 1
+# to (N-1)/2, the lower by the rest, the fold and the wrap-around included.
+proc ringplan::wire_class {stages net} {
+    regexp {^([PN])(\d+)$} [lindex $net 0] -> polarity k
+    set half [expr {($stages + 1) / 2}]
+    return [list [expr {$k < $half ? "upper" : "lower"}] $polarity]
+}
+
+# Runs that each pin of a stage reaches, for any ring of odd N.
+proc ringplan::pin_runs {runs} {
+    set result {}
+    foreach stages {3 5} {
+        foreach net [nets $stages] {
+            lassign $net name - from_pin - to_pin
+            set y [dict get $runs {*}[wire_class $stages $net]]
+            foreach pin [list $from_pin $to_pin] {
+                if {![dict exists $result $pin] || $y ni [dict get $result $pin]} {
+                    dict lappend result $pin $y
+                }
+            }
+        }
     }
-    set xs [dict get $landings $pin $y]
-    set local [expr {[string match OUT* $pin] ? [lindex $xs end] : [lindex $xs 0]}]
+    return $result
+}
+
+# Chooses one landing {x y} for each channel pin of the stage. The four must
+# stand land_gap apart, and each output at least run_gap right of the input
+# of its polarity, so that consecutive runs of a chain leave room between
+# them. Of those, the choice with the shortest longest jog to the runs wins,
+# then the one whose two polarities span the closest lengths.
+proc ringplan::choose_landings {landings runs} {
+    variable land_gap
+    variable run_gap
+    variable channel
+    set reach [pin_runs $runs]
+    foreach pin $channel {
+        set options($pin) {}
+        if {![dict exists $landings $pin]} {
+            error "ringplan::choose_landings: no landing for $pin"
+        }
+        dict for {y xs} [dict get $landings $pin] {
+            foreach x $xs {
+                set jog 0
+                foreach target [dict get $reach $pin] {
+                    set jog [expr {max($jog, abs($target - $y))}]
+                }
+                lappend options($pin) [list $x $y $jog]
+            }
+        }
+        if {![llength $options($pin)]} {
+            error "ringplan::choose_landings: no landing for $pin"
+        }
+    }
+    set best ""
+    foreach a $options(INP) {
+        foreach b $options(INN) {
+            foreach c $options(OUTP) {
+                foreach d $options(OUTN) {
+                    set xs [list [lindex $a 0] [lindex $b 0] [lindex $c 0] [lindex $d 0]]
+                    set near 0
+                    for {set i 0} {$i < 4} {incr i} {
+                        for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
+                            if {abs([lindex $xs $i] - [lindex $xs $j]) < $land_gap} {
+                                set near 1
+                            }
+                        }
+                    }
+                    set gap_p [expr {[lindex $c 0] - [lindex $a 0]}]
+                    set gap_n [expr {[lindex $d 0] - [lindex $b 0]}]
+                    if {$near || $gap_p < $run_gap || $gap_n < $run_gap} {
+                        continue
+                    }
+                    set jog [expr {max([lindex $a 2], [lindex $b 2], [lindex $c 2], [lindex $d 2])}]
+                    set key [list $jog [expr {abs($gap_p - $gap_n)}] [join $xs ,] [lindex $a 1] \
+                                 [lindex $b 1] [lindex $c 1] [lindex $d 1]]
+                    if {$best eq "" || [key_less $key [lindex $best 0]]} {
+                        set best [list $key [dict create INP [lrange $a 0 1] INN [lrange $b 0 1] \
+                                                 OUTP [lrange $c 0 1] OUTN [lrange $d 0 1]]]
+                    }
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "ringplan::choose_landings: no four landings stand apart with the outputs\
+            right of the inputs"
+    }
+    return [lindex $best 1]
+}
+
+proc ringplan::key_less {a b} {
+    foreach x [lrange $a 0 1] y [lrange $b 0 1] {
+        if {$x != $y} {
+            return [expr {$x < $y}]
+        }
+    }
+    return [expr {[string compare [lrange $a 2 end] [lrange $b 2 end]] < 0}]
+}
+
+# x of a pin's landing in ring coordinates
+proc ringplan::place_x {chosen pin position mirrored width} {
+    set local [lindex [dict get $chosen $pin] 0]
     set base [expr {$position * $width}]
     return [expr {$mirrored ? $base + $width - $local : $base + $local}]
 }
 
-# Free on a track between lo and hi, against other nets' pieces there.
-proc ringplan::track_free {used y lo hi net} {
+# Free on one met4 height between lo and hi, against other nets' pieces.
+proc ringplan::run_free {used y lo hi net} {
     variable space
-    variable pad3
+    variable pad4
     if {![dict exists $used $y]} {
         return 1
     }
     foreach piece [dict get $used $y] {
         lassign $piece a b owner
-        if {$owner ne $net && $lo - $pad3 / 2 < $b + $pad3 / 2 + $space &&
-            $hi + $pad3 / 2 > $a - $pad3 / 2 - $space} {
+        if {$owner ne $net && $lo - $pad4 / 2 < $b + $pad4 / 2 + $space &&
+            $hi + $pad4 / 2 > $a - $pad4 / 2 - $space} {
             return 0
         }
     }
     return 1
 }
 
-# Each wire runs on the track where its driving stage lands and steps at the
-# far end to the track where the driven stage lands. Wires from stages 1 to
-# (N-1)/2 form the upper chain, the rest the lower chain. A choice is a dict
-# {upper {P {ys yk} N {ys yk}} lower {...}}.
-proc ringplan::route_with {stages width landings all_tracks pitch choice} {
+# Wires of the ring. runs is a dict {upper {P y N y} lower {P y N y}} of met4
+# heights, spares the met4 heights free for pads, and ylo yhi the band that
+# met3 and met4 keep to. Returns a dict with
+#   landings  the chosen landing {x y} of each pin in the stage
+#   jog       met3 length of each jog, two a wire
+#   length    met4 length of every wire
+#   wires     dicts {net run from to segments}, where from and to are the
+#             landing points {x y} and segments {layer x1 y1 x2 y2} centre lines
+proc ringplan::route {stages width landings runs spares ylo yhi} {
     variable keepout
-    variable pad3
+    variable pad4
+    variable margin
+    check_stages $stages
+    set chosen [choose_landings $landings $runs]
     set stage_of {}
     foreach entry [order $stages] {
         lassign $entry k position mirrored
         dict set stage_of $k [list $position $mirrored]
     }
     set ring_w [expr {$stages * $width}]
-    set half [expr {($stages + 1) / 2}]
+    set lo_limit [expr {$keepout + $margin}]
+    set hi_limit [expr {$ring_w - $keepout - $margin}]
 
-    # straight runs
-    set runs {}
-    foreach net [nets $stages] {
-        lassign $net name from from_pin to to_pin
-        set chain [expr {$from < $half ? "upper" : "lower"}]
-        lassign [dict get $choice $chain [string index $name 0]] ys yk
-        lassign [dict get $stage_of $from] fpos fmir
-        lassign [dict get $stage_of $to] tpos tmir
-        set xa [place_x $landings $from_pin $ys $fpos $fmir $width]
-        set xb [place_x $landings $to_pin $yk $tpos $tmir $width]
-        if {$xa eq "" || $xb eq ""} {
-            error "ringplan::route: $net cannot land on tracks $ys and $yk"
-        }
-        lappend runs [dict create net $name y $ys yk $yk from $xa to $xb]
-    }
+    # straight runs and the longest jog
+    set straight {}
+    set jog 0
     set length 0
     set used {}
-    foreach run $runs {
-        dict with run {
-            set length [expr {max($length, abs($to - $from) + abs($yk - $y))}]
-            if {![track_free $used $y [expr {min($from, $to)}] [expr {max($from, $to)}] $net] ||
-                ![track_free $used $yk $to $to $net]} {
-                error "ringplan::route: $net overlaps another wire"
-            }
-            dict lappend used $y [list [expr {min($from, $to)}] [expr {max($from, $to)}] $net]
-            dict lappend used $yk [list $to $to $net]
+    foreach net [nets $stages] {
+        lassign $net name from from_pin to to_pin
+        set y [dict get $runs {*}[wire_class $stages $net]]
+        lassign [dict get $stage_of $from] fpos fmir
+        lassign [dict get $stage_of $to] tpos tmir
+        set xa [place_x $chosen $from_pin $fpos $fmir $width]
+        set xb [place_x $chosen $to_pin $tpos $tmir $width]
+        set ya [lindex [dict get $chosen $from_pin] 1]
+        set yb [lindex [dict get $chosen $to_pin] 1]
+        if {min($xa, $xb) < $lo_limit || max($xa, $xb) > $hi_limit} {
+            error "ringplan::route: $name lands inside the keep-out"
         }
+        foreach value [list $y $ya $yb] {
+            if {$value < $ylo || $value > $yhi} {
+                error "ringplan::route: $name reaches height $value outside $ylo to $yhi"
+            }
+        }
+        set lo [expr {min($xa, $xb)}]
+        set hi [expr {max($xa, $xb)}]
+        if {![run_free $used $y $lo $hi $name]} {
+            error "ringplan::route: $name overlaps another run at height $y"
+        }
+        dict lappend used $y [list $lo $hi $name]
+        set jog [expr {max($jog, abs($ya - $y), abs($yb - $y))}]
+        set length [expr {max($length, $hi - $lo)}]
+        lappend straight [dict create net $name y $y from [list $xa $ya] to [list $xb $yb]]
     }
 
-    # pads: on the same track behind the source, or on the next track from
-    # either end in either sense
-    set lo_limit [expr {$keepout + $pad3}]
-    set hi_limit [expr {$ring_w - $keepout - $pad3}]
     set wires {}
-    foreach run $runs {
-        dict with run {}
-        set deficit [expr {$length - abs($to - $from) - abs($yk - $y)}]
-        set dir [expr {$to > $from ? 1 : -1}]
-        set segments [list [list $from $y $to $y]]
-        if {$yk != $y} {
-            lappend segments [list $to $y $to $yk]
+    foreach run $straight {
+        set name [dict get $run net]
+        set y [dict get $run y]
+        lassign [dict get $run from] xa ya
+        lassign [dict get $run to] xb yb
+        set segments {}
+
+        # jogs: each met3 jog padded to the longest, past the run or the landing
+        foreach point [list [list $xa $ya] [list $xb $yb]] {
+            lassign $point x yl
+            set rest [expr {$jog - abs($yl - $y)}]
+            set up [expr {$yl <= $y ? 1 : -1}]
+            set far [expr {$y + $up * $rest}]
+            if {$far < $ylo || $far > $yhi} {
+                set far [expr {$yl - $up * $rest}]
+                if {$far < $ylo || $far > $yhi} {
+                    error "ringplan::route: no room to pad the jog of $name at x $x"
+                }
+                lappend segments [list met3 $x $far $x $y]
+            } else {
+                lappend segments [list met3 $x $yl $x $far]
+            }
         }
-        if {$deficit > 0} {
-            set start [expr {$from - $dir * $deficit}]
-            set lo [expr {min($start, $from)}]
-            set hi [expr {max($start, $from)}]
-            set done 0
-            if {$lo >= $lo_limit && $hi <= $hi_limit && [track_free $used $y $lo $hi $net]} {
-                lset segments 0 [list $start $y $to $y]
-                dict lappend used $y [list $lo $hi $net]
+
+        # run: padded behind the source, or folded onto a spare height
+        set dir [expr {$xb > $xa ? 1 : -1}]
+        set deficit [expr {$length - abs($xb - $xa)}]
+        set done [expr {$deficit == 0}]
+        if {!$done} {
+            set start [expr {$xa - $dir * $deficit}]
+            set lo [expr {min($start, $xa)}]
+            set hi [expr {max($start, $xa)}]
+            if {$lo >= $lo_limit && $hi <= $hi_limit && [run_free $used $y $lo $hi $name]} {
+                lappend segments [list met4 $start $y $xb $y]
+                dict lappend used $y [list $lo $hi $name]
                 set done 1
             }
-            set ends [expr {$yk == $y ? [list $from $to] : [list $from]}]
-            foreach y2 [list [expr {$y - $pitch}] [expr {$y + $pitch}]] {
-                set rest [expr {$deficit - $pitch}]
-                if {$y2 ni $all_tracks || $rest <= 0} {
-                    continue
-                }
-                foreach end $ends {
-                    foreach sense [list $dir [expr {-$dir}]] {
-                        set far [expr {$end + $sense * $rest}]
-                        set lo [expr {min($end, $far)}]
-                        set hi [expr {max($end, $far)}]
-                        if {$done || $lo < $lo_limit || $hi > $hi_limit ||
-                            ![track_free $used $y2 $lo $hi $net]} {
-                            continue
-                        }
-                        lappend segments [list $end $y $end $y2] [list $end $y2 $far $y2]
-                        dict lappend used $y2 [list $lo $hi $net]
-                        set done 1
-                    }
-                }
+        }
+        if {$done && $deficit == 0} {
+            lappend segments [list met4 $xa $y $xb $y]
+        }
+        foreach y2 [lsort -command [list ringplan::nearer $y] $spares] {
+            set step [expr {abs($y2 - $y)}]
+            set rest [expr {$deficit - $step}]
+            if {$done || $rest <= 0} {
+                continue
             }
-            if {!$done} {
-                error "ringplan::route: no room to pad $net by $deficit nm"
+            foreach end [list $xa $xb] {
+                foreach sense [list $dir [expr {-$dir}]] {
+                    set far [expr {$end + $sense * $rest}]
+                    set lo [expr {min($end, $far)}]
+                    set hi [expr {max($end, $far)}]
+                    if {$done || $lo < $lo_limit || $hi > $hi_limit ||
+                        ![run_free $used $y2 $lo $hi $name] ||
+                        ![crossing_free $runs $spares $y $y2]} {
+                        continue
+                    }
+                    lappend segments [list met4 $xa $y $xb $y] [list met4 $end $y $end $y2] \
+                                     [list met4 $end $y2 $far $y2]
+                    dict lappend used $y2 [list $lo $hi $name]
+                    set done 1
+                }
             }
         }
-        lappend wires [dict create net $net from [list $from $y] to [list $to $yk] \
-                           track $y segments $segments]
+        if {!$done} {
+            error "ringplan::route: no room to pad $name by $deficit nm"
+        }
+        lappend wires [dict create net $name run $y from [list $xa $ya] to [list $xb $yb] \
+                           segments $segments]
     }
-    return [dict create choice $choice length $length wires $wires]
+    return [dict create landings $chosen jog $jog length $length wires $wires]
 }
 
-# Tries the track choices in a fixed order, fewest steps first, and returns
-# the first that routes.
-proc ringplan::route {stages width landings all_tracks pitch} {
-    check_stages $stages
-    set options {}
-    foreach ys $all_tracks {
-        foreach yk [list $ys [expr {$ys - $pitch}] [expr {$ys + $pitch}]] {
-            if {$yk in $all_tracks} {
-                lappend options [list $ys $yk]
-            }
+# A met4 step from a run to a spare height crosses no other run or spare.
+proc ringplan::crossing_free {runs spares y y2} {
+    set heights $spares
+    dict for {chain polarities} $runs {
+        dict for {polarity height} $polarities {
+            lappend heights $height
         }
     }
-    set tried {}
-    foreach steps {0 1 2 3 4} {
-        foreach up $options {
-            foreach un $options {
-                foreach lp $options {
-                    foreach ln $options {
-                        set mains [list [lindex $up 0] [lindex $un 0] [lindex $lp 0] [lindex $ln 0]]
-                        if {[llength [lsort -unique $mains]] != 4} {
-                            continue
-                        }
-                        set count 0
-                        foreach pair [list $up $un $lp $ln] {
-                            if {[lindex $pair 0] != [lindex $pair 1]} {
-                                incr count
-                            }
-                        }
-                        if {$count != $steps} {
-                            continue
-                        }
-                        set choice [dict create upper [dict create P $up N $un] \
-                                                lower [dict create P $lp N $ln]]
-                        if {![catch {route_with $stages $width $landings $all_tracks \
-                                         $pitch $choice} plan]} {
-                            return $plan
-                        }
-                        dict incr tried [lindex [split $plan :] 1]
-                    }
-                }
-            }
+    foreach height $heights {
+        if {$height > min($y, $y2) && $height < max($y, $y2)} {
+            return 0
         }
     }
-    error "ringplan::route: no track choice routes the ring ([dict keys $tried])"
+    return 1
 }
 
 proc ringplan::nearer {y a b} {
     return [expr {abs($a - $y) - abs($b - $y)}]
 }
 
-# Centre-line length of a wire's segments.
-proc ringplan::wire_length {segments} {
+# Centre-line length of a wire's segments on one layer.
+proc ringplan::wire_length {segments layer} {
     set total 0
     foreach segment $segments {
-        lassign $segment x1 y1 x2 y2
-        set total [expr {$total + abs($x2 - $x1) + abs($y2 - $y1)}]
+        lassign $segment on x1 y1 x2 y2
+        if {$on eq $layer} {
+            set total [expr {$total + abs($x2 - $x1) + abs($y2 - $y1)}]
+        }
     }
     return $total
+}
+
+# ------------------------------------------------------------------------------
+# Shields
+# ------------------------------------------------------------------------------
+
+# x of the strap in every stage, from the local x given and mirrored with
+# the stage. A strap near a jog of any wire is an error.
+proc ringplan::strap_xs {plan stages width local} {
+    variable land_gap
+    set result {}
+    foreach entry [order $stages] {
+        lassign $entry k position mirrored
+        set base [expr {$position * $width}]
+        set x [expr {$mirrored ? $base + $width - $local : $base + $local}]
+        foreach wire [dict get $plan wires] {
+            foreach segment [dict get $wire segments] {
+                lassign $segment layer x1 y1 x2 y2
+                if {$x1 == $x2 && abs($x1 - $x) < $land_gap} {
+                    error "ringplan::strap_xs: strap at x $x comes near a jog of [dict get $wire net]"
+                }
+            }
+        }
+        lappend result $x
+    }
+    return [lsort -integer $result]
+}
+
+# Met4 shield lines on the given heights between the keep-out limits,
+# broken round every met4 piece of a wire on them. Returns {y x1 x2 straps}
+# for each piece that at least one strap meets; a piece no strap meets would
+# float and is left out.
+proc ringplan::shields {plan heights ring_w straps} {
+    variable keepout
+    variable margin
+    variable space
+    variable pad4
+    set lo_limit [expr {$keepout + $margin}]
+    set hi_limit [expr {$ring_w - $keepout - $margin}]
+    set clear [expr {$pad4 / 2 + $space + $pad4 / 2}]
+    set pieces {}
+    foreach y $heights {
+        set taken {}
+        foreach wire [dict get $plan wires] {
+            foreach segment [dict get $wire segments] {
+                lassign $segment layer x1 y1 x2 y2
+                if {$layer eq "met4" && min($y1, $y2) <= $y && max($y1, $y2) >= $y} {
+                    lappend taken [list [expr {min($x1, $x2) - $clear}] [expr {max($x1, $x2) + $clear}]]
+                }
+            }
+        }
+        set spans {}
+        set x $lo_limit
+        foreach span [lsort -integer -index 0 $taken] {
+            lassign $span a b
+            if {$a > $x} {
+                lappend spans [list $x [expr {min($a, $hi_limit)}]]
+            }
+            set x [expr {max($x, $b)}]
+        }
+        if {$x < $hi_limit} {
+            lappend spans [list $x $hi_limit]
+        }
+        foreach span $spans {
+            lassign $span a b
+            set met {}
+            foreach strap $straps {
+                if {$a + $clear <= $strap && $strap <= $b - $clear} {
+                    lappend met $strap
+                }
+            }
+            if {[llength $met]} {
+                lappend pieces [list $y $a $b $met]
+            }
+        }
+    }
+    return $pieces
 }
 
 package provide lovtherm::ringplan 1.0

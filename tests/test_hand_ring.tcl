@@ -126,3 +126,101 @@ testlib::test "hand ring frequency and current against ngspice" {
         error "hand current $ihand A and ngspice $iring A differ by more than a factor of 1.5"
     }
 }
+
+# ------------------------------------------------------------------------------
+# One point against the extracted ring of the sign-off run
+# ------------------------------------------------------------------------------
+
+# Value of one row at one place from the sign-off run's values.csv.
+proc hand_ring_value {path row where} {
+    if {![file readable $path]} {
+        error "no sign-off values $path (run signoff first)"
+    }
+    set fd [open $path]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values.csv: unexpected header '[lindex $lines 0]'"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "values.csv: garbled line '$line'"
+        }
+        lassign $fields name place value unit netlist
+        if {$name eq $row && $place eq $where} {
+            if {![string is double -strict $value] || $netlist ne "layout"} {
+                error "values.csv: $row at $where is '$value' on the '$netlist' netlist"
+            }
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "values.csv: [llength $found] values of $row at $where"
+    }
+    return [lindex $found 0]
+}
+
+# Sign-off figure from report.json.
+proc hand_ring_figure {path name} {
+    package require json
+    if {![file readable $path]} {
+        error "no sign-off report $path (run signoff first)"
+    }
+    set fd [open $path]
+    set report [json::json2dict [read $fd]]
+    close $fd
+    if {![dict exists $report figures $name]} {
+        error "report.json: no figure $name"
+    }
+    return [dict get $report figures $name]
+}
+
+# tt, 27 C, 2 uA on ltg_ring: the hand frequency with the extracted wiring
+# shared among the output nodes, within a factor of 1.5
+testlib::test "hand ring frequency with wiring against the extracted ring" {
+    set run [file join $root build signoff lovtherm]
+    set f [expr {1e6 * [hand_ring_value [file join $run spec values.csv] \
+        ring_oscillates_2ua "tt temp=27"]}]
+    set wiring [hand_ring_figure [file join $run report.json] ltg_ring.wiring_fF]
+    set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
+    set hand [hand::cell_freq 15 2e-6 $sizes [hand::wire_per_node 15 $wiring]]
+    puts "     hand [format %.3f [expr {$hand / 1e6}]] MHz, extracted [format %.3f [expr {$f / 1e6}]] MHz"
+    set ratio [expr {$hand / $f}]
+    if {$ratio > 1.5 || $ratio < 1 / 1.5} {
+        error "hand $hand Hz and extracted $f Hz differ by more than a factor of 1.5"
+    }
+}
+
+testlib::test "hand ring wiring share refuses bad input" {
+    testlib::expect_near "share" [hand::wire_per_node 15 300] 10e-15 1e-20
+    testlib::expect_error "no wiring" {positive finite} {hand::wire_per_node 15 0}
+    testlib::expect_error "garbled" {positive finite} {hand::wire_per_node 15 1e3fF}
+    testlib::expect_error "even" {at least 3} {hand::wire_per_node 2 300}
+    testlib::expect_error "negative wire" {at least 0} {hand::cell_freq 15 2e-6 {} -1e-15}
+    set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
+    set bare [hand::cell_freq 15 2e-6 $sizes]
+    set wired [hand::cell_freq 15 2e-6 $sizes [hand::node_cap $sizes]]
+    testlib::expect_near "twice the load, half the frequency" [expr {$bare / $wired}] 2.0 1e-9
+}
+
+testlib::test "sign-off values reader refuses garbled files" {
+    set dir [file join $root tests cases ring_values]
+    testlib::expect "good" [hand_ring_value [file join $dir good.csv] ring_oscillates_2ua "tt temp=27"] 1.97
+    testlib::expect_error "header" {unexpected header} {
+        hand_ring_value [file join $dir bad_header.csv] ring_oscillates_2ua "tt temp=27"
+    }
+    testlib::expect_error "garbled" {garbled line} {
+        hand_ring_value [file join $dir garbled.csv] ring_oscillates_2ua "tt temp=27"
+    }
+    testlib::expect_error "schematic" {schematic} {
+        hand_ring_value [file join $dir schematic.csv] ring_oscillates_2ua "tt temp=27"
+    }
+    testlib::expect_error "missing" {0 values} {
+        hand_ring_value [file join $dir good.csv] ring_oscillates_2ua "ss temp=27"
+    }
+    testlib::expect_error "no file" {no sign-off values} {
+        hand_ring_value [file join $dir none.csv] ring_oscillates_2ua "tt temp=27"
+    }
+}
