@@ -18,7 +18,7 @@ namespace eval ringbench {
 
     # rises of stage 1 skipped, then measured
     variable skip  2
-    variable count 2
+    variable count 1
 
     variable options ".option reltol=1e-4 klu"
 }

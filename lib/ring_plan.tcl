@@ -356,6 +356,11 @@ proc ringplan::route {stages width landings runs spares ylo yhi} {
     set ring_w [expr {$stages * $width}]
     set lo_limit [expr {$keepout + $margin}]
     set hi_limit [expr {$ring_w - $keepout - $margin}]
+    foreach y2 $spares {
+        if {$y2 < $ylo || $y2 > $yhi} {
+            error "ringplan::route: spare height $y2 outside $ylo to $yhi"
+        }
+    }
 
     # straight runs and the longest jog
     set straight {}

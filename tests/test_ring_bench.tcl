@@ -15,11 +15,11 @@ proc ring_bench_test::ports {stages} {
 }
 
 # raw values of one current: stage rises spaced by delay, wrapped into a
-# period of 2 N delay / modes, and ta, tb two periods apart
+# period of 2 N delay / modes, and ta, tb the bench's count of periods apart
 proc ring_bench_test::values {stages delay modes {shifts {}}} {
     set period [expr {2.0 * $stages * $delay / $modes}]
     set ta 1e-6
-    set values [dict create ta $ta tb [expr {$ta + 2 * $period}] iavg -5e-6]
+    set values [dict create ta $ta tb [expr {$ta + $ringbench::count * $period}] iavg -5e-6]
     for {set k 1} {$k <= $stages} {incr k} {
         set t [expr {$ta + fmod(($k - 1) * $delay, $period)}]
         if {[dict exists $shifts $k]} {
