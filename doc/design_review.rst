@@ -20,7 +20,7 @@ The plan was reviewed before any design work for ordinary operation, for limits,
      - The benches as first planned took hours per sign-off run (1.8 to 4.5 s per simulated us of one starved ring, about 9 s of model loading per ngspice start), past the 30-minute run limit.
      - serious
      - Benches are held to about 100 core-minutes. Model headers use the kit's ``combined/continuous`` files (``lib/spice.tcl``), all temperatures of a sample share one ngspice start, and each issue replaces an estimate with a measured time.
-     - ``doc/dcell.rst`` gives the measured sign-off time of this issue. The ring bench time is measured with ``ltg_ring`` (build step 1, next issue).
+     - ``doc/dcell.rst`` gives the measured sign-off time of the delay-cell issue. ``doc/ring.rst`` Section 10 gives the ring bench's measured 6.1 core-minutes against the 5 of plan Section 7.5, with the ways to shorten it, and a whole sign-off run of 232 s on two cores.
    * - DR-2
      - With ideal currents, a ring whose f goes as about I^0.86 and slows 9% over temperature left -2.22 C after a two-point trim.
      - serious
@@ -65,7 +65,7 @@ The plan was reviewed before any design work for ordinary operation, for limits,
      - A shorted delay cell stops the ring, the frequency measure fails and the run is void, which is no catch.
      - moderate
      - Benches print a frequency of 0 for a ring that does not oscillate. The ring deck of ``benches/`` prints 0 for a stalled ring.
-     - The delay-cell short fault fails lvs now. Its ring-bench catch waits for ``ltg_ring`` (``plan:fault:dcell_short_ring``).
+     - The ring bench (``benches/ring.tcl``) prints a frequency of 0 and 0 wavefronts for a stalled ring, and its own rows fail on that. The delay-cell short fails lvs. Its catch by the ring bench is planted (``dcell_short_ring``), but ``signoff`` extracts no netlist from a ring whose ports it shorts, so that item stays open with a 'tool:' reason in ``signoff/pending``. The own test ``ring bench prints 0 for the extracted ring with every stage output shorted`` stands in (DR-26).
    * - DR-11
      - Eight ``trnoise`` windows scatter the sigma estimate by about 27%, so a design at 0.15 C would fail some runs.
      - moderate
@@ -266,3 +266,38 @@ Measuring the first laid-out cell against the plan, and a later review of the pl
      - moderate
      - The bias line counts the diodes at silicon currents (66 uA in all for the temperature window), and the noise area is met by units in series at the starving devices' L.
      - The bias bench (build step 3) and the supply row (build step 6), listed as ``plan:case:bias_diodes``.
+
+6. Findings of the Ring Issue
+=============================
+
+Building ``ltg_ring`` and running its bench on the extracted netlist gave the findings below. Each was shown by a run. None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The extracted 15-stage ring runs at 43% of the schematic ring's frequency at the same starving current (1.97 against 4.56 MHz at tt, 27 C and 2 uA), because the stage's own wiring (47 fF) and the ring's phase wiring more than double the node capacitance. At the nominal 2.5 uA the sensing ring would run at about 2.4 MHz against the 5 to 10 MHz of plan Section 4.1. With about 180 reference periods in a 90 us window, D has a step near 1.9e-4, about 0.06 C, against 7e-5 and 0.02 C in plan Section 4.2, so the quantization term grows about 2.6 times.
+     - moderate
+     - Not fixed in this issue. The choices are less wiring in ``ltg_dcell`` (its channel lines cross the whole cell), more starving current within the current budget, or the lower frequency with the resolution budget redone. The choice is made with the bias design, before ``ltg_tcore`` is laid out.
+     - ``doc/ring.rst`` Section 6 and the hand-equation test with the extracted wiring. Listed as ``plan:budget:ring_frequency``.
+   * - DR-25
+     - The first layout ran the feedback on met3, with the upper chain's two polarities on neighbouring tracks and the runs of both chains side by side. Each connection coupled to a connection of the other chain whose phase changes along the ring, and the stages' rising edges stood up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA.
+     - moderate
+     - The connections run on met4 at their own heights between VSS shield lines strapped to the rail in every stage, with equal met3 and met4 lengths. The worst departure over every corner, temperature and current is 0.18 step.
+     - The own rows ``ring_phase_spacing_1ua`` to ``_4ua`` (at most 0.25 step at every point), on the ring bench's phase figure.
+   * - DR-26
+     - The delay-cell short joins OUTP and OUTN of every stage, which are the ring's ports Pk and Nk. ``signoff`` then extracts no netlist ("ltg_ring can't be extracted: the ports P1 and N1 are shorted"), the ring bench never runs, and the planted fault counts as no catch.
+     - minor
+     - The fault stays planted and its item stays open in ``signoff/pending`` with a 'tool:' reason. The ring bench itself prints 0 for a stalled ring.
+     - The own test ``ring bench prints 0 for the extracted ring with every stage output shorted``, which joins Pk and Nk of the sign-off netlist and runs the bench's deck.
+   * - DR-27
+     - Started from 0 V, the balanced schematic ring stays balanced in simulation and the bench reads 2 to 17 wavefronts from noise crossings. Start-up from 0 V can therefore be shown only on the extracted netlist, whose parasitics break the balance as noise does in silicon.
+     - minor
+     - The ring bench runs the extracted netlist, from 0 V at every corner and at -40, 27 and 125 C, and holds one wavefront. The schematic comparison starts from a differential kick.
+     - The own rows ``ring_fundamental_1ua`` to ``_4ua``. The second start of the repair issue (three wavefronts, then the power-down state) follows in ``plan:case:ring_powerdown_state``.
