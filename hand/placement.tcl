@@ -10,17 +10,66 @@ namespace eval hand_place {
     variable m1_space    0.14
 }
 
-# Extents of a layer's rectangles in a .mag file, in um, and the
-# FIXED_BBOX if the file has one: {layer {x1 y1 x2 y2} ... bbox {...}}.
-proc hand_place::read_mag {path layers} {
+# Rectangles of the layers in a .mag file and in every subcell under it,
+# in nm in the file's own coordinates: {rects {layer {rect ...}} unit_nm u
+# props {...}}. A subcell is read from the folder of its parent, or from the
+# path on its use line.
+proc hand_place::flat_rects {path layers {depth 0}} {
+    if {$depth > 16} {
+        error "hand placement: subcells nested more than 16 deep at $path"
+    }
     set mag [checklayout::mag_nm [checklayout::read_mag $path] 10]
-    set um [expr {[dict get $mag unit_nm] / 1000.0}]
-    set result {}
+    set unit [dict get $mag unit_nm]
+    set rects {}
     foreach layer $layers {
-        if {![dict exists $mag paint $layer]} {
-            continue
+        if {[dict exists $mag paint $layer]} {
+            dict set rects $layer [dict get $mag paint $layer]
         }
-        set rects [dict get $mag paint $layer]
+    }
+
+    # subcells placed by their transforms
+    foreach instance [dict get $mag instances] {
+        lassign $instance master id folder transform array
+        if {[llength $array]} {
+            error "hand placement: use $id of $master in $path is an array, which is not read"
+        }
+        if {[llength $transform] != 6} {
+            error "hand placement: use $id of $master in $path has no transform"
+        }
+        lassign $transform a b c d e f
+        if {abs($a * $e - $b * $d) != 1 || abs($a) + abs($b) != 1 || abs($d) + abs($e) != 1} {
+            error "hand placement: use $id of $master in $path has a transform\
+                   '$transform' that is not a rotation or mirror"
+        }
+        if {[string match {[$~]*} $folder]} {
+            error "hand placement: use $id of $master in $path has an unresolved path '$folder'"
+        }
+        set child [file join [file dirname $path] $folder $master.mag]
+        set sub [flat_rects $child $layers [expr {$depth + 1}]]
+        set c [expr {$c * $unit}]
+        set f [expr {$f * $unit}]
+        dict for {layer list} [dict get $sub rects] {
+            foreach rect $list {
+                lassign $rect x1 y1 x2 y2
+                set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+                set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+                set u2 [expr {$a * $x2 + $b * $y2 + $c}]
+                set v2 [expr {$d * $x2 + $e * $y2 + $f}]
+                dict lappend rects $layer [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
+                                                [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
+            }
+        }
+    }
+    return [dict create rects $rects unit_nm $unit props [dict get $mag props]]
+}
+
+# Extents of a layer's rectangles in a .mag file and its subcells, in um,
+# and the FIXED_BBOX if the file has one: {layer {x1 y1 x2 y2} ... bbox {...}}.
+proc hand_place::read_mag {path layers} {
+    set flat [flat_rects $path $layers]
+    set um [expr {[dict get $flat unit_nm] / 1000.0}]
+    set result {}
+    dict for {layer rects} [dict get $flat rects] {
         set extent {}
         foreach k {0 1 2 3} f {min min max max} {
             set edge [tcl::mathfunc::$f {*}[lmap r $rects {lindex $r $k}]]
@@ -28,8 +77,8 @@ proc hand_place::read_mag {path layers} {
         }
         dict set result $layer $extent
     }
-    if {[dict exists $mag props FIXED_BBOX]} {
-        set bbox [dict get $mag props FIXED_BBOX]
+    if {[dict exists $flat props FIXED_BBOX]} {
+        set bbox [dict get $flat props FIXED_BBOX]
         if {[llength $bbox] != 4 || ![checklayout::ints $bbox]} {
             error "hand placement: unreadable FIXED_BBOX '$bbox' in $path"
         }

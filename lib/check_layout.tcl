@@ -370,8 +370,9 @@ proc checklayout::read_tlef {path {site unithd}} {
 
 # Strict reader of a .mag file. Every line must be of a known form, or the
 # file is refused. Returns a dict with tech, scale (the magscale pair, file
-# units per lambda), paint {layer rects}, labels {text layer rect port}, uses and
-# properties. Rects stay in file units.
+# units per lambda), paint {layer rects}, labels {text layer rect port}, uses,
+# instances {master id path transform array} and properties. Rects stay in
+# file units.
 proc checklayout::read_mag {path} {
     if {![file exists $path]} {
         error "layout file missing: $path"
@@ -395,6 +396,7 @@ proc checklayout::read_mag {path} {
     set paint [dict create]
     set labels {}
     set uses {}
+    set instances {}
     set props [dict create]
     set ended 0
     set number 1
@@ -442,15 +444,23 @@ proc checklayout::read_mag {path} {
             use {
                 set ok [expr {[llength $words] in {3 4}}]
                 lappend uses [lindex $words 1]
+                lappend instances [list [lindex $words 1] [lindex $words 2] \
+                    [lindex $words 3] {} {}]
             }
             transform {
                 set ok [expr {[llength $words] == 7 && [ints [lrange $words 1 6]]}]
+                if {$ok && [llength $instances]} {
+                    lset instances end 3 [lrange $words 1 6]
+                }
             }
             box {
                 set ok [expr {[llength $words] == 5 && [ints [lrange $words 1 4]]}]
             }
             array {
                 set ok [expr {[llength $words] == 7 && [ints [lrange $words 1 6]]}]
+                if {$ok && [llength $instances]} {
+                    lset instances end 4 [lrange $words 1 6]
+                }
             }
             parameters {
                 set ok [expr {[llength $words] >= 2}]
@@ -519,7 +529,7 @@ proc checklayout::read_mag {path} {
         lappend named [list [join $words " "] $layer $rect $port]
     }
     return [dict create tech $tech scale $scale paint $paint labels $named \
-        uses $uses props $props]
+        uses $uses instances $instances props $props]
 }
 
 proc checklayout::ints {values} {

@@ -6,8 +6,15 @@ source [file join [file dirname [file normalize [info script]]] check_layout.tcl
 
 namespace eval placement {
     variable here [file dirname [file normalize [info script]]]
+    variable done
+    variable ticks 0
     variable root [file dirname $here]
     variable sides {top bottom left right}
+
+    # DRC errors farther than this (um) from every kit cell are not caused by
+    # them. The widest rule between the two, nwell.8, reaches 2.19 um past
+    # a kit cell's edge.
+    variable guard 3.0
 }
 
 # ------------------------------------------------------------------------------
@@ -28,7 +35,24 @@ proc placement::text_of {path what} {
 # Outline of a cell from its LEF (SIZE, with the origin at 0 0).
 proc placement::outline {lef cell} {
     set text [text_of $lef LEF]
-    if {![regexp "\\nMACRO $cell\\s*\\n(.*?)\\nEND $cell" $text -> body]} {
+
+    # The macro is cut out line by line. A non-greedy regexp over the whole
+    # text took 70 s on a LEF of 160 kB.
+    set body ""
+    set inside 0
+    set ended 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            set inside [expr {$words eq [list MACRO $cell]}]
+        } elseif {$words eq [list END $cell]} {
+            set ended 1
+            break
+        } else {
+            append body \n $line
+        }
+    }
+    if {!$ended} {
         error "placement: $lef has no MACRO $cell"
     }
     if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h] ||
@@ -131,7 +155,27 @@ proc placement::parse_result {text} {
                     ![string is integer -strict $count] || $count < 1} {
                     error "placement: unparsed line '$line'"
                 }
-                dict set result phases $phase [dict create kit $count drc {} where {} total "" ext ""]
+                dict set result phases $phase [dict create kit $count drc {} where {} \
+                    total "" ext "" area {} boxes {}]
+            }
+            kit_area {
+                set words [lassign $words phase]
+                if {[llength $words] != 4 || ![numbers $words]} {
+                    error "placement: unparsed line '$line'"
+                }
+                need_phase $result $phase $line
+                dict set result phases $phase area $words
+            }
+            box {
+                set num {(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)}
+                if {![regexp "^(\\S+)\\s+$num\\s+$num\\s+$num\\s+$num\\s+(.+)\$" \
+                          $rest -> phase x1 y1 x2 y2 text] || ![numbers [list $x1 $y1 $x2 $y2]]} {
+                    error "placement: unparsed line '$line'"
+                }
+                need_phase $result $phase $line
+                set data [dict get $result phases $phase]
+                dict lappend data boxes [list $x1 $y1 $x2 $y2 $text]
+                dict set result phases $phase $data
             }
             drc {
                 set num {(-?[0-9.]+)}
@@ -188,14 +232,28 @@ proc placement::parse_result {text} {
         foreach {text count} [dict get $data drc] {
             incr sum $count
         }
-        if {[dict get $data total] eq "" || [dict get $data ext] eq ""} {
-            error "placement: phase $phase has no drc_total or ext line"
+        if {[dict get $data total] eq "" || [dict get $data ext] eq "" ||
+            ![llength [dict get $data area]]} {
+            error "placement: phase $phase has no drc_total, ext or kit_area line"
         }
         if {$sum != [dict get $data total]} {
             error "placement: phase $phase lists $sum DRC errors, total says [dict get $data total]"
         }
+        if {[llength [dict get $data boxes]] != $sum} {
+            error "placement: phase $phase has [llength [dict get $data boxes]] error boxes\
+                   for $sum DRC errors"
+        }
     }
     return $result
+}
+
+proc placement::numbers {values} {
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc placement::need_phase {result phase line} {
@@ -259,12 +317,15 @@ proc placement::ext_joins {text kits} {
 # One arrangement
 # ------------------------------------------------------------------------------
 
-# Places cell at gap from kit cells on one side, in both phases, and returns
-# the parsed result with each phase's joins. Options: -gds, -lef, -kit (kit
-# library name), -dir (run folder), -magic (command prefix).
-proc placement::run {cell side gap args} {
+# Run folder and Magic script of one arrangement, as a job for launch and
+# collect. Options: -gds, -lef, -kit (kit library name), -dir (run folder),
+# -magic (command prefix).
+proc placement::prepare {cell side gap args} {
     variable root
     variable here
+    if {![string is double -strict $gap] || $gap < 0} {
+        error "placement: gap '$gap' is not a length of 0 or more"
+    }
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set opts [dict create \
         -gds   [file join $root build gds $cell.gds] \
@@ -278,9 +339,6 @@ proc placement::run {cell side gap args} {
             error "placement::run: unknown option $key"
         }
         dict set opts $key $value
-    }
-    if {![string is double -strict $gap] || $gap < 0} {
-        error "placement: gap '$gap' is not a length of 0 or more"
     }
     lassign [outline [dict get $opts -lef] $cell] width height
     set kit [dict get $opts -kit]
@@ -300,16 +358,55 @@ proc placement::run {cell side gap args} {
         tap    ${kit}__tapvpwrvgnd_1 \
         inv    ${kit}__inv_1 \
         out    [file normalize $dir]]
-    set fd [open [file join $dir place.tcl] w]
+    set script [file join $dir place.tcl]
+    set fd [open $script w]
     puts $fd "array set param [list $param]"
     puts $fd "source [list [file join $here placement_magic.tcl]]"
     close $fd
+    return [dict create \
+        cell    $cell \
+        width   $width \
+        height  $height \
+        dir     $dir \
+        log     [file join $dir magic.log] \
+        command [concat [dict get $opts -magic] [list $script]]]
+}
 
-    set log [file join $dir magic.log]
-    set status [catch {
-        exec {*}[dict get $opts -magic] [file join $dir place.tcl] \
-            < /dev/null > $log 2>@1
-    } message]
+# Starts a job's Magic run on a pipe that copies its output to the log.
+# When the run ends, done(index) holds its exit as {status message}.
+proc placement::launch {index job} {
+    variable done
+    set log [open [dict get $job log] w]
+    if {[catch {open |[concat [dict get $job command] [list < /dev/null 2>@1]] r} pipe]} {
+        puts $log $pipe
+        close $log
+        set done($index) [list 1 $pipe]
+        return
+    }
+    fconfigure $pipe -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $pipe readable [list [namespace current]::drain $index $pipe $log]
+}
+
+proc placement::drain {index pipe log} {
+    variable done
+    variable ticks
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    close $log
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    set done($index) [list $status $message]
+    incr ticks
+}
+
+# Reads a finished job's result and extraction, and returns the parsed
+# result with each phase's joins.
+proc placement::collect {job status message} {
+    set dir [dict get $job dir]
+    set log [dict get $job log]
     set resfile [file join $dir result.txt]
     if {![file exists $resfile]} {
         error "placement: Magic wrote no result ($message); see $log"
@@ -319,10 +416,25 @@ proc placement::run {cell side gap args} {
         error "placement: Magic failed ($message); see $log"
     }
 
+    # Errors far from every kit cell cannot come from the kit cells. They
+    # stop the run, so that they do not move the least gap.
+    variable guard
+    set far [far_errors $result $guard]
+    if {[llength $far]} {
+        lassign [lindex $far 0] phase distance text
+        error [format "placement: %d DRC errors lie more than %.1f um from every kit\
+            cell, up to %.2f um (phase %s, %s); they cannot come from the kit\
+            cells, so the arrangement is not judged; see %s" \
+            [llength $far] $guard $distance $phase $text $log]
+    }
+
     # the library cell must lie inside its LEF outline
+    set width  [dict get $job width]
+    set height [dict get $job height]
     lassign [dict get $result bbox] x1 y1 x2 y2
     if {$x1 < -1e-6 || $y1 < -1e-6 || $x2 > $width + 1e-6 || $y2 > $height + 1e-6} {
-        error "placement: $cell reaches $x1 $y1 $x2 $y2, outside its $width x $height outline"
+        error "placement: [dict get $job cell] reaches $x1 $y1 $x2 $y2,\
+               outside its $width x $height outline"
     }
 
     dict for {phase data} [dict get $result phases] {
@@ -332,9 +444,92 @@ proc placement::run {cell side gap args} {
     return $result
 }
 
+# Runs arrangements, each a list {cell side gap ?option value ...?}, with
+# at most jobs Magic runs at once. Returns, in the order given, {1 result}
+# for each that ran and {0 message} for each that failed.
+proc placement::run_all {requests {jobs 1}} {
+    variable done
+    variable ticks 0
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "placement::run_all: jobs '$jobs' is not a count of 1 or more"
+    }
+    array unset done
+    array set done {}
+    set outcome {}
+    set queue {}
+    set index 0
+    foreach request $requests {
+        if {[catch {prepare {*}$request} job]} {
+            dict set outcome $index [list 0 $job]
+        } else {
+            lappend queue $index $job
+        }
+        incr index
+    }
+
+    # pool of Magic runs
+    set started {}
+    set running 0
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue k job]
+            dict set started $k $job
+            incr running
+            launch $k $job
+        }
+        if {![array size done]} {
+            vwait [namespace current]::ticks
+        }
+        foreach k [array names done] {
+            lassign $done($k) status message
+            unset done($k)
+            incr running -1
+            if {[catch {collect [dict get $started $k] $status $message} value]} {
+                dict set outcome $k [list 0 $value]
+            } else {
+                dict set outcome $k [list 1 $value]
+            }
+        }
+    }
+    set result {}
+    for {set k 0} {$k < $index} {incr k} {
+        lappend result [dict get $outcome $k]
+    }
+    return $result
+}
+
+# Places cell at gap from kit cells on one side, in both phases, and returns
+# the parsed result with each phase's joins. Options as for prepare.
+proc placement::run {cell side gap args} {
+    lassign [lindex [run_all [list [list $cell $side $gap {*}$args]]] 0] ok value
+    if {!$ok} {
+        error $value
+    }
+    return $value
+}
+
 # ------------------------------------------------------------------------------
 # Verdicts
 # ------------------------------------------------------------------------------
+
+# DRC errors that lie farther than guard um from the kit cells' area of
+# their phase, as {phase distance text}, the farthest first.
+proc placement::far_errors {result guard} {
+    set far {}
+    dict for {phase data} [dict get $result phases] {
+        lassign [dict get $data area] kx1 ky1 kx2 ky2
+        foreach box [dict get $data boxes] {
+            lassign $box x1 y1 x2 y2 text
+            set dx [expr {max(0.0, $kx1 - $x2, $x1 - $kx2)}]
+            set dy [expr {max(0.0, $ky1 - $y2, $y1 - $ky2)}]
+            set distance [expr {hypot($dx, $dy)}]
+            if {$distance > $guard + 1e-9} {
+                lappend far [list $phase $distance $text]
+            }
+        }
+    }
+    return [lsort -real -decreasing -index 1 $far]
+}
 
 # Sums both phases: DRC error count, rule names, HV-to-LV n-well spacing
 # errors, and joined nets. Clean means no DRC error and no join.
@@ -397,7 +592,16 @@ proc placement::describe {verdict} {
         foreach node $kit {
             lappend ports [lindex [split $node /] end]
         }
-        append text "; phase $phase joins [join $lib { }] with\
+
+        # names inside the library cell's subcells only counted
+        set own [lsearch -all -inline -regexp $lib {^[^/]+/[^/]+$}]
+        set deeper [expr {[llength $lib] - [llength $own]}]
+        if {[llength $own] && $deeper} {
+            set names "[join $own { }] (and $deeper subcell nodes)"
+        } else {
+            set names [join $lib { }]
+        }
+        append text "; phase $phase joins $names with\
                      [llength $kit] kit nodes ([join [lsort -unique $ports] {, }])"
     }
     return $text
@@ -452,4 +656,67 @@ proc placement::least_gap {clean lo hi step resolution} {
         }
     }
     return [format %.3f [expr {$lo + $good * $resolution}]]
+}
+
+# Least clean gap of several sides at once. The searches of all sides
+# advance together, and each round's gaps go to batch, a command prefix
+# called with a list of {side gap} that returns {ok clean} for each (ok 0
+# with a message when the arrangement could not be judged). Returns a dict
+# side -> {1 gap} or {0 message}.
+proc placement::least_gaps {sides batch lo hi step resolution} {
+    if {[llength [lsort -unique $sides]] != [llength $sides]} {
+        error "placement::least_gaps: a side is named twice in '$sides'"
+    }
+    set waiting {}
+    set outcome {}
+    foreach side $sides {
+        set search [namespace current]::search_$side
+        catch {rename $search {}}
+        set status [catch {
+            coroutine $search [namespace current]::least_gap \
+                [namespace current]::ask $lo $hi $step $resolution
+        } reply]
+        set waiting [answer $side $status $reply $waiting outcome]
+    }
+    while {[dict size $waiting]} {
+        set requests {}
+        dict for {side gap} $waiting {
+            lappend requests [list $side $gap]
+        }
+        set answers [{*}$batch $requests]
+        if {[llength $answers] != [llength $requests]} {
+            error "placement::least_gaps: batch gave [llength $answers] answers for\
+                   [llength $requests] gaps"
+        }
+        set waiting {}
+        foreach request $requests given $answers {
+            set side [lindex $request 0]
+            set status [catch {[namespace current]::search_$side $given} reply]
+            set waiting [answer $side $status $reply $waiting outcome]
+        }
+    }
+    return $outcome
+}
+
+# A search that yields {ask gap} waits for that gap, one that returns has
+# found its gap, and one that fails has its message kept.
+proc placement::answer {side status reply waiting outcomeVar} {
+    upvar 1 $outcomeVar outcome
+    if {$status} {
+        dict set outcome $side [list 0 $reply]
+    } elseif {[llength $reply] == 2 && [lindex $reply 0] eq "ask"} {
+        dict set waiting $side [lindex $reply 1]
+    } else {
+        dict set outcome $side [list 1 $reply]
+    }
+    return $waiting
+}
+
+# clean command of a search that runs in a coroutine of least_gaps
+proc placement::ask {gap} {
+    lassign [yield [list ask $gap]] ok clean
+    if {!$ok} {
+        error $clean
+    }
+    return $clean
 }

@@ -8,7 +8,8 @@
 # "placement: ...", ended by "placement: done".
 
 namespace eval placement {
-    variable fd {}
+    variable fd   {}
+    variable area {}
 }
 
 proc placement::say {line} {
@@ -37,6 +38,20 @@ proc placement::kit_size {name} {
 # one kit instance with its abutment box's lower left at x, y; orientation N
 # or FS (flipped about the row's axis)
 proc placement::kit {name x y orient id} {
+    variable sizes
+    variable area
+
+    # area that the kit cells cover, for the distance of DRC errors
+    lassign [dict get $sizes [expr {$name eq $::param(tap) ? "tap" : "inv"}]] w h
+    set edges [list $x $y [expr {$x + $w}] [expr {$y + $h}]]
+    if {[llength $area]} {
+        lassign $area x1 y1 x2 y2
+        lassign $edges u1 v1 u2 v2
+        set edges [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
+                        [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+    }
+    set area $edges
+
     box position [um $x] [um $y]
     if {$orient eq "FS"} {
         getcell $name v
@@ -67,6 +82,7 @@ proc placement::row {x_from x_to y orient} {
 proc placement::arrange {phase} {
     variable sizes
     variable count 0
+    variable area {}
     set W $::param(width)
     set H $::param(height)
     set g $::param(gap)
@@ -144,6 +160,11 @@ proc placement::main {} {
     snap internal
     drc off
     extract path $out
+
+    # Only connectivity is read back. Coupling capacitance took about 6 s of
+    # the 7 s extraction of each phase beside ltg_ring.
+    extract no capacitance
+    extract no coupling
     gds readonly true
     gds read $::param(gds)
     if {$::param(cell) ni [cellname list allcells]} {
@@ -162,6 +183,7 @@ proc placement::main {} {
         load $top -silent
         set count [arrange $phase]
         say "phase $phase kit $count"
+        say "kit_area $phase $placement::area"
 
         # full DRC of the whole arrangement
         select top cell
@@ -180,6 +202,9 @@ proc placement::main {} {
                 set y2 [expr {max($y2, [lindex $b 3])}]
             }
             say "drc $phase $n $x1 $y1 $x2 $y2 $text"
+            foreach b $boxes {
+                say "box $phase $b $text"
+            }
         }
         drc off
         say "drc_total $phase $total"

@@ -86,6 +86,34 @@ testlib::test "placement result: garbled, cut short or failed runs fail" {
     testlib::expect_error "empty" {ends before done} {
         placement::parse_result ""
     }
+    testlib::expect_error "no kit area" {phase b has no drc_total, ext or kit_area line} {
+        placement::parse_result [placement_test::edited {kit_area b} -]
+    }
+    testlib::expect_error "kit area" {unparsed line} {
+        placement::parse_result [placement_test::edited {kit_area a} "placement: kit_area a -2.94 0.0 -1.1"]
+    }
+    testlib::expect_error "box dropped" {phase b has 2 error boxes for 3 DRC errors} {
+        placement::parse_result [placement_test::edited {box b -1 4.025} -]
+    }
+    testlib::expect_error "box garbled" {unparsed line} {
+        placement::parse_result [placement_test::edited {box b -1 4.025} \
+            "placement: box b -1 4.025 -0.91 Spacing (nwell.8)"]
+    }
+}
+
+testlib::test "placement result: DRC errors beyond the guard from the kit cells" {
+    set result [placement::parse_result [placement_test::text result_left.txt]]
+    testlib::expect "run" [placement::far_errors $result $placement::guard] {}
+    set phases {}
+    dict set phases a [dict create area {0 10 100 12.72} boxes {
+        {1 5 2 7 {at the guard (r1)}} {1 2 2 3 {far (r2)}} {1 6.99 2 7.01 {near (r3)}}}]
+    dict set phases b [dict create area {0 10 100 12.72} boxes {
+        {1 1 2 2 {farther (r4)}} {1 6.999 2 6.999 {just past (r5)}}}]
+    set far [placement::far_errors [dict create phases $phases] 3.0]
+    testlib::expect "far" [lmap f $far {lindex $f 2}] {{farther (r4)} {far (r2)} {just past (r5)}}
+    dict set phases b boxes [lreverse [dict get $phases b boxes]]
+    set far [placement::far_errors [dict create phases $phases] 3.0]
+    testlib::expect "other order" [lmap f $far {lindex $f 2}] {{farther (r4)} {far (r2)} {just past (r5)}}
 }
 
 # ------------------------------------------------------------------------------
@@ -159,6 +187,15 @@ testlib::test "placement verdict: what a closer case must report" {
     testlib::expect "both" [placement::reports $verdict {hv_lv join}] 0
 }
 
+testlib::test "placement verdict: a join names the cell's own nets first" {
+    set verdict [dict create clean 0 errors 0 rules {} joins {
+        {a {lib/VSS lib/X1/VSS lib/X2/VSS} {kit_1/VPWR kit_2/VPB}}
+        {b {lib/X1/VSS} {kit_3/VGND}}}]
+    testlib::expect "text" [placement::describe $verdict] [join {
+        "0 DRC errors; phase a joins lib/VSS (and 2 subcell nodes) with 2 kit nodes (VPB, VPWR);"
+        "phase b joins lib/X1/VSS with 1 kit nodes (VGND)"}]
+}
+
 # ------------------------------------------------------------------------------
 # Side table and outline
 # ------------------------------------------------------------------------------
@@ -182,7 +219,12 @@ testlib::test "placement sides: reads a table and refuses bad ones" {
 testlib::test "placement outline: reads SIZE and refuses a bad LEF" {
     testlib::expect "ltg_dcell" [placement::outline \
         [file join $root cells ltg_dcell ltg_dcell.lef] ltg_dcell] {25.760 8.160}
+    testlib::expect "ltg_ring" [placement::outline \
+        [file join $root cells ltg_ring ltg_ring.lef] ltg_ring] {386.400 8.160}
     set c $placement_test::cases
+    testlib::expect_error "no END" {has no MACRO ltg_ring} {
+        placement::outline [file join $c cut.lef] ltg_ring
+    }
     testlib::expect_error "no size" {no readable SIZE} {
         placement::outline [file join $c nosize.lef] ltg_dcell
     }
@@ -239,32 +281,171 @@ testlib::test "placement search: no clean gap or bad bounds fail" {
     }
 }
 
-# ------------------------------------------------------------------------------
-# ltg_dcell beside kit cells, in Magic
-# ------------------------------------------------------------------------------
-
-set placement_test::sides [placement::read_sides [file join $root cells ltg_dcell ltg_dcell.place]]
-
-dict for {side spec} $placement_test::sides {
-    set gap [dict get $spec gap]
-    set closer [format %.3f [expr {max(0.0, $gap - 0.5)}]]
-    testlib::test "placement: ltg_dcell $side at its gap of $gap um is clean" {
-        set verdict [placement::judge [placement::run ltg_dcell $side $gap]]
-        if {![dict get $verdict clean]} {
-            error [placement::describe $verdict]
+# stand-in batch of least_gaps: a step edge for each side, or a failure
+proc placement_test::sides_batch {edges requests} {
+    set answers {}
+    foreach request $requests {
+        lassign $request side gap
+        set edge [dict get $edges $side]
+        if {$edge eq "fail"} {
+            lappend answers [list 0 "not judged at $gap"]
+        } else {
+            lappend answers [list 1 [step $edge {} $gap]]
         }
     }
-    testlib::test "placement: ltg_dcell $side at $closer um reports [dict get $spec expect]" {
-        set verdict [placement::judge [placement::run ltg_dcell $side $closer]]
-        testlib::expect "clean" [dict get $verdict clean] 0
-        if {![placement::reports $verdict [dict get $spec expect]]} {
-            error "reports [placement::describe $verdict]"
+    return $answers
+}
+
+testlib::test "placement search: all sides at once find the gaps of one at a time" {
+    set edges {top 1.15 bottom 0.38 left 1.19 right 1.11}
+    set found [placement::least_gaps {top bottom left right} \
+        [list placement_test::sides_batch $edges] 0.0 3.0 0.1 0.005]
+    dict for {side edge} $edges {
+        set alone [placement::least_gap [list placement_test::step $edge {}] 0.0 3.0 0.1 0.005]
+        testlib::expect $side [dict get $found $side] [list 1 $alone]
+    }
+}
+
+testlib::test "placement search: a side that fails leaves the others" {
+    set edges {top fail left 1.19 right 5.0}
+    set found [placement::least_gaps {top left right} \
+        [list placement_test::sides_batch $edges] 0.0 3.0 0.1 0.005]
+    testlib::expect "top" [dict get $found top] {0 {not judged at 3.0}}
+    testlib::expect "left" [dict get $found left] {1 1.190}
+    testlib::expect "right" [regexp {^0 .*not clean at the largest gap} [dict get $found right]] 1
+}
+
+testlib::test "placement search: a short batch answer or a side named twice fails" {
+    testlib::expect_error "short" {batch gave 0 answers for 2 gaps} {
+        placement::least_gaps {top left} {apply {{requests} {return {}}}} 0.0 3.0 0.1 0.005
+    }
+    testlib::expect_error "twice" {side is named twice} {
+        placement::least_gaps {top top} [list placement_test::sides_batch {top 1.0}] 0.0 3.0 0.1 0.005
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Magic runs side by side
+# ------------------------------------------------------------------------------
+
+# stand-in Magic runs of one batch, each noting how many others it met
+proc placement_test::batch {name count jobs} {
+    variable cases
+    variable work
+    set dir [file join $work $name]
+    file delete -force $dir
+    file mkdir [file join $dir shared]
+    set requests {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend requests [list ltg_dcell top 1.15 -dir [file join $dir run_$k] \
+            -magic [list tclsh [file join $cases overlap_magic.tcl]]]
+    }
+    set outcomes [placement::run_all $requests $jobs]
+    set fd [open [file join $dir shared met.txt]]
+    set met [lsort -integer [split [string trim [read $fd]] \n]]
+    close $fd
+    return [list $outcomes $met]
+}
+
+testlib::test "placement runs: no more Magic runs at once than asked" {
+    lassign [placement_test::batch one 2 1] outcomes met
+    testlib::expect "one at a time" $met {0 0}
+    lassign [placement_test::batch two 3 2] outcomes met
+    testlib::expect "runs" [llength $met] 3
+    testlib::expect "two at a time" [expr {[lindex $met end] <= 1}] 1
+}
+
+testlib::test "placement runs: outcomes in the order asked, failures kept apart" {
+    lassign [placement_test::batch order 3 2] outcomes met
+    set k 0
+    foreach outcome $outcomes {
+        lassign $outcome ok message
+        testlib::expect "ok $k" $ok 0
+        testlib::expect "run $k" [regexp "run_$k/magic.log\$" $message] 1
+        incr k
+    }
+    set outcomes [placement::run_all [list {ltg_dcell top x} \
+        [list ltg_dcell top 1.15 -magic no_such_magic_nokit \
+             -dir [file join $placement_test::work order nomagic]]] 2]
+    testlib::expect "bad gap" [lindex $outcomes 0] {0 {placement: gap 'x' is not a length of 0 or more}}
+    testlib::expect "no Magic" [regexp {^0 .*wrote no result} [lindex $outcomes 1]] 1
+}
+
+testlib::test "placement runs: a count of jobs that is not 1 or more fails" {
+    foreach jobs {0 -1 two ""} {
+        testlib::expect_error "jobs '$jobs'" {is not a count of 1 or more} {
+            placement::run_all {} $jobs
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Library cells beside kit cells, in Magic
+# ------------------------------------------------------------------------------
+
+# Every arrangement is run first, two Magic runs at a time, and each test
+# then judges its own.
+namespace eval placement_test {
+    variable cells    {ltg_dcell ltg_ring}
+    variable jobs     2
+    variable sides    {}
+    variable requests {{ltg_dcell bottom 0.24}}
+    variable outcomes {}
+}
+
+proc placement_test::closer {gap} {
+    return [format %.3f [expr {max(0.0, $gap - 0.5)}]]
+}
+
+proc placement_test::verdict {cell side gap} {
+    variable outcomes
+    lassign [dict get $outcomes [list $cell $side $gap]] ok value
+    if {!$ok} {
+        error $value
+    }
+    return [placement::judge $value]
+}
+
+foreach cell $placement_test::cells {
+    testlib::test "placement: $cell side table reads" {
+        dict set placement_test::sides $cell \
+            [placement::read_sides [file join $root cells $cell $cell.place]]
+    }
+    if {[dict exists $placement_test::sides $cell]} {
+        dict for {side spec} [dict get $placement_test::sides $cell] {
+            set gap [dict get $spec gap]
+            lappend placement_test::requests [list $cell $side $gap] \
+                [list $cell $side [placement_test::closer $gap]]
+        }
+    }
+}
+foreach request $placement_test::requests \
+        outcome [placement::run_all $placement_test::requests $placement_test::jobs] {
+    dict set placement_test::outcomes $request $outcome
+}
+
+dict for {cell sides} $placement_test::sides {
+    dict for {side spec} $sides {
+        set gap [dict get $spec gap]
+        set closer [placement_test::closer $gap]
+        testlib::test "placement: $cell $side at its gap of $gap um is clean" {
+            set verdict [placement_test::verdict $cell $side $gap]
+            if {![dict get $verdict clean]} {
+                error [placement::describe $verdict]
+            }
+        }
+        testlib::test "placement: $cell $side at $closer um reports [dict get $spec expect]" {
+            set verdict [placement_test::verdict $cell $side $closer]
+            testlib::expect "clean" [dict get $verdict clean] 0
+            if {![placement::reports $verdict [dict get $spec expect]]} {
+                error "reports [placement::describe $verdict]"
+            }
         }
     }
 }
 
 testlib::test "placement: ltg_dcell rails touching a kit row are DRC clean but joined" {
-    set verdict [placement::judge [placement::run ltg_dcell bottom 0.24]]
+    set verdict [placement_test::verdict ltg_dcell bottom 0.24]
     testlib::expect "DRC errors" [dict get $verdict errors] 0
     testlib::expect "clean" [dict get $verdict clean] 0
     set nets {}
@@ -299,6 +480,14 @@ testlib::test "placement: a layout outside its LEF outline fails" {
     testlib::expect_error "outline" {outside its 20.240 x 8.160 outline} {
         placement::run ltg_dcell top 1.15 -lef [file join $placement_test::cases small.lef] \
             -dir [file join $placement_test::work small]
+    }
+}
+
+testlib::test "placement: a DRC error far from every kit cell stops the run" {
+    testlib::expect_error "far" {1 DRC errors lie more than 3.0 um from every kit cell, up to 21.10 um \(phase b} {
+        placement::run ltg_dcell left 1.1 \
+            -magic [list tclsh [file join $placement_test::cases result_magic.tcl] result_far.txt] \
+            -dir [file join $placement_test::work far]
     }
 }
 
@@ -338,14 +527,58 @@ proc placement_test::kit_margins {} {
     return $result
 }
 
-testlib::test "hand placement: stated gaps of ltg_dcell against the hand figure" {
-    lassign [placement::outline [file join $root cells ltg_dcell ltg_dcell.lef] ltg_dcell] w h
-    set lib [hand_place::layer_margins [file join $root build mag ltg_dcell.mag] [list 0 0 $w $h]]
-    set kit [placement_test::kit_margins]
-    testlib::expect_near "kit n-well reach" [expr {-[dict get $kit nwell left]}] 0.19 1e-9
-    testlib::expect_near "kit rail reach" [expr {-[dict get $kit metal1 top]}] 0.24 1e-9
-    dict for {side spec} $placement_test::sides {
-        testlib::expect_near "$side" [hand_place::gap $side $lib $kit] [dict get $spec gap] 0.0051
+dict for {cell sides} $placement_test::sides {
+    testlib::test "hand placement: stated gaps of $cell against the hand figure" {
+        lassign [placement::outline [file join $root cells $cell $cell.lef] $cell] w h
+        set lib [hand_place::layer_margins [file join $root build mag $cell.mag] [list 0 0 $w $h]]
+        set kit [placement_test::kit_margins]
+        testlib::expect_near "kit n-well reach" [expr {-[dict get $kit nwell left]}] 0.19 1e-9
+        testlib::expect_near "kit rail reach" [expr {-[dict get $kit metal1 top]}] 0.24 1e-9
+        dict for {side spec} $sides {
+            testlib::expect_near "$side" [hand_place::gap $side $lib $kit] [dict get $spec gap] 0.0051
+        }
+    }
+}
+
+testlib::test "hand placement: subcells count with their transforms" {
+    set c $placement_test::cases
+    set want {nwell {top 0.05 bottom 1.0 left 0.2 right 0.2}
+              metal1 {top 0.0 bottom 0.0 left 0.0 right 0.0}}
+    foreach name {hier_row hier_row_swapped} {
+        set got [hand_place::layer_margins [file join $c $name.mag]]
+        dict for {layer edges} $want {
+            dict for {edge m} $edges {
+                testlib::expect_near "$name $layer $edge" [dict get $got $layer $edge] $m 1e-9
+            }
+        }
+    }
+    set got [hand_place::layer_margins [file join $c hier_block.mag]]
+    dict for {edge m} {top 0.2 bottom 0.2 left 0.05 right 1.0} {
+        testlib::expect_near "rotated $edge" [dict get $got nwell $edge] $m 1e-9
+    }
+}
+
+testlib::test "hand placement: ltg_ring margins come from its stages" {
+    set mag [file join $root build mag ltg_ring.mag]
+    testlib::expect "no own n-well" [dict exists [checklayout::read_mag $mag] paint nwell] 0
+    set got [hand_place::layer_margins $mag]
+    dict for {edge m} {top 1.04 bottom 4.065 left 1.0 right 1.08} {
+        testlib::expect_near "n-well $edge" [dict get $got nwell $edge] $m 1e-6
+    }
+}
+
+testlib::test "hand placement: an unreadable subcell fails" {
+    set c $placement_test::cases
+    foreach {name pattern} {
+        hier_missing     {layout file missing: .*hier_nosuch.mag}
+        hier_array       {use A of hier_stage .* is an array}
+        hier_notransform {use A of hier_stage .* has no transform}
+        hier_skew        {transform '2 0 0 0 1 0' that is not a rotation or mirror}
+        hier_loop        {nested more than 16 deep}
+    } {
+        testlib::expect_error $name $pattern {
+            hand_place::layer_margins [file join $c $name.mag]
+        }
     }
 }
 
