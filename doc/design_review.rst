@@ -235,7 +235,7 @@ Measuring the first laid-out cell against the plan, and a later review of the pl
      - A ``sky130_fd_sc_hd`` tap or inverter placed against the side of ``ltg_dcell`` with its 1.0 um keep-out gives nwell.8 and nwell.2a errors in Magic's full DRC. The cell's own sign-off cannot show this, so the error would first appear in a chip.
      - serious
      - Plan Section 6.2 gives two placement rules. A primitive is placed only among library cells in a VDDA region, and a cell that a chip places next to 1.8 V logic keeps 2.2 um on every side. Each datasheet states the rule of its cell.
-     - ``tests/test_placement.tcl`` (run by ``make test``) places the built ``ltg_dcell`` beside, above and below kit tap and inverter cells read from the kit at run time, in both row orientations, runs Magic's full DRC and extracts the arrangement. It must be clean at each side's stated gap (top 1.15 um, bottom 0.38 um, left 1.19 um, right 1.11 um, stated in ``doc/dcell.rst`` with the hand figure) and fail 0.5 um closer. ``ltg_ring`` gets the same test with its own issue (``plan:cell:ltg_ring``), and the chip-level cells at build step 6 (``plan:case:chip_cell_rails``).
+     - ``tests/test_placement.tcl`` (run by ``make test``) places the built ``ltg_dcell`` beside, above and below kit tap and inverter cells read from the kit at run time, in both row orientations, runs Magic's full DRC and extracts the arrangement. It must be clean at each side's stated gap (top 1.15 um, bottom 0.38 um, left 1.19 um, right 1.11 um, stated in ``doc/dcell.rst`` with the hand figure) and fail 0.5 um closer. ``ltg_ring`` has the same test at the same gaps, stated in ``doc/ring.rst`` Section 9 with the hand figure, and the chip-level cells get it at build step 6 (``plan:case:chip_cell_rails``).
    * - DR-18
      - A 15-stage ring of the laid-out ``ltg_dcell`` costs about 7 s per simulated us at reltol 1e-4, so the 45 accuracy runs come to about 85 core-minutes against 25 planned. The error of reltol 1e-4 changes sign over temperature and survives the trim (0.41 C at sf against 0.48 C at reltol 1e-5).
      - moderate

@@ -144,12 +144,30 @@ ltg_ring7   7       180.32 x 8.16         1,471.4       1,050        469.4
 
 ``make check-layout`` passes on both sizes. ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
 
-9. Faults
-=========
+9. Placement
+============
+
+``ltg_ring`` is a block of the temperature core, so like its stage it is placed only among cells of this library in the VDDA region (the first placement rule of plan Section 6.2). Its stages keep their n-well 1.04 um inside the top edge, 4.07 um inside the bottom edge, 1.00 um inside the left edge and 1.08 um inside the right edge, as ``ltg_dcell`` does, because both end stages stand unmirrored.
+
+The least gaps at which ``sky130_fd_sc_hd`` tap and inverter cells, in both row orientations, are clean in Magic's full DRC and join none of the ring's nets are given below (run ``make placement-search CELL=ltg_ring``, commit ecddbce, 549 s on two Magic jobs). Each equals the hand figure of ``hand/placement.tcl``, which now reads the n-well of the ring's stages through its subcells.
+
+====== ========= ======================== ====================
+Side   Least gap Set by                   Ring's n-well margin
+====== ========= ======================== ====================
+top    1.15 um   nwell.8                  1.04 um
+bottom 0.38 um   met1.2 to the kit's rail 4.07 um
+left   1.19 um   nwell.8                  1.00 um
+right  1.11 um   nwell.8                  1.08 um
+====== ========= ======================== ====================
+
+The gaps are those of ``ltg_dcell``, because the ring's n-well and rails at its edges are its stages'. ``tests/test_placement.tcl`` holds the ring to them (``cells/ltg_ring/ltg_ring.place``). Each side must be clean at its gap, and 0.5 um closer the top and both sides must report the HV-to-LV n-well spacing and the bottom a joined net. ``ltg_ring7`` has no placement test of its own, since its edges are the same stages'.
+
+10. Faults
+==========
 
 The delay-cell short (``tests/faults/dcell_output_short.patch``, OUTP and OUTN bridged in met1 in every stage) fails lvs, as before. It must also fail the ring bench through a frequency of 0, and the configuration plants it for that (``dcell_short_ring``, aimed at the one-run row ``ring_oscillates_nominal``). The sign-off command extracts no netlist from the patched ring, because the short joins the ports Pk and Nk, so the bench never runs and the fault counts as no catch. The item stays open in ``signoff/pending`` with a reason that starts with 'tool:'. The own test ``ring bench prints 0 for the extracted ring with every stage output shorted`` stands in. It joins Pk and Nk of the sign-off netlist of ``ltg_ring`` in a wrapper, runs the bench's deck at 4 uA, and must read a frequency of 0 and 0 wavefronts, while the same run without the join must oscillate.
 
-10. Run Time
+11. Run Time
 ============
 
 The run times below were measured on two cores of this machine (``taskset -c 0,1``) at commit c238b66.
