@@ -40,7 +40,7 @@ VSS           ground    met1 rail along the bottom edge, and the shields
 
 The ring bench (``benches/ring.tcl``) is a command bench of ``signoff``. It runs the extracted ``ltg_ring`` at every corner and at -40, 27 and 125 C, once each, with the starving current set by an ideal source into a diode pair of the stage's starving sizes. At each of 1, 2 and 4 uA it starts a transient with every node of the ring and of the bias at 0 V and the supplies on. It measures the frequency over the period after the second rise of stage 1, the mean VDDA current of the ring over that period (the bias diodes run from their own supply), the number of wavefronts running round the ring, and the largest departure of a stage's rising edge from its place among the 2N even phases. A ring that does not oscillate prints a frequency of 0 and 0 wavefronts.
 
-Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least half the tt frequency) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Every row is met. The frequency and ring current are given below (run ``taskset -c 0,1 signoff run signoff/lovtherm.toml``, commit c238b66).
+Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least half the tt frequency) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5. Every row is met in the ``.ci/run`` of commit 593efa0. The frequency and ring current are given below (run ``taskset -c 0,1 signoff run signoff/lovtherm.toml``, commit c238b66, and the same figures to the last digit in that ``.ci/run``).
 
 ====== ====== ========== ======== ========== ======== ========== ========
 Corner Temp   f at 1 uA  I ring   f at 2 uA  I ring   f at 4 uA  I ring
@@ -170,14 +170,23 @@ The delay-cell short (``tests/faults/dcell_output_short.patch``, OUTP and OUTN b
 11. Run Time
 ============
 
-The run times below were measured on two cores of this machine (``taskset -c 0,1``) at commit c238b66.
+The run times below were measured on two cores of this machine (``taskset -c 0,1``). The ``.ci/run`` of commit 593efa0 ran on a clean clone with an empty HOME while the machine was otherwise idle. The sign-off run of commit c238b66 ran while Magic jobs of the placement search used other cores of the machine, and its figures are the same to the last digit.
 
 ============================================== =============== ==========================================
 Run                                            Time            Notes
 ============================================== =============== ==========================================
-ring bench, one run (three currents)           14.5 to 34.9 s  one core each, 15 runs
-ring bench, all runs                           6.1 core-min    against 5 core-minutes in plan Section 7.5
-``signoff run signoff/lovtherm.toml``          232 s wall      spec 204 s, drc 18 s, faults 26 s
+``.ci/run``, whole                             286 s wall      commit 593efa0, ends in SIGNOFF OPEN and
+                                                               ``190 passed, 1 failed``
+sum of the sign-off checks' times in that run  198 s           spec 148 s, faults 22 s, drc 13 s,
+                                                               lvs 7 s, pex 7 s
+ring bench, one run (three currents)           13.9 to 22.8 s  commit 593efa0, one core each, 15 runs
+ring bench, all runs                           4.5 core-min    commit 593efa0
+ring bench, all runs                           6.1 core-min    commit c238b66, other jobs beside it
+``signoff run signoff/lovtherm.toml``          232 s wall      commit c238b66, other jobs beside it
+``tclsh tests/run.tcl``                        113 s wall      commit ecddbce, about 50 s in the
+                                                               placement test
+``make placement-search CELL=ltg_ring``        549 s wall      commit ecddbce, two Magic jobs, outside CI
+``tclsh benches/ring_schematic.tcl tt``        97 s            commit 0fce5ea, one core, outside CI
 ============================================== =============== ==========================================
 
-The ring line of plan Section 7.5 (15 runs, 3 currents x 1 us, 5 core-minutes) becomes 15 runs of 6.6 simulated us each (3.75, 1.9 and 0.94 us at 1, 2 and 4 uA), about 3.7 s per simulated us at reltol 1e-4 with KLU, 6.1 core-minutes. This is 1.1 core-minutes over the line, in a table that already totals 111 to 141 core-minutes against the 100 core-minute target. Two ways shorten it: measuring the three currents in one transient after one start, which saves the second and third settling period, and a looser tolerance once a run shows that it keeps the wavefront count and moves the frequency by less than the rows' margin. Both are left for the budget review after the accuracy bench, which is the largest line.
+The ring line of plan Section 7.5 (15 runs, 3 currents x 1 us, 5 core-minutes) becomes 15 runs of 6.6 simulated us each (3.75, 1.9 and 0.94 us at 1, 2 and 4 uA) at reltol 1e-4 with KLU, 4.5 core-minutes on an idle machine (about 2.7 s per simulated us) and 6.1 core-minutes with other jobs beside it. The line holds on an idle machine, with little margin, in a table that already totals 111 to 141 core-minutes against the 100 core-minute target. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and a looser tolerance once a run shows that it keeps the wavefront count and moves the frequency by less than the rows' margin.
