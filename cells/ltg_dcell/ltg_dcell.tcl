@@ -368,35 +368,5 @@ foreach group $groups {
     layout::group {*}$group
 }
 layout::keepout_check $W $H
-box values 0 0 [layout::i $W] [layout::i $H]
-property FIXED_BBOX "0 0 [layout::i $W] [layout::i $H]"
-property LEFclass BLOCK
-
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set why [drc listall why]
-set errors 0
-foreach {text boxes} $why {
-    incr errors [llength $boxes]
-}
-puts [format "ltg_dcell: %.2f x %.2f um, %d rows, %d sites, area %.1f um2" \
-          $W $H $nrows $sites [expr {$W * $H}]]
-puts "ltg_dcell: DRC errors $errors"
-if {$errors > 0} {
-    foreach {text boxes} $why {
-        puts "  $text : [llength $boxes] [lrange $boxes 0 2]"
-    }
-}
-
-cd [file join $root build mag]
-save $cell
-gds write [file join $root build gds $cell.gds]
-layout::write_lef [file join $root build lef $cell.lef] $W $H $generator
-puts [format "ltg_dcell: Magic time %.1f s" [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]]
-if {$errors > 0} {
-    exit 1
-}
-quit -noprompt
+layout::finish $cell $W $H $root $generator $started \
+    [format "%.2f x %.2f um, %d rows, %d sites, area %.1f um2" $W $H $nrows $sites [expr {$W * $H}]]

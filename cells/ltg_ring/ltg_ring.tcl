@@ -215,37 +215,7 @@ foreach x_nm $straps {
 # Checks and output
 # ------------------------------------------------------------------------------
 
-set H_ring $H
-box values 0 0 [layout::i $ring_w] [layout::i $H_ring]
-property FIXED_BBOX "0 0 [layout::i $ring_w] [layout::i $H_ring]"
-property LEFclass BLOCK
-
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set why [drc listall why]
-set errors 0
-foreach {text boxes} $why {
-    incr errors [llength $boxes]
-}
-puts [format "%s: %d stages, %.2f x %.2f um, area %.1f um2, a phase %.2f um met4 and %.2f um met3" \
-          $cell $stages $ring_w $H_ring [expr {$ring_w * $H_ring}] \
-          [expr {[dict get $plan length] / 1000.0}] [expr {2 * [dict get $plan jog] / 1000.0}]]
-puts "$cell: DRC errors $errors"
-if {$errors > 0} {
-    foreach {text boxes} $why {
-        puts "  $text : [llength $boxes] [lrange $boxes 0 2]"
-    }
-}
-
-cd [file join $root build mag]
-save $cell
-gds write [file join $root build gds $cell.gds]
-layout::write_lef [file join $root build lef $cell.lef] $ring_w $H_ring $generator
-puts [format "%s: Magic time %.1f s" $cell [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]]
-if {$errors > 0} {
-    exit 1
-}
-quit -noprompt
+layout::finish $cell $ring_w $H $root $generator $started \
+    [format "%d stages, %.2f x %.2f um, area %.1f um2, a phase %.2f um met4 and %.2f um met3" \
+         $stages $ring_w $H [expr {$ring_w * $H}] \
+         [expr {[dict get $plan length] / 1000.0}] [expr {2 * [dict get $plan jog] / 1000.0}]]
