@@ -77,11 +77,6 @@ proc ringbench::deck {header netlist cell ports vdd temp} {
     variable options
     variable root
     set n [stages $ports]
-    set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
-    set wn [dict get $sizes XMNS w]
-    set ln [dict get $sizes XMNS l]
-    set wp [dict get $sizes XMPS w]
-    set lp [dict get $sizes XMPS l]
 
     set map {}
     foreach port $ports {
@@ -98,18 +93,8 @@ proc ringbench::deck {header netlist cell ports vdd temp} {
     lappend lines ".include $netlist"
     lappend lines ".temp $temp"
     lappend lines ""
-    lappend lines "* supplies, bias on its own source"
-    lappend lines "vdda vdda 0 $vdd"
-    lappend lines "vddb vddb 0 $vdd"
-    lappend lines "ven  en   0 $vdd"
-    lappend lines "venb enb  0 0"
-    lappend lines ""
-    lappend lines "* starving bias, diodes of the stage's starving sizes"
-    lappend lines "ibias vddb vbn dc [lindex $currents 0]u"
-    lappend lines "XMB1 vbn vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
-    lappend lines "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
-    lappend lines "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp"
-    lappend lines ""
+    lappend lines {*}[ring::supplies [file join $root cells ltg_dcell ltg_dcell.spice] \
+                          $vdd [lindex $currents 0]u]
     lappend lines "xdut [join $map] $cell"
     lappend lines ""
     lappend lines $options

@@ -25,6 +25,36 @@ proc ring::sizes {path {name ltg_dcell}} {
 # Deck
 # ------------------------------------------------------------------------------
 
+# Supplies, enables on, and the starving bias: an ideal current into a
+# diode pair of the stage's starving sizes, on a supply of its own so that
+# the ring's VDDA current leaves it out. Lines of a deck.
+proc ring::supplies {cell vdda current} {
+    set sizes [ring::sizes $cell]
+    foreach name {XMNS XMPS} {
+        if {![dict exists $sizes $name]} {
+            error "ring::supplies: no $name in $cell"
+        }
+    }
+    set wn [dict get $sizes XMNS w]
+    set ln [dict get $sizes XMNS l]
+    set wp [dict get $sizes XMPS w]
+    set lp [dict get $sizes XMPS l]
+    return [list \
+        "* supplies, bias on its own source" \
+        "vdda vdda 0 $vdda" \
+        "vddb vddb 0 $vdda" \
+        "ven  en   0 $vdda" \
+        "venb enb  0 0" \
+        "" \
+        "* starving bias, diodes of the stage's starving sizes" \
+        "ibias vddb vbn dc $current" \
+        "XMB1 vbn vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln" \
+        "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln" \
+        "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp" \
+        ""]
+}
+
+
 # Options:
 #   -stages N        ring length, odd or even, at least 3
 #   -currents LIST   ideal starving currents in A
@@ -100,36 +130,13 @@ proc ring::deck {args} {
         }
     }
 
-    # bias sizes copied from the starving devices
-    set sizes [ring::sizes ${-cell}]
-    foreach name {XMNS XMPS} {
-        if {![dict exists $sizes $name]} {
-            error "ring::deck: no $name in ${-cell}"
-        }
-    }
-    set wn [dict get $sizes XMNS w]
-    set ln [dict get $sizes XMNS l]
-    set wp [dict get $sizes XMPS w]
-    set lp [dict get $sizes XMPS l]
-
     set n ${-stages}
     set lines {}
     lappend lines "* ring deck : $n-stage ltg_dcell ring, frequency and VDDA current"
     lappend lines ${-header}
     lappend lines ".include [file normalize ${-cell}]"
     lappend lines ""
-    lappend lines "* supplies, bias on its own source"
-    lappend lines "vdda vdda 0 ${-vdda}"
-    lappend lines "vddb vddb 0 ${-vdda}"
-    lappend lines "ven  en   0 ${-vdda}"
-    lappend lines "venb enb  0 0"
-    lappend lines ""
-    lappend lines "* starving bias"
-    lappend lines "ibias vddb vbn dc [lindex $points 0 1]"
-    lappend lines "XMB1 vbn vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
-    lappend lines "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln"
-    lappend lines "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp"
-    lappend lines ""
+    lappend lines {*}[ring::supplies ${-cell} ${-vdda} [lindex $points 0 1]]
     # Each stage is non-inverting between (INP, INN) and (OUTP, OUTN), so the
     # crossed wrap-around is the one inversion that makes the ring oscillate.
     lappend lines "* ring, wrap-around ${-wrap}"
