@@ -20,7 +20,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 set settings [dict create \
     -corners  {tt ss ff sf fs} \
     -temps    {-40 0 27 50 100 125} \
-    -grid     {0.75 0.9 1.0 1.2 1.35} \
+    -grid     {0.6 0.75 0.9 1.0 1.2 1.35 1.5 1.8} \
     -i0       2.5e-6 \
     -stages   15 \
     -cell     [file join $root cells ltg_dcell ltg_dcell.spice] \
@@ -102,6 +102,7 @@ proc corner_points {} {
             lappend points [list $t [expr {$g * ${-i0}}]]
         }
         lappend points [list $t [trim::sense_current ${-i0} $t]]
+        lappend points [list $t [trim::sense_current_si ${-i0} $t]]
     }
     return $points
 }
@@ -220,8 +221,10 @@ proc read_corner {path} {
     return [list $data $seconds]
 }
 
-# Per temperature: the grid {currents freqs}, the sensing frequency and the
-# reference frequency at I0; f = 0 anywhere is reported, not fitted.
+# Per temperature: the grid {currents freqs}, the sensing frequencies with
+# the ideal PTAT current (fs) and with the resistor's temperature
+# coefficients (fs_si), and the reference frequency at I0; f = 0 anywhere
+# is reported, not fitted.
 proc analyse {data} {
     global -temps -grid -i0
     set result {}
@@ -229,7 +232,9 @@ proc analyse {data} {
         set currents {}
         set freqs {}
         set fs ""
+        set fs_si ""
         set isense [trim::sense_current ${-i0} $t]
+        set isense_si [trim::sense_current_si ${-i0} $t]
         foreach p $data {
             lassign $p pt pi pf pu
             if {$pt != $t} {
@@ -242,29 +247,42 @@ proc analyse {data} {
                 set fs $pf
                 continue
             }
+            if {abs($pi - $isense_si) < 1e-6 * $isense_si && $fs_si eq ""} {
+                set fs_si $pf
+                continue
+            }
             lappend currents $pi
             lappend freqs $pf
         }
-        if {$fs eq ""} {
+        if {$fs eq "" || $fs_si eq ""} {
             error "no sensing point at $t C"
         }
-        dict set result $t [dict create grid [list $currents $freqs] fs $fs \
+        dict set result $t [dict create grid [list $currents $freqs] fs $fs fs_si $fs_si \
             fr [trim::interp $currents $freqs ${-i0}] \
             exponent [trim::exponent $currents $freqs]]
     }
     return $result
 }
 
-# {temps fsense grids} of one analysed corner, as trim::common_tilt takes it
-proc corner_set {an} {
+# {temps fsense grids} of one analysed corner, as trim::common_tilt takes
+# it; sense fs is the ideal PTAT sensing current. With fs_si, the silicon
+# sensing current, the set also holds the resistor's R(T) / R(27 C), which
+# divides the reference current too, as both currents are set by the same
+# resistor.
+proc corner_set {an {sense fs}} {
     global -temps
-    return [list ${-temps} [lmap t ${-temps} {dict get $an $t fs}] \
+    set set [list ${-temps} [lmap t ${-temps} {dict get $an $t $sense}] \
         [lmap t ${-temps} {dict get $an $t grid}]]
+    if {$sense eq "fs_si"} {
+        lappend set [lmap t ${-temps} {trim::res_ratio $t}]
+    }
+    return $set
 }
 
-proc residual_at {an a} {
+proc residual_at {an a {sense fs}} {
     global -i0
-    return [trim::tilt_residual {*}[corner_set $an] ${-i0} $a]
+    return [trim::tilt_residual {*}[lrange [corner_set $an $sense] 0 2] ${-i0} $a \
+        [lindex [corner_set $an $sense] 3]]
 }
 
 set corners {}
@@ -287,8 +305,10 @@ foreach corner ${-corners} {
 # tilt fitted at tt, or at the first corner when tt is not swept
 set fitcorner [expr {"tt" in ${-corners} ? "tt" : [lindex ${-corners} 0]}]
 set tilt ""
+set tilt_si ""
 if {[dict get $corners $fitcorner an] ne ""} {
     set tilt [trim::fit_tilt {*}[corner_set [dict get $corners $fitcorner an]] ${-i0}]
+    set tilt_si [trim::common_tilt [list [corner_set [dict get $corners $fitcorner an] fs_si]] ${-i0}]
 }
 
 # ------------------------------------------------------------------------------
@@ -366,12 +386,48 @@ foreach corner ${-corners} {
         [join [lmap e [dict get $corners $corner res0 errors] {format %8.3f $e}] ""]]
 }
 
+# The same with the silicon sensing current, the PTAT voltage over the
+# res_xhigh_po resistor with the model card's temperature coefficients,
+# which spans about 0.66 to 1.69 I0 against 0.78 to 1.33 I0 for the ideal
+# one. The reference current is divided by the same resistor ratio, so a
+# ring with f exactly proportional to I leaves no residual and the figure
+# is the ring's own error over the wider span. The tilt is fitted at tt
+# again.
+lappend report ""
+lappend report [format "silicon sensing current (resistor tc1 %.3e, tc2 %.2e), tilt %s per K fitted at %s" \
+    $trim::res_tc1 $trim::res_tc2 [expr {$tilt_si eq "" ? "none" : [format %.4e $tilt_si]}] $fitcorner]
+lappend report [format "%-6s %8s %9s %9s %11s %9s" corner res0_c tilt_c at_c own_tilt own_c]
+foreach corner ${-corners} {
+    set an [dict get $corners $corner an]
+    if {$an eq "" || $tilt_si eq ""} {
+        continue
+    }
+    set r0 [residual_at $an 0.0 fs_si]
+    set rt [residual_at $an $tilt_si fs_si]
+    set own [trim::common_tilt [list [corner_set $an fs_si]] ${-i0}]
+    set ro [residual_at $an $own fs_si]
+    lappend report [format "%-6s %8.3f %9.3f %9s %11.3e %9.3f" $corner [dict get $r0 err] \
+        [dict get $rt err] [dict get $rt at] $own [dict get $ro err]]
+    dict set corners $corner rest_si $rt
+}
+lappend report ""
+lappend report "signed error with the tilt, silicon sensing current, C"
+foreach corner ${-corners} {
+    if {![dict exists $corners $corner rest_si]} {
+        continue
+    }
+    lappend report [format "%-6s %s" $corner \
+        [join [lmap e [dict get $corners $corner rest_si errors] {format %8.3f $e}] ""]]
+}
+
 # Gate before layout: the tilt fitted at tt, as the reference mix is set from
-# tt runs, must hold every corner within 0.3 C. The best common tilt is
-# printed beside it for comparison.
+# tt runs, must hold every corner within 0.3 C, with the ideal and with the
+# silicon sensing current. The best common tilt is printed beside each for
+# comparison.
 set gate_limit 0.3
 set names {}
 set sets {}
+set sets_si {}
 foreach corner ${-corners} {
     set an [dict get $corners $corner an]
     if {$an eq ""} {
@@ -379,17 +435,23 @@ foreach corner ${-corners} {
     }
     lappend names $corner
     lappend sets [corner_set $an]
+    lappend sets_si [corner_set $an fs_si]
 }
 lappend report ""
-if {[llength $names] != [llength ${-corners}] || $tilt eq ""} {
+if {[llength $names] != [llength ${-corners}] || $tilt eq "" || $tilt_si eq ""} {
     set gate_pass 0
     lappend report "gate: FAIL, a corner has no result"
 } else {
-    lassign [trim::gate $names $sets ${-i0} $gate_limit $tilt] gate_pass - worst worst_corner
-    lassign [trim::gate $names $sets ${-i0} $gate_limit] - common cworst ccorner
-    lappend report [format "common tilt %.3e per K: worst residual %.3f C at %s" $common $cworst $ccorner]
-    lappend report [format "gate: tt tilt %.3e per K, worst residual %.3f C at %s, %s against %.1f C" \
-        $tilt $worst $worst_corner [expr {$gate_pass ? "PASS" : "FAIL"}] $gate_limit]
+    set gate_pass 1
+    foreach label {ideal silicon} cset [list $sets $sets_si] ctilt [list $tilt $tilt_si] {
+        lassign [trim::gate $names $cset ${-i0} $gate_limit $ctilt] pass - worst worst_corner
+        lassign [trim::gate $names $cset ${-i0} $gate_limit] - common cworst ccorner
+        lappend report [format "%s sensing, common tilt %.3e per K: worst residual %.3f C at %s" \
+            $label $common $cworst $ccorner]
+        lappend report [format "gate, %s sensing: tt tilt %.3e per K, worst residual %.3f C at %s, %s against %.1f C" \
+            $label $ctilt $worst $worst_corner [expr {$pass ? "PASS" : "FAIL"}] $gate_limit]
+        set gate_pass [expr {$gate_pass && $pass}]
+    }
 }
 set fd [open [file join $out summary.txt] w]
 puts $fd [join $report \n]
@@ -430,8 +492,9 @@ if {$tilt ne "" && ${-stepcheck}} {
 # ------------------------------------------------------------------------------
 
 # The tolerances, not the largest step, set the step in these runs, so the
-# check halves tmax and then cuts reltol tenfold. Halving trtol stops the run
-# with a timestep too small just after the kick, at reltol 1e-4 and 1e-5.
+# check halves tmax and then cuts reltol tenfold. Halving trtol stopped the
+# run with a timestep too small just after the start (seen with the earlier
+# start from a kick on stage 1, at reltol 1e-4 and 1e-5).
 proc scaled {options key factor} {
     if {![regexp "$key=(\[0-9.eE+-\]+)" $options -> value]} {
         error "dcell_sweep: no $key in '$options'"

@@ -5,6 +5,13 @@
 namespace eval ring {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
+
+    # Every deck starts in power-down (EN low, ENB high) and releases it
+    # here, so that each stage's power-down devices set OUTP high and OUTN
+    # low first and the release leaves one wavefront at the crossed
+    # wrap-around. The devices settle a 0 V node within a few ns.
+    variable release 50e-9
+    variable edge    1e-9
 }
 source [file join $ring::root lib schematic.tcl]
 
@@ -25,10 +32,18 @@ proc ring::sizes {path {name ltg_dcell}} {
 # Deck
 # ------------------------------------------------------------------------------
 
-# Supplies, enables on, and the starving bias: an ideal current into a
+# Supplies, the enables, and the starving bias: an ideal current into a
 # diode pair of the stage's starving sizes, on a supply of its own so that
-# the ring's VDDA current leaves it out. Lines of a deck.
-proc ring::supplies {cell vdda current} {
+# the ring's VDDA current leaves it out. The enables hold power-down until
+# release, then switch in one edge. Lines of a deck.
+proc ring::supplies {cell vdda current {release ""}} {
+    variable edge
+    if {$release eq ""} {
+        set release $ring::release
+    }
+    if {![string is double -strict $release] || $release <= 0} {
+        error "ring::supplies: release time '$release' must be a positive number"
+    }
     set sizes [ring::sizes $cell]
     foreach name {XMNS XMPS} {
         if {![dict exists $sizes $name]} {
@@ -39,12 +54,15 @@ proc ring::supplies {cell vdda current} {
     set ln [dict get $sizes XMNS l]
     set wp [dict get $sizes XMPS w]
     set lp [dict get $sizes XMPS l]
+    set on [expr {$release + $edge}]
     return [list \
         "* supplies, bias on its own source" \
         "vdda vdda 0 $vdda" \
         "vddb vddb 0 $vdda" \
-        "ven  en   0 $vdda" \
-        "venb enb  0 0" \
+        "" \
+        "* power-down until $release s, then enabled" \
+        "ven  en   0 pwl(0 0 $release 0 $on $vdda)" \
+        "venb enb  0 pwl(0 $vdda $release $vdda $on 0)" \
         "" \
         "* starving bias, diodes of the stage's starving sizes" \
         "ibias vddb vbn dc $current" \
@@ -53,7 +71,6 @@ proc ring::supplies {cell vdda current} {
         "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp" \
         ""]
 }
-
 
 # Options:
 #   -stages N        ring length, odd or even, at least 3
@@ -68,7 +85,9 @@ proc ring::supplies {cell vdda current} {
 #   -skip K -count M frequency from rise K to rise K+M of stage 1
 #   -fguess HZ_PER_A expected frequency per starving current, sets each stop time
 #   -wrap crossed    crossed (ring) or straight (latches, for tests)
-# Prints one line "point TEMP CURRENT F_MHZ IRING_UA" per point. A ring that
+# Each point starts from the power-down state, found by the operating point
+# with EN low, and is released at ring::release; its rises are counted from
+# there. Prints one line "point TEMP CURRENT F_MHZ IRING_UA" per point. A ring that
 # does not reach rise K+M prints F_MHZ 0.
 proc ring::deck {args} {
     variable root
@@ -131,6 +150,7 @@ proc ring::deck {args} {
     }
 
     set n ${-stages}
+    set release $ring::release
     set lines {}
     lappend lines "* ring deck : $n-stage ltg_dcell ring, frequency and VDDA current"
     lappend lines ${-header}
@@ -155,9 +175,6 @@ proc ring::deck {args} {
             $k $inp $inn p$k n$k]
     }
     lappend lines ""
-    lappend lines "* symmetry breaking kick"
-    lappend lines ".ic v(p1)=[expr {${-vdda} / 2 + 0.2}] v(n1)=[expr {${-vdda} / 2 - 0.2}]"
-    lappend lines ""
 
     # one transient per point
     set rise2 [expr {${-skip} + ${-count}}]
@@ -177,15 +194,15 @@ proc ring::deck {args} {
         # Each run is long enough for rise skip+count at the guessed
         # frequency. A ring slower than the guess prints 0, and the caller
         # runs that point again with a smaller guess.
-        set tstop [expr {(${-skip} + ${-count} + 1.5) / (${-fguess} * $i)}]
+        set tstop [expr {$release + (${-skip} + ${-count} + 1.5) / (${-fguess} * $i)}]
         lappend lines "  tran ${-tstep} $tstop 0 ${-tmax}"
         lappend lines "  let vd = v(p1) - v(n1)"
         lappend lines "  let ta = -1"
         lappend lines "  let tb = -1"
         lappend lines "  let f_mhz = 0"
         lappend lines "  let iring = 0"
-        lappend lines "  meas tran ta when vd=0 rise=${-skip}"
-        lappend lines "  meas tran tb when vd=0 rise=$rise2"
+        lappend lines "  meas tran ta when vd=0 rise=${-skip} td=$release"
+        lappend lines "  meas tran tb when vd=0 rise=$rise2 td=$release"
         lappend lines "  if tb > ta"
         lappend lines "    if ta > 0"
         lappend lines "      let f_mhz = ${-count} / (tb - ta) / 1e6"

@@ -92,10 +92,12 @@ proc hand::drain_cap {type w} {
 }
 
 # Load on OUTP: the next stage's main inverter gates, this stage's latch
-# gates driven by OUTP, and the drains of XMP2, XMN2, XMP4 and XMN4. Sizes
-# as a dict NAME -> {w W l L} (ring::sizes).
+# gates driven by OUTP, and the drains of XMP2, XMN2, XMP4 and XMN4 and of
+# the power-down device XMPC and its matching off load XMND (OUTN carries
+# the same pair, XMNC and XMPD). Sizes as a dict NAME -> {w W l L}
+# (ring::sizes).
 proc hand::node_cap {sizes} {
-    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4} {
+    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4 XMPC XMND} {
         if {![dict exists $sizes $name]} {
             error "hand::node_cap: no device $name"
         }
@@ -108,7 +110,7 @@ proc hand::node_cap {sizes} {
         set type [string tolower [string index $name 2]]
         set cap [expr {$cap + [gate_cap $type [dict get $sizes $name w] [dict get $sizes $name l]]}]
     }
-    foreach name {XMP2 XMN2 XMP4 XMN4} {
+    foreach name {XMP2 XMN2 XMP4 XMN4 XMPC XMND} {
         set type [string tolower [string index $name 2]]
         set cap [expr {$cap + [drain_cap $type [dict get $sizes $name w]]}]
     }

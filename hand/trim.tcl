@@ -5,6 +5,14 @@
 namespace eval trim {
     variable kelvin 273.15
     variable t_ref  300.0
+
+    # temperature coefficients of the kit's res_xhigh_po body at its nominal
+    # sheet resistance: the model card gives tc1 = -1.47e-3 - 5e-7 rs with
+    # rs = 2000 Ohm, tc2 = 2.7e-6 and tnom = 25 C. ngspice does not apply
+    # them to that resistor (plan Section 7.5), so they are applied here.
+    variable res_tc1 -2.47e-3
+    variable res_tc2  2.7e-6
+    variable res_tnom 25.0
 }
 
 # ------------------------------------------------------------------------------
@@ -47,6 +55,27 @@ proc trim::sense_current {i0 t} {
         error "trim: temperature '$t' is below absolute zero"
     }
     return [expr {$i0 * $tk / $t_ref}]
+}
+
+# R(T) / R(27 C) of the kit's res_xhigh_po with the model card's tc1 and tc2
+proc trim::res_ratio {t {tc1 ""} {tc2 ""}} {
+    variable res_tnom
+    if {$tc1 eq ""} { set tc1 $trim::res_tc1 }
+    if {$tc2 eq ""} { set tc2 $trim::res_tc2 }
+    numbers temperature $t
+    numbers "temperature coefficient" [list $tc1 $tc2]
+    set r [expr {1.0 + $tc1 * ($t - $res_tnom) + $tc2 * ($t - $res_tnom) ** 2}]
+    set r27 [expr {1.0 + $tc1 * (27.0 - $res_tnom) + $tc2 * (27.0 - $res_tnom) ** 2}]
+    if {$r <= 0 || $r27 <= 0} {
+        error "trim: coefficients $tc1 and $tc2 give no positive resistance at $t C"
+    }
+    return [expr {$r / $r27}]
+}
+
+# sensing current of silicon: the PTAT voltage over the res_xhigh_po
+# resistor with its temperature coefficients, I0 T / 300 K / (R(T) / R(27 C))
+proc trim::sense_current_si {i0 t {tc1 ""} {tc2 ""}} {
+    return [expr {[sense_current $i0 $t] / [res_ratio $t $tc1 $tc2]}]
 }
 
 # reference current I0 (1 + a (T - 300 K)), T in C
@@ -175,17 +204,25 @@ proc trim::residual {temps ratios {t_lo 0} {t_hi 100}} {
 
 # Residual with a tilted reference. fsense holds the sensing ring's frequency
 # at each temperature, grids holds at each temperature the reference ring's
-# {currents freqs} around I0.
-proc trim::tilt_residual {temps fsense grids i0 a} {
+# {currents freqs} around I0. rratios, when given, holds R(T) / R(27 C) of
+# the resistor that sets both currents at each temperature, so that the
+# reference current is the tilted one over that ratio (the sensing
+# frequencies are then those of the silicon sensing current).
+proc trim::tilt_residual {temps fsense grids i0 a {rratios {}}} {
     numbers "sensing frequency" $fsense 1
     same_length "temperature and frequency" $temps $fsense
     same_length "temperature and grid" $temps $grids
+    if {![llength $rratios]} {
+        set rratios [lrepeat [llength $temps] 1.0]
+    }
+    numbers "resistance ratio" $rratios 1
+    same_length "temperature and resistance ratio" $temps $rratios
     set ratios {}
-    foreach t $temps fs $fsense grid $grids {
+    foreach t $temps fs $fsense grid $grids r $rratios {
         if {[llength $grid] != 2} {
             error "trim: grid '$grid' is not {currents freqs}"
         }
-        set fr [interp {*}$grid [ref_current $i0 $a $t]]
+        set fr [interp {*}$grid [expr {[ref_current $i0 $a $t] / $r}]]
         lappend ratios [expr {$fs / $fr}]
     }
     return [residual $temps $ratios]
@@ -193,12 +230,13 @@ proc trim::tilt_residual {temps fsense grids i0 a} {
 
 # The tilt that gives the least largest residual, by golden section between
 # lo and hi (the largest of the absolute errors is convex in a).
-proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3}} {
-    return [common_tilt [list [list $temps $fsense $grids]] $i0 $lo $hi]
+proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3} {rratios {}}} {
+    return [common_tilt [list [list $temps $fsense $grids $rratios]] $i0 $lo $hi]
 }
 
 # Largest residual over several corners at tilt a; sets holds one
-# {temps fsense grids} a corner. Returns {err index}.
+# {temps fsense grids} or {temps fsense grids rratios} a corner. Returns
+# {err index}.
 proc trim::worst_residual {sets i0 a} {
     if {![llength $sets]} {
         error "trim: no corner data"
@@ -207,10 +245,11 @@ proc trim::worst_residual {sets i0 a} {
     set index -1
     set k 0
     foreach set $sets {
-        if {[llength $set] != 3} {
-            error "trim: corner data '$set' is not {temps fsense grids}"
+        if {[llength $set] != 3 && [llength $set] != 4} {
+            error "trim: corner data '$set' is not {temps fsense grids ?rratios?}"
         }
-        set err [dict get [tilt_residual {*}$set $i0 $a] err]
+        lassign $set temps fsense grids rratios
+        set err [dict get [tilt_residual $temps $fsense $grids $i0 $a $rratios] err]
         if {$err > $worst} {
             set worst $err
             set index $k
@@ -235,16 +274,21 @@ proc trim::common_tilt {sets i0 {lo -2e-3} {hi 2e-3}} {
     variable kelvin
     variable t_ref
     foreach set $sets {
-        lassign $set temps fsense grids
-        foreach t $temps grid $grids {
+        lassign $set temps fsense grids rratios
+        if {![llength $rratios]} {
+            set rratios [lrepeat [llength $temps] 1.0]
+        }
+        numbers "resistance ratio" $rratios 1
+        same_length "temperature and resistance ratio" $temps $rratios
+        foreach t $temps grid $grids r $rratios {
             set dt [expr {$t + $kelvin - $t_ref}]
             if {abs($dt) < 1e-9 || [llength $grid] != 2} {
                 continue
             }
             set currents [lindex $grid 0]
             numbers current $currents 1
-            set ends [list [expr {([tcl::mathfunc::min {*}$currents] / $i0 - 1) / $dt}] \
-                           [expr {([tcl::mathfunc::max {*}$currents] / $i0 - 1) / $dt}]]
+            set ends [list [expr {([tcl::mathfunc::min {*}$currents] * $r / $i0 - 1) / $dt}] \
+                           [expr {([tcl::mathfunc::max {*}$currents] * $r / $i0 - 1) / $dt}]]
             set lo [expr {max($lo, [tcl::mathfunc::min {*}$ends])}]
             set hi [expr {min($hi, [tcl::mathfunc::max {*}$ends])}]
         }

@@ -30,16 +30,21 @@ testlib::test "hand ring refuses bad input" {
 testlib::test "hand node capacitance from the sizes" {
     testlib::expect_near "cox" [hand::cox] [expr {3.9 * 8.854e-12 / 11.6e-9}] 1e-9
     set sizes {}
-    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4} {
+    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4 XMPC XMND} {
         dict set sizes $name {w 1 l 1}
     }
-    # four gates of 1 um2 with both overlaps, four drains with doubled overlap
+    # four gates of 1 um2 with both overlaps, six drains (three of each type,
+    # the power-down device and its matching load among them) with doubled
+    # overlap
     set cox [expr {[hand::cox] * 1e-12}]
     set want [expr {4 * $cox + 4 * 0.275e-15 + 4 * 0.194e-15 \
-                    + 4 * 0.275e-15 + 4 * 0.194e-15}]
+                    + 6 * 0.275e-15 + 6 * 0.194e-15}]
     testlib::expect_near "1 um devices" [hand::node_cap $sizes] $want 1e-20
     testlib::expect_error "missing device" {no device XMN4} {
         hand::node_cap [dict remove $sizes XMN4]
+    }
+    testlib::expect_error "missing power-down device" {no device XMPC} {
+        hand::node_cap [dict remove $sizes XMPC]
     }
     testlib::expect_error "garbled width" {positive finite} {
         hand::node_cap [dict set sizes XMP1 {w x l 1}]
@@ -61,6 +66,14 @@ testlib::test "ring deck wraps crossed and copies the bias sizes" {
     testlib::expect "bias" [regexp "XMB1 vbn vbn 0 +0 +sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l" $deck] 1
     testlib::expect "points" [regexp -all {\n  tran } $deck] 2
     testlib::expect "temps" [regexp -all {option temp=} $deck] 2
+
+    # power-down until the release, no initial condition, rises counted
+    # from the release
+    set r $ring::release
+    testlib::expect "en" [regexp "\nven +en +0 +pwl\\(0 0 $r 0 \\S+ 3.3\\)" $deck] 1
+    testlib::expect "enb" [regexp "\nvenb +enb +0 +pwl\\(0 3.3 $r 3.3 \\S+ 0\\)" $deck] 1
+    testlib::expect "no ic" [regexp {\.ic\s} $deck] 0
+    testlib::expect "rises after release" [regexp -all "when vd=0 rise=\\d+ td=$r\n" $deck] 4
 }
 
 testlib::test "ring deck refuses bad input" {
@@ -71,6 +84,9 @@ testlib::test "ring deck refuses bad input" {
     testlib::expect_error "option"     {unknown option} {ring::deck -header "*" -nokit 1}
     testlib::expect_error "wrap"       {crossed or straight} {ring::deck -header "*" -wrap twisted}
     testlib::expect_error "no cell"    {cannot read} {ring::deck -header "*" -cell /nonexistent.spice}
+    set cell [file join $root cells ltg_dcell ltg_dcell.spice]
+    testlib::expect_error "release 0"  {release time} {ring::supplies $cell 3.3 2e-6 0}
+    testlib::expect_error "release garbled" {release time} {ring::supplies $cell 3.3 2e-6 50ns}
 }
 
 testlib::test "ring points reader" {

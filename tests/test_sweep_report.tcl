@@ -37,7 +37,8 @@ proc sweeptest::linear {name} {
         set fd [open [file join $dir $corner.txt] w]
         puts $fd "# corner $corner, 1.0 s"
         foreach t {-40 0 27 50 100 125} {
-            foreach i [list 1.875e-6 2.25e-6 2.5e-6 3e-6 3.375e-6 [trim::sense_current 2.5e-6 $t]] {
+            set grid [lmap g {0.6 0.75 0.9 1.0 1.2 1.35 1.5 1.8} {expr {$g * 2.5e-6}}]
+            foreach i [list {*}$grid [trim::sense_current 2.5e-6 $t] [trim::sense_current_si 2.5e-6 $t]] {
                 puts $fd "$t $i [expr {$k * $i * 1e6}] 10.0"
             }
         }
@@ -67,8 +68,10 @@ testlib::test "sweep report: committed results fail the gate at sf" {
 testlib::test "sweep report: a linear ring passes the gate" {
     lassign [sweeptest::report [sweeptest::linear linear]] status output
     testlib::expect "status" $status 0
-    if {![regexp {worst residual 0\.000 C at \S+, PASS} $output]} {
-        error "no passing gate line in:\n$output"
+    foreach label {ideal silicon} {
+        if {![regexp "gate, $label sensing: tt tilt \\S+ per K, worst residual 0\\.000 C at \\S+, PASS" $output]} {
+            error "no passing $label gate line in:\n$output"
+        }
     }
 }
 
