@@ -51,7 +51,7 @@ set out  [file normalize ${-out}]
 
 # frequency guess from the hand equation, a little low
 proc fguess {cell stages} {
-    set f [hand::cell_freq $stages 1e-6 [ring::sizes $cell]]
+    set f [hand::cell_freq $stages 1e-6 [schematic::devices $cell ltg_dcell]]
     return [expr {0.75 * $f / 1e-6}]
 }
 

@@ -35,14 +35,29 @@ proc ring::sizes {path {name ltg_dcell}} {
 # Supplies, the enables, and the starving bias: an ideal current into a
 # diode pair of the stage's starving sizes, on a supply of its own so that
 # the ring's VDDA current leaves it out. The enables hold power-down until
-# release, then switch in one edge. Lines of a deck.
-proc ring::supplies {cell vdda current {release ""}} {
+# release, then switch in one edge. With pd_from, the ring starts enabled,
+# enters power-down at pd_from and leaves it at release. Lines of a deck.
+proc ring::supplies {cell vdda current {release ""} {pd_from ""}} {
     variable edge
     if {$release eq ""} {
         set release $ring::release
     }
     if {![string is double -strict $release] || $release <= 0} {
         error "ring::supplies: release time '$release' must be a positive number"
+    }
+    set on [expr {$release + $edge}]
+    if {$pd_from eq ""} {
+        set title "* power-down until $release s, then enabled"
+        set en  "pwl(0 0 $release 0 $on $vdda)"
+        set enb "pwl(0 $vdda $release $vdda $on 0)"
+    } else {
+        if {![string is double -strict $pd_from] || $pd_from <= 0 || $pd_from + $edge >= $release} {
+            error "ring::supplies: power-down start '$pd_from' must be positive and end before the release at $release s"
+        }
+        set off [expr {$pd_from + $edge}]
+        set title "* enabled, power-down from $pd_from s to $release s, then enabled"
+        set en  "pwl(0 $vdda $pd_from $vdda $off 0 $release 0 $on $vdda)"
+        set enb "pwl(0 0 $pd_from 0 $off $vdda $release $vdda $on 0)"
     }
     set sizes [ring::sizes $cell]
     foreach name {XMNS XMPS} {
@@ -54,15 +69,14 @@ proc ring::supplies {cell vdda current {release ""}} {
     set ln [dict get $sizes XMNS l]
     set wp [dict get $sizes XMPS w]
     set lp [dict get $sizes XMPS l]
-    set on [expr {$release + $edge}]
     return [list \
         "* supplies, bias on its own source" \
         "vdda vdda 0 $vdda" \
         "vddb vddb 0 $vdda" \
         "" \
-        "* power-down until $release s, then enabled" \
-        "ven  en   0 pwl(0 0 $release 0 $on $vdda)" \
-        "venb enb  0 pwl(0 $vdda $release $vdda $on 0)" \
+        $title \
+        "ven  en   0 $en" \
+        "venb enb  0 $enb" \
         "" \
         "* starving bias, diodes of the stage's starving sizes" \
         "ibias vddb vbn dc $current" \

@@ -6,8 +6,9 @@
 #
 # The 15-stage ring of the ltg_dcell schematic, with no wiring, at the ring
 # bench's currents and temperatures, for comparison with the extracted ring.
-# The perfectly balanced schematic does not leave 0 V by itself, so this deck
-# starts from a small differential kick on stage 1.
+# Each point starts from the stages' power-down state (ring::deck), which
+# leaves one wavefront at the crossed wrap-around on release, so the
+# balanced schematic needs no kick.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

@@ -91,28 +91,44 @@ proc hand::drain_cap {type w} {
     return [expr {(2.0 * $cov + $cj_side) * $w}]
 }
 
-# Load on OUTP: the next stage's main inverter gates, this stage's latch
-# gates driven by OUTP, and the drains of XMP2, XMN2, XMP4 and XMN4 and of
-# the power-down device XMPC and its matching off load XMND (OUTN carries
-# the same pair, XMNC and XMPD). Sizes as a dict NAME -> {w W l L}
-# (ring::sizes).
-proc hand::node_cap {sizes} {
-    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4 XMPC XMND} {
-        if {![dict exists $sizes $name]} {
-            error "hand::node_cap: no device $name"
+# Load on OUTP, found from the cell's connections: the gates that OUTP
+# drives (the next stage's devices gated by INP, and this stage's latch
+# devices gated by OUTP) and the drains on OUTP (main inverter, latch,
+# power-down device and its matching off load). devices is the cell's
+# device dict NAME -> {d g s b model w l} (schematic::devices); the type
+# comes from the model name.
+proc hand::node_cap {devices} {
+    set cap 0.0
+    set gates 0
+    set drains 0
+    dict for {name dev} $devices {
+        foreach key {d g s model w l} {
+            if {![dict exists $dev $key]} {
+                error "hand::node_cap: device $name has no $key"
+            }
         }
         foreach key {w l} {
-            positive "$name $key" [dict get $sizes $name $key]
+            positive "$name $key" [dict get $dev $key]
+        }
+        set model [dict get $dev model]
+        if {[string match *nfet* $model]} {
+            set type n
+        } elseif {[string match *pfet* $model]} {
+            set type p
+        } else {
+            error "hand::node_cap: device $name model '$model' is neither nfet nor pfet"
+        }
+        if {[dict get $dev g] in {INP OUTP}} {
+            set cap [expr {$cap + [gate_cap $type [dict get $dev w] [dict get $dev l]]}]
+            incr gates
+        }
+        if {"OUTP" in [list [dict get $dev d] [dict get $dev s]]} {
+            set cap [expr {$cap + [drain_cap $type [dict get $dev w]]}]
+            incr drains
         }
     }
-    set cap 0.0
-    foreach name {XMP1 XMN1 XMP3 XMN3} {
-        set type [string tolower [string index $name 2]]
-        set cap [expr {$cap + [gate_cap $type [dict get $sizes $name w] [dict get $sizes $name l]]}]
-    }
-    foreach name {XMP2 XMN2 XMP4 XMN4 XMPC XMND} {
-        set type [string tolower [string index $name 2]]
-        set cap [expr {$cap + [drain_cap $type [dict get $sizes $name w]]}]
+    if {!$gates || !$drains} {
+        error "hand::node_cap: no gate driven by OUTP or no drain on OUTP"
     }
     return $cap
 }
@@ -121,18 +137,18 @@ proc hand::node_cap {sizes} {
 # by about one threshold from its virtual rail before the next stage takes
 # the starving current, so the swing is the thick-oxide threshold. wire is
 # the wiring capacitance of one output node, 0 for the schematic.
-proc hand::cell_freq {stages current sizes {wire 0}} {
+proc hand::cell_freq {stages current devices {wire 0}} {
     variable v_switch
     if {![string is double -strict $wire] || $wire < 0 || $wire == Inf} {
         error "hand: wiring capacitance '$wire' must be a finite number of at least 0"
     }
-    return [ring_freq $stages $current [expr {[node_cap $sizes] + $wire}] $v_switch]
+    return [ring_freq $stages $current [expr {[node_cap $devices] + $wire}] $v_switch]
 }
 
 # Wiring capacitance of one output node of a laid-out ring, in F: the
-# extracted wiring of the whole ring (fF) shared by its 2N output nodes. The
-# share counts the wiring of the stages' inner nodes and buses too, about a
-# fifth of the whole in ltg_ring, so it runs high by about that much.
+# extracted wiring that touches the ring's 2N output nodes (fF, each
+# capacitor counted at each output terminal) shared among them. The inner
+# nodes' and the buses' wiring is left out, as it does not load an output.
 proc hand::wire_per_node {stages wiring_ff} {
     stages $stages
     positive "wiring capacitance" $wiring_ff

@@ -510,6 +510,20 @@ proc layout::drop {net lane y_lane x_from y_to xmin xmax {reach 3.0}} {
         track_add $x $ylo $yhi $net
         set lh [expr {[r via1] / 2.0}]
         paint metal1 $a [expr {$y_lane - $lh}] $b [expr {$y_lane + $lh}]
+        # a piece of the same net closer than the met1 space on this lane is
+        # joined, not left as a notch
+        variable lanes
+        foreach piece [dict get $lanes $lane] {
+            lassign $piece p q other
+            if {$other ne $net} {
+                continue
+            }
+            foreach {lo hi} [list $q $a $b $p] {
+                if {$hi - $lo > 1e-6 && $hi - $lo < [r m1_space] - 1e-6} {
+                    paint metal1 $lo [expr {$y_lane - $lh}] $hi [expr {$y_lane + $lh}]
+                }
+            }
+        }
         via1 $x $y_lane
         # a short wire between two via pads is drawn pad-wide, to leave no notch
         set wire [r m2_width]

@@ -5,6 +5,7 @@
 source [file join $root lib spice.tcl]
 source [file join $root hand ring.tcl]
 source [file join $root benches ring_deck.tcl]
+source [file join $root benches ring.tcl]
 
 # ------------------------------------------------------------------------------
 # Arithmetic
@@ -27,27 +28,35 @@ testlib::test "hand ring refuses bad input" {
     testlib::expect_near  "smallest current" [hand::stage_delay 1e-15 1e-15 1.0] 1.0 1e-12
 }
 
-testlib::test "hand node capacitance from the sizes" {
+testlib::test "hand node capacitance from the cell's connections" {
     testlib::expect_near "cox" [hand::cox] [expr {3.9 * 8.854e-12 / 11.6e-9}] 1e-9
-    set sizes {}
-    foreach name {XMP1 XMN1 XMP2 XMN2 XMP3 XMN3 XMP4 XMN4 XMPC XMND} {
-        dict set sizes $name {w 1 l 1}
+    set devices {}
+    dict for {name dev} [schematic::devices [file join $root cells ltg_dcell ltg_dcell.spice] ltg_dcell] {
+        dict set devices $name [dict merge $dev {w 1.0 l 1.0}]
     }
-    # four gates of 1 um2 with both overlaps, six drains (three of each type,
-    # the power-down device and its matching load among them) with doubled
-    # overlap
+    # four gates on INP and OUTP of 1 um2 with both overlaps (two of each
+    # type), six drains on OUTP (three of each type, the power-down device
+    # and its matching load among them) with doubled overlap
     set cox [expr {[hand::cox] * 1e-12}]
     set want [expr {4 * $cox + 4 * 0.275e-15 + 4 * 0.194e-15 \
                     + 6 * 0.275e-15 + 6 * 0.194e-15}]
-    testlib::expect_near "1 um devices" [hand::node_cap $sizes] $want 1e-20
-    testlib::expect_error "missing device" {no device XMN4} {
-        hand::node_cap [dict remove $sizes XMN4]
-    }
-    testlib::expect_error "missing power-down device" {no device XMPC} {
-        hand::node_cap [dict remove $sizes XMPC]
+    testlib::expect_near "1 um devices" [hand::node_cap $devices] $want 1e-20
+
+    # without the power-down device and its load, two drains fewer
+    set bare [dict remove $devices XMPC XMND]
+    testlib::expect_near "no power-down pair" [hand::node_cap $bare] \
+        [expr {$want - 2 * 0.275e-15 - 2 * 0.194e-15}] 1e-20
+    testlib::expect_error "no drain on OUTP" {no gate driven by OUTP or no drain on OUTP} {
+        hand::node_cap [dict remove $devices XMP2 XMN2 XMP4 XMN4 XMPC XMND]
     }
     testlib::expect_error "garbled width" {positive finite} {
-        hand::node_cap [dict set sizes XMP1 {w x l 1}]
+        hand::node_cap [dict set devices XMP1 w x]
+    }
+    testlib::expect_error "no width" {has no w} {
+        hand::node_cap [dict set devices XMP1 [dict remove [dict get $devices XMP1] w]]
+    }
+    testlib::expect_error "model" {neither nfet nor pfet} {
+        hand::node_cap [dict set devices XMP1 model sky130_fd_pr__res_xhigh_po]
     }
 }
 
@@ -120,7 +129,7 @@ testlib::test "ring that does not oscillate gives 0" {
 # tt, 27 C, 2 uA, 15 stages; the hand figures must be within a factor of 1.5
 testlib::test "hand ring frequency and current against ngspice" {
     set cell [file join $root cells ltg_dcell ltg_dcell.spice]
-    set hand [hand::cell_freq 15 2e-6 [ring::sizes $cell]]
+    set hand [hand::cell_freq 15 2e-6 [schematic::devices $cell ltg_dcell]]
     set deck [ring::deck -stages 15 -header [spice::corner_header tt] \
         -points {{27 2e-6}} -cell $cell -fguess [expr {0.6 * $hand / 2e-6}]]
     set log [spice::run $deck [file join $root build tests hand_ring]]
@@ -136,7 +145,7 @@ testlib::test "hand ring frequency and current against ngspice" {
 
     # ring current at the simulated frequency, 2 N C VDDA f
     set iring [expr {[lindex [ring::points $log 1] 0 3] * 1e-6}]
-    set ihand [hand::ring_current 15 $f [hand::node_cap [ring::sizes $cell]] 3.3]
+    set ihand [hand::ring_current 15 $f [hand::node_cap [schematic::devices $cell ltg_dcell]] 3.3]
     puts "     hand [format %.2f [expr {$ihand * 1e6}]] uA, ngspice [format %.2f [expr {$iring * 1e6}]] uA"
     if {$iring <= 0 || $ihand / $iring > 1.5 || $ihand / $iring < 1 / 1.5} {
         error "hand current $ihand A and ngspice $iring A differ by more than a factor of 1.5"
@@ -194,14 +203,22 @@ proc hand_ring_figure {path name} {
 }
 
 # tt, 27 C, 2 uA on ltg_ring: the hand frequency with the extracted wiring
-# shared among the output nodes, within a factor of 1.5
+# of the output nodes shared among them, within a factor of 1.5.
 testlib::test "hand ring frequency with wiring against the extracted ring" {
     set run [file join $root build signoff lovtherm]
     set f [expr {1e6 * [hand_ring_value [file join $run spec values.csv] \
         ring_oscillates_2ua "tt temp=27"]}]
-    set wiring [hand_ring_figure [file join $run report.json] ltg_ring.wiring_fF]
-    set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
-    set hand [hand::cell_freq 15 2e-6 $sizes [hand::wire_per_node 15 $wiring]]
+    set total [hand_ring_figure [file join $run report.json] ltg_ring.wiring_fF]
+    set path [file join $run netlists ltg_ring.spice]
+    if {![file readable $path]} {
+        error "no sign-off netlist $path (run signoff first)"
+    }
+    set fd [open $path]
+    set wiring [ringbench::output_wiring [read $fd] ltg_ring]
+    close $fd
+    puts "     output wiring [format %.1f $wiring] fF, whole ring [format %.1f $total] fF"
+    set devices [schematic::devices [file join $root cells ltg_dcell ltg_dcell.spice] ltg_dcell]
+    set hand [hand::cell_freq 15 2e-6 $devices [hand::wire_per_node 15 $wiring]]
     puts "     hand [format %.3f [expr {$hand / 1e6}]] MHz, extracted [format %.3f [expr {$f / 1e6}]] MHz"
     set ratio [expr {$hand / $f}]
     if {$ratio > 1.5 || $ratio < 1 / 1.5} {
@@ -215,9 +232,9 @@ testlib::test "hand ring wiring share refuses bad input" {
     testlib::expect_error "garbled" {positive finite} {hand::wire_per_node 15 1e3fF}
     testlib::expect_error "even" {at least 3} {hand::wire_per_node 2 300}
     testlib::expect_error "negative wire" {at least 0} {hand::cell_freq 15 2e-6 {} -1e-15}
-    set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
-    set bare [hand::cell_freq 15 2e-6 $sizes]
-    set wired [hand::cell_freq 15 2e-6 $sizes [hand::node_cap $sizes]]
+    set devices [schematic::devices [file join $root cells ltg_dcell ltg_dcell.spice] ltg_dcell]
+    set bare [hand::cell_freq 15 2e-6 $devices]
+    set wired [hand::cell_freq 15 2e-6 $devices [hand::node_cap $devices]]
     testlib::expect_near "twice the load, half the frequency" [expr {$bare / $wired}] 2.0 1e-9
 }
 

@@ -21,7 +21,7 @@ set spice [file join $root cells ltg_dcell ltg_dcell.spice]
 
 testlib::test "layout reads every device of the delay cell" {
     set devices [schematic::devices $spice ltg_dcell]
-    testlib::expect "count" [dict size $devices] 12
+    testlib::expect "count" [dict size $devices] 16
     testlib::expect "XMNS gate" [dict get $devices XMNS g] VBN
     testlib::expect "XMPS model" [dict get $devices XMPS model] sky130_fd_pr__pfet_g5v0d10v5
     foreach name [dict keys $devices] {
@@ -80,6 +80,28 @@ testlib::test "chains start a new island for a one-finger group's far dummy" {
         [dict merge $dummy {name DR}]]]
     testlib::expect "islands" [llength $islands] 2
     testlib::expect "second" [lindex $islands 1 1] {VSS {gate DR VSS 2.0 0} VSS}
+}
+
+# The NMOS row's power-down device, latch pair and matching load: OUTN and
+# OUTP must each be one inner contact of the shared diffusion.
+testlib::test "chains give OUTP and OUTN inner contacts in the power-down island" {
+    set devices [schematic::devices $spice ltg_dcell]
+    foreach {names want} {
+        {XMNC XMN3 XMN4 XMND} {VSS XMNC OUTN XMN3 nbot XMN4 OUTP XMND VSS}
+        {XMPC XMP4 XMP3 XMPD} {VDDA XMPC OUTP XMP4 ptop XMP3 OUTN XMPD VDDA}
+    } {
+        set list {}
+        foreach name $names {
+            lappend list [dict merge [dict get $devices $name] [list name $name nf 1]]
+        }
+        set islands [layout::chains $list]
+        testlib::expect "islands of $names" [llength $islands] 1
+        set nets {}
+        foreach item [lindex $islands 0 1] {
+            lappend nets [expr {[lindex $item 0] eq "gate" ? [lindex $item 1] : $item}]
+        }
+        testlib::expect "order of $names" $nets $want
+    }
 }
 
 testlib::test "chains break where the finger width changes" {

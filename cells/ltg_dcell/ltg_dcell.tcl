@@ -52,10 +52,14 @@ proc group_devices {schematic kind name rail wmax} {
     return [list [dict merge $dummy {name DL}] $dev [dict merge $dummy {name DR}]]
 }
 
+# The power-down device, the latch pair and the matching off load share one
+# diffusion, rail - OUTN - latch source - OUTP - rail in the NMOS row and
+# rail - OUTP - latch source - OUTN - rail in the PMOS row, so that OUTP and
+# OUTN each get one inner contact of the same size in each row.
 set rows {
-    n {rail VSS  group XMNS main {XMNE XMN1 XMN2 XMN3 XMN4}
+    n {rail VSS  group XMNS main {XMNE XMN1 XMN2 XMNC XMN3 XMN4 XMND}
        lanes {nbot 1 vbot 2} near VBN far EN  name starve_n}
-    p {rail VDDA group XMPS main {XMPE XMP1 XMP2 XMP3 XMP4}
+    p {rail VDDA group XMPS main {XMPE XMP1 XMP2 XMPC XMP4 XMP3 XMPD}
        lanes {ptop 1 vtop 2} near VBP far ENB name starve_p}
 }
 set channel {INP INN OUTP OUTN}
@@ -317,7 +321,9 @@ foreach kind {n p} {
             set xs [expr {($a + $b) / 2.0}]
             layout::paint metal1 [expr {$xs - $vhalf}] [expr {min($gy, $bus($net))}] \
                                  [expr {$xs + $vhalf}] [expr {max($gy, $bus($net))}]
-        } elseif {$net eq [dict get $spec far]} {
+        } elseif {$net eq [dict get $spec far] || [info exists bus($net)]} {
+            # the far bus of this row, or the other row's enable bus, which
+            # the power-down device's gate crosses the cell to reach
             lappend drops [list $net $kind G [expr {($a + $b) / 2.0}] $bus($net)]
         } else {
             lappend drops [list $net $kind G [expr {($a + $b) / 2.0}] $track($net)]
