@@ -250,7 +250,7 @@ Measuring the first laid-out cell against the plan, and a later review of the pl
      - Started from three wavefronts at tt, 27 C and 2.5 uA, the 15-stage ring of ``ltg_dcell`` ran at 17.1 MHz for the whole 3 us run instead of 5.6 MHz. Ring nodes float in power-down, so a later enable can start in this mode and leave D off by about a factor of three. The ring bench started only from 0 V.
      - serious
      - Plan Section 2 gives every stage a defined power-down state on both outputs, whose release leaves one wavefront, and every bench starts from it. The ring bench releases it after a three-wavefront start and fails above 1.5 times the fundamental.
-     - The ring bench after the cell change, in the repair issue that follows ``ltg_ring``, listed as ``plan:case:ring_powerdown_state``.
+     - The own rows ``ring_release_2ua`` (frequency after release at most 1.5 and at least 0.5 times the hand fundamental, every corner at -40 and 125 C) and ``ring_release_fundamental`` of the ring bench, with the planted fault ``dcell_no_powerdown``, which removes the power-down devices and must fail ``ring_release_2ua`` (repair issue, Section 7).
    * - DR-21
      - The met1 rails of a ``sky130_fd_sc_hd`` cell reach 0.24 um past its edge. A block with VDDA and VSS rails at its edges, placed beside or under a 1.8 V row, joins VDDA to VPWR or VGND, and DRC reads the touching metal as one legal shape.
      - serious
@@ -300,4 +300,29 @@ Building ``ltg_ring`` and running its bench on the extracted netlist gave the fi
      - Started from 0 V, the balanced schematic ring stays balanced in simulation and the bench reads 2 to 17 wavefronts from noise crossings. Start-up from 0 V can therefore be shown only on the extracted netlist, whose parasitics break the balance as noise does in silicon.
      - minor
      - The ring bench runs the extracted netlist, from 0 V at every corner and at -40, 27 and 125 C, and holds one wavefront. The schematic comparison starts from a differential kick.
-     - The own rows ``ring_fundamental_1ua`` to ``_4ua``. The second start of the repair issue (three wavefronts, then the power-down state) follows in ``plan:case:ring_powerdown_state``.
+     - The own rows ``ring_fundamental_1ua`` to ``_4ua``. Since the repair issue every deck starts from the power-down state, whose release leaves one wavefront at the crossed wrap-around, so the balanced schematic ring starts without a kick (Section 7).
+
+7. Findings of the Power-Down Repair
+====================================
+
+Giving every ``ltg_dcell`` stage a defined power-down state (DR-20) gave the findings below. Each was shown by a run. None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-28
+     - With the power-down devices on the outputs (OUTP held high, OUTN low) and the latch on the virtual rails it shares with the main inverters, the stage after the crossed wrap-around sees inputs that oppose its held outputs. In power-down it conducts from VDDA through the power-down PMOS, OUTP, the main NMOS gated by INN, vbot and the latch NMOS gated by OUTP to OUTN and the power-down NMOS, and through the latch and main PMOS on the other side. A 15-stage schematic ring drew 24.9 uA in power-down at sf, 125 C and 3.6 V, against the macro's 1 uA.
+     - serious
+     - The latch's sources move to the starving side of the enable switches (ptop, nbot). In power-down the open switches part the latch from the main inverters, so no stage conducts. The extracted ring draws at most 107 nA at 3.3 V and 116 nA at 3.6 V (sf, 125 C), the leakage of the stages' off devices.
+     - The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` (at most 200 nA at 125 C, every corner) and the planted fault ``dcell_latch_on_rails``, which moves the latch back onto the virtual rails and must fail ``ring_powerdown_current``.
+   * - DR-29
+     - The ring's hand fundamental shared the extracted wiring of the whole ring among the 2N output nodes, which counts the stages' inner nodes and buses too and gave 1.63 MHz at tt, 27 C and 2 uA against 1.97 MHz extracted. Against that figure the extracted fundamental at sf, 125 C and 2 uA would have stood at about 1.47 times the hand figure, so the release row's 1.5 would have failed a ring that runs correctly within a few percent of drift.
+     - moderate
+     - The hand fundamental takes only the wiring that touches the output nodes, read from the extracted netlist that the bench simulates, and the cell's own load from its schematic's connections, so the power-down devices and their loads count. It gives 2.03 MHz at 2 uA against 1.65 to 2.29 MHz extracted over the corners at -40 and 125 C (ratios 0.81 to 1.13), while a ring left in three wavefronts runs at 2.4 to 3.3 times it.
+     - The hand-equation test with the extracted wiring (within a factor of 1.5 at tt and 27 C), the ring bench's release-figure tests, and the release rows with their fault.
