@@ -41,11 +41,11 @@ In power-down (EN low, ENB high) the enable switches open, and without further d
 
 * XMPC (PMOS, gate EN) holds OUTP at VDDA and XMNC (NMOS, gate ENB) holds OUTN at VSS. No new pin is needed.
 * Each is 0.8 um long, because it is off and leaking while the ring runs at 125 C (plan Section 4.3).
-* OUTP and OUTN keep equal loads. XMPD, a PMOS from OUTN to VDDA with its gate at VDDA, and XMND, an NMOS from OUTP to VSS with its gate at VSS, are always off. While the ring runs, each output carries one off PMOS drain with its gate at VDDA and one off NMOS drain with its gate at VSS, of the same size. In the layout each output's drains are one inner contact of the same diffusion in each row: the extracted cell gives OUTP and OUTN the same drain area (1.325 um2) and perimeter (12.98 um). Its wiring is 7.08 fF on OUTP and 7.46 fF on OUTN (extraction of ``signoff run signoff/lovtherm.toml``, the channel lines of the two outputs differ in length).
+* OUTP and OUTN keep equal loads. XMPD, a PMOS from OUTN to VDDA with its gate at VDDA, and XMND, an NMOS from OUTP to VSS with its gate at VSS, are always off. While the ring runs, each output carries one off PMOS drain with its gate at VDDA and one off NMOS drain with its gate at VSS, of the same size. In the layout each output's drains are one inner contact of the same diffusion in each row: the extracted cell gives OUTP and OUTN the same drain area (1.325 um2) and perimeter (12.98 um). Its wiring is 7.08 fF on OUTP and 7.46 fF on OUTN, because the channel lines of the two outputs differ in length (extraction of ``signoff run signoff/lovtherm.toml``, commit b4f8dfc, summed from its netlist).
 
 Every stage of a ring is then in the same state, OUTP high and OUTN low. A stage passes that state on unchanged, except across the crossed wrap-around, where stage 1 sees the opposite of its own state. On release exactly one wavefront therefore starts, at stage 1.
 
-The latch's sources sit on the starving side of the enable switches for this reason. With the latch on the virtual rails, the stage after the wrap-around, whose inputs oppose its held outputs, conducts in power-down from VDDA through XMPC, OUTP, XMN2 (on, its gate INN high), vbot and XMN3 (on, its gate OUTP high) to OUTN and through XMNC to VSS, and on the PMOS side through XMP4 and XMP1. A 15-stage schematic ring built that way drew 24.9 uA from VDDA in power-down at sf, 125 C and 3.6 V, 25 times the whole macro's 1 uA limit. With the latch on ptop and nbot the open switches part the latch from the main inverters, and the same ring drew 57.5 nA (both from one ``.op`` of the schematic ring at each topology, this issue's probe, not kept as a bench). The planted fault ``dcell_latch_on_rails`` moves the latch back and must fail the ring bench's power-down current row (Section 8).
+The latch's sources sit on the starving side of the enable switches for this reason. With the latch on the virtual rails, the stage after the wrap-around, whose inputs oppose its held outputs, conducts in power-down from VDDA through XMPC, OUTP, XMN2 (on, its gate INN high), vbot and XMN3 (on, its gate OUTP high) to OUTN and through XMNC to VSS, and on the PMOS side through XMP4 and XMP1. The planted fault ``dcell_latch_on_rails`` builds the cell that way, and its extracted 15-stage ring draws 17.4 to 24.6 uA from VDDA in power-down at 125 C and 3.3 V over the five corners, and 21.5 to 30.2 uA at 3.6 V, about 20 times the whole macro's 1 uA limit (``signoff run signoff/lovtherm.toml --only faults``, commit 3e8fa5a). With the latch on ptop and nbot the open switches part the latch from the main inverters, and the extracted ring draws at most 107 nA at 3.3 V and 116 nA at 3.6 V, at sf and 125 C (``doc/ring.rst`` Section 4). The fault must fail the ring bench's power-down current row, and it does (Section 8).
 
 3. Pins
 =======
@@ -70,67 +70,67 @@ VSS     ground    met1 rail, y 0-0.34 um        ground
 4. Operating Point
 ==================
 
-The nominal starving current is I0 = 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents and the bias branch not counted (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit 1a7b11e).
+The nominal starving current I0 is 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents and the bias branch not counted, each point started from the power-down state (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit fc7afb8).
 
 ====== =========== ============
 Corner Frequency   Ring current
 ====== =========== ============
-tt     5.599 MHz   12.61 uA
-ss     5.466 MHz   11.95 uA
-ff     5.760 MHz   13.37 uA
-sf     5.780 MHz   13.18 uA
-fs     5.456 MHz   12.25 uA
+tt     5.432 MHz   12.41 uA
+ss     5.298 MHz   11.75 uA
+ff     5.594 MHz   13.18 uA
+sf     5.617 MHz   13.01 uA
+fs     5.284 MHz   12.04 uA
 ====== =========== ============
 
-The tt frequency lies in the plan's 5 to 10 MHz band for the sensing ring at 27 C. The ring draws about 5.0 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep is 19.9 uA, at ff, 125 C and 1.35 I0.
+The power-down devices, their loads and the latch's move to the starving side lowered the frequency by about 3% against the cell without them (5.599 MHz at tt, commit 1a7b11e). The ring draws about 5.0 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep is 24.9 uA, at ff, 125 C and 1.8 I0.
 
-The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the device sizes and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.37 MHz and 9.15 uA at 2 uA, tt and 27 C, against 4.54 MHz and 10.27 uA from ngspice. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
+The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the cell's connections and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.29 MHz and 9.07 uA at 2 uA, tt and 27 C, against 4.42 MHz and 10.13 uA from ngspice. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
 
 5. Linearity and Residual After Trim
 ====================================
 
-A 15-stage ring of the cell was swept before layout from 0.75 to 1.35 times I0 and over -40, 0, 27, 50, 100 and 125 C at all five corners (``doc/dcell_sweep.rst`` gives the method, every table and the sizing attempts). The least and greatest exponent of f against I over temperature and the residual after a two-point trim at 0 and 100 C, with ideal currents (sensing current proportional to absolute temperature, reference constant or tilted), are summarised below (run as in Section 3).
+A 15-stage ring of the cell was swept from 0.6 to 1.8 times I0, the span of a PTAT current set by the kit's ``res_xhigh_po`` resistor, and over -40, 0, 27, 50, 100 and 125 C at all five corners (``doc/dcell_sweep.rst`` gives the method, every table and the sizing attempts). The least and greatest exponent of f against I over temperature and the residual after a two-point trim at 0 and 100 C, with ideal currents, are summarised below (run as in Section 4). The ideal sensing current is proportional to absolute temperature. The silicon one is that current over the resistor's R(T) / R(27 C) with the model card's coefficients, and its reference is divided by the same ratio.
 
-====== =============== ========== ============ ============ =========
-Corner Exponent,       Constant   tt tilt      Own tilt     Own
-       least, greatest reference  -5.64e-4/K   per K        residual
-====== =============== ========== ============ ============ =========
-tt     0.899, 0.955    3.07 C     0.122 C      -5.64e-4     0.122 C
-ss     0.902, 0.956    2.92 C     0.261 C      -5.44e-4     0.151 C
-ff     0.896, 0.954    3.18 C     0.197 C      -5.84e-4     0.132 C
-sf     0.905, 0.969    3.29 C     0.470 C      -6.23e-4     0.278 C
-fs     0.895, 0.947    2.84 C     0.305 C      -5.32e-4     0.134 C
-====== =============== ========== ============ ============ =========
+====== =============== ========== ============ ============ ============
+Corner Exponent,       Constant   tt tilt,     Own tilt,    tt tilt,
+       least, greatest reference  ideal        ideal        silicon
+====== =============== ========== ============ ============ ============
+tt     0.888, 0.945    3.27 C     0.100 C      0.100 C      0.216 C
+ss     0.890, 0.945    3.13 C     0.231 C      0.137 C      0.370 C
+ff     0.885, 0.944    3.33 C     0.198 C      0.140 C      0.285 C
+sf     0.893, 0.957    3.44 C     0.428 C      0.260 C      0.772 C
+fs     0.884, 0.937    3.08 C     0.250 C      0.120 C      0.527 C
+====== =============== ========== ============ ============ ============
 
-The aim of 0.3 C with one tilt fitted at tt is met at tt, ss and ff and missed at sf (0.47 C) and, narrowly, at fs (0.305 C). Each corner with its own tilt stays under 0.3 C, and the best common tilt over the five corners (-5.83e-4 per kelvin) leaves 0.41 C at sf. The sweep's gate judges the tt tilt, as the reference mix is set at tt, so it fails with 0.47 C at sf and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs and 1.20 C with the best common tilt.
+The aim of 0.3 C with one tilt fitted at tt is met at tt, ss, ff and fs and missed at sf (0.428 C) with the ideal sensing current. With the silicon sensing current it is missed at ss, sf and fs (0.772 C at sf), and the best common tilt leaves 0.678 C at sf. The sweep's gate fails, and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs with the ideal current over the narrower span.
 
-At tt, 27 C and I0 the frequency does not move when the largest step is halved, because the tolerances set the step, and moves by 5.4e-6 when reltol is cut from 1e-5 to 1e-6. The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
+At tt, 27 C and I0 the frequency moves by -3.7e-6 when the largest step is halved, because the tolerances set the step, and by -1.3e-5 when reltol is cut from 1e-5 to 1e-6 (same run). The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
 
 6. Layout
 =========
 
-The cell is drawn by ``cells/ltg_dcell/ltg_dcell.tcl`` in Magic from the sizes in its schematic, which the generator reads at build time. It is three ``unithd`` rows high, with the VSS rail on met1 along the bottom edge and VDDA along the top. The NMOS devices sit in a closed p+ ring tied to VSS, and the PMOS devices in an HV n-well inside a closed n+ ring tied to VDDA. The n-well and HVI keep 1.0 um from every edge, and the LEF carries that keep-out as OBS on met3 to met5. The starving devices form the matched groups ``starve_n`` and ``starve_p``, each with a dummy of the same size at both ends. Devices wider than 1.0 um are drawn as 1.0 um fingers, because the keep-out and both rings leave no room for wider ones in three rows.
+The cell is drawn by ``cells/ltg_dcell/ltg_dcell.tcl`` in Magic from the sizes in its schematic, which the generator reads at build time. It is three ``unithd`` rows high, with the VSS rail on met1 along the bottom edge and VDDA along the top. The NMOS devices sit in a closed p+ ring tied to VSS, and the PMOS devices in an HV n-well inside a closed n+ ring tied to VDDA. The n-well and HVI keep 1.0 um from every edge, and the LEF carries that keep-out as OBS on met3 to met5. The starving devices form the matched groups ``starve_n`` and ``starve_p``, each with a dummy of the same size at both ends. Devices wider than 1.0 um are drawn as 1.0 um fingers, because the keep-out and both rings leave no room for wider ones in three rows. In each row the power-down device, the latch pair and the matching off load share one diffusion (rail, one output, latch source, the other output, rail), so that each output has one inner contact of the same size in each row (Section 2). The gate of each power-down device crosses the cell on met2 to the enable bus of the other row.
 
-The size and area are given below (run ``make views`` and ``signoff run signoff/lovtherm.toml``, commit 1a7b11e).
+The size and area are given below (run ``make views`` and ``signoff run signoff/lovtherm.toml``, commit b4f8dfc).
 
 =============== ===================================
 Quantity        Value
 =============== ===================================
-width           25.76 um (56 sites)
+width           28.06 um (61 sites)
 height          8.16 um (3 rows)
-area            210.2 um2 (figure ``ltg_dcell.area_um2``)
+area            229.0 um2 (figure ``ltg_dcell.area_um2``)
 plan line       150 um2 (plan Section 4.5)
-wiring          46.6 fF (figure ``ltg_dcell.wiring_fF``)
+wiring          53.4 fF (figure ``ltg_dcell.wiring_fF``)
 =============== ===================================
 
-The cell is 40% over its plan line, because the keep-out and both rings leave room for 1.0 um fingers only, and the starving groups with their dummies take 7.6 um of the NMOS row and 9.4 um of the PMOS row. The estimate was redrawn with a running total in ``doc/plan_changes.rst``, and its review is in ``doc/design_review.rst``.
+The cell is 53% over its plan line, because the keep-out and both rings leave room for 1.0 um fingers only, and the starving groups with their dummies take 7.6 um of the NMOS row and 9.4 um of the PMOS row. The power-down devices and their loads added 2.30 um (5 sites, 18.8 um2) and 6.8 fF of wiring to the cell of commit 1a7b11e (25.76 um, 210.2 um2, 46.6 fF). The estimate was redrawn with a running total in ``doc/plan_changes.rst``, and its review is in ``doc/design_review.rst``.
 
 7. Placement
 ============
 
 ``ltg_dcell`` is a primitive, so it follows the first placement rule of plan Section 6.2. It is placed only in rows of its own VDDA region, among cells of this library. Beside another cell of the library its 1.0 um keep-out meets the 2.0 um spacing of HV n-wells, or the two n-wells merge on VDDA.
 
-The cell is not meant to stand beside 1.8 V logic, but the gaps at which it can are measured. The least gaps at which ``sky130_fd_sc_hd`` tap and inverter cells, in both row orientations, are clean in Magic's full DRC and join none of the cell's nets are given below (run ``make placement-search CELL=ltg_dcell``, commit 36c88a9). Each equals the hand figure of ``hand/placement.tcl``, taken from the built layout and the kit's cell views. On the sides and the top it is the 2.0 um HV-to-LV n-well spacing (nwell.8), less the cell's n-well margin, plus the 0.19 um by which the kit's n-well reaches past its edge. At the bottom the n-well is 4.07 um inside the edge, so the gap is the 0.24 um reach of the kit's met1 rail plus the 0.14 um met1 spacing.
+The cell is not meant to stand beside 1.8 V logic, but the gaps at which it can are measured. The least gaps at which ``sky130_fd_sc_hd`` tap and inverter cells, in both row orientations, are clean in Magic's full DRC and join none of the cell's nets are given below (run ``make placement-search CELL=ltg_dcell``, commit 36c88a9 for the top, bottom and left, and commit b4f8dfc, after the power-down devices widened the cell, for all four sides, which gave the same top, bottom and left gaps). Each equals the hand figure of ``hand/placement.tcl``, taken from the built layout and the kit's cell views. On the sides and the top it is the 2.0 um HV-to-LV n-well spacing (nwell.8), less the cell's n-well margin, plus the 0.19 um by which the kit's n-well reaches past its edge. At the bottom the n-well is 4.07 um inside the edge, so the gap is the 0.24 um reach of the kit's met1 rail plus the 0.14 um met1 spacing.
 
 ====== ========= ======================== ==================== ==========================
 Side   Least gap Set by                   Cell's n-well margin On the placement grid
@@ -138,7 +138,7 @@ Side   Least gap Set by                   Cell's n-well margin On the placement 
 top    1.15 um   nwell.8                  1.04 um              one empty row (2.72 um)
 bottom 0.38 um   met1.2 to the kit's rail 4.07 um              one empty row (2.72 um)
 left   1.19 um   nwell.8                  1.00 um              three sites (1.38 um)
-right  1.11 um   nwell.8                  1.08 um              three sites (1.38 um)
+right  0.97 um   nwell.8                  1.22 um              three sites (1.38 um)
 ====== ========= ======================== ==================== ==========================
 
 The test ``tests/test_placement.tcl``, run by ``make test``, builds each arrangement from the built GDS and the kit's cells, read from ``$PDK_ROOT`` at run time. It holds the cell to these gaps (``cells/ltg_dcell/ltg_dcell.place``). Each side must be clean at its gap. At 0.5 um less, the top and both sides must report the HV-to-LV n-well spacing error. The bottom is set by the rails and not by the n-well, so its closer case (abutted) must report the joined nets instead. There VSS joins the kit's VPWR in one orientation and its VGND in the other. With the kit row 0.20 to 0.24 um below the cell, Magic's full DRC is clean while VSS joins VPWR, because touching metal reads as one legal shape, and the test holds that case to a join (design review DR-21).
@@ -148,10 +148,12 @@ Each arrangement is built in two phases, one with the first row in orientation N
 8. Sign-off
 ===========
 
-``signoff run signoff/lovtherm.toml`` judges ``ltg_dcell`` for drc, lvs, pex and lef, and compares the committed LEF with the one just built. All of these pass, and the run ends in SIGNOFF OPEN because the specification rows wait for blocks that are not built yet (``signoff/pending``). Two faults are planted in copies of the project, and both are caught:
+``signoff run signoff/lovtherm.toml`` judges ``ltg_dcell`` for drc, lvs, pex and lef, and compares the committed LEF with the one just built. All of these pass, and the run ends in SIGNOFF OPEN because the specification rows wait for blocks that are not built yet (``signoff/pending``). The faults below are planted in copies of the project (commit b4f8dfc):
 
-* ``tests/faults/dcell_output_short.patch`` bridges OUTP and OUTN in met1, and lvs fails.
+* ``tests/faults/dcell_output_short.patch`` bridges OUTP and OUTN in met1, and lvs fails. Its catch by the ring bench is open for a reason of the tool (``doc/ring.rst`` Section 10).
 * ``tests/faults/dcell_ring_deleted.patch`` leaves the NMOS outside a closed p+ ring, and ``make check-layout`` fails with "not inside a closed p+ ring".
+* ``tests/faults/dcell_no_powerdown.patch`` removes XMPC and XMNC, and the ring bench's release row fails: the ring released after a three-wavefront start keeps its three wavefronts.
+* ``tests/faults/dcell_latch_on_rails.patch`` puts the latch on the virtual rails, and the ring bench's power-down current row fails (Section 2).
 
 ``make check-layout`` passes on the cell. Its own tests build faulty copies of the cell (a ring deleted or cut, a pin moved 5 nm, a dummy erased, the n-well pushed 10 nm into the keep-out) and a missing and a garbled layout file, and each gives its expected verdict.
 

@@ -11,8 +11,13 @@ differential delay cell with weak positive feedback of Section 4.4 (Figure
 Time-based Encoding and Digital Synthesis Techniques". One PMOS starving
 device (gate VBP) and one NMOS starving device (gate VBN) feed the virtual
 rails vtop and vbot through the enable switches. Two main inverters
-(INP to OUTN, INN to OUTP) and a weak cross-coupled latch between OUTP and
-OUTN sit on those rails. The topology is fixed, and only W and L were sized.
+(INP to OUTN, INN to OUTP) sit on those rails, and a weak cross-coupled
+latch between OUTP and OUTN sits on the starving side of the switches (ptop,
+nbot). Two long devices hold OUTP high and OUTN low in power-down, each
+output carries a matching off load, and every sweep point starts from that
+state (``doc/dcell.rst`` Section 2). Only W and L were sized; the latch
+sources and the power-down devices came after the sizing of Section 7, and
+Sections 1 to 6 are the sweep of the cell with them.
 
 The cell is sized as follows (``cells/ltg_dcell/ltg_dcell.spice``, W and L in
 um).
@@ -32,13 +37,16 @@ XMP3   latch          0.42   2      OUTP to OUTN
 XMN3   latch          0.42   2      OUTP to OUTN
 XMP4   latch          0.42   2      OUTN to OUTP
 XMN4   latch          0.42   2      OUTN to OUTP
+XMPC   power-down     0.42   0.8    gate EN, holds OUTP at VDDA
+XMNC   power-down     0.42   0.8    gate ENB, holds OUTN at VSS
+XMPD   off load       0.42   0.8    gate VDDA, on OUTN
+XMND   off load       0.42   0.8    gate VSS, on OUTP
 ====== ============== ====== ====== ==============================
 
-The total gate area is 16.9 um2 per cell. The nominal starving current I0 is
-2.5 uA. At tt and 27 C the 15-stage ring then runs at 5.60 MHz and draws
-12.6 uA from VDDA (ring only, bias branch excluded). The largest ring current
-of the sweep is 19.6 uA at ff and 125 C with the sensing current (3.32 uA),
-and 19.9 uA at 1.35 I0.
+The total gate area is 18.2 um2 per cell. The nominal starving current I0 is
+2.5 uA. At tt and 27 C the 15-stage ring then runs at 5.43 MHz and draws
+12.4 uA from VDDA (ring only, bias branch excluded), against 5.60 MHz and
+12.6 uA before the power-down devices.
 
 Each stage is non-inverting from (INP, INN) to (OUTP, OUTN), so a ring is
 closed with the wrap-around crossed (last OUTP to first INN, last OUTN to
@@ -54,7 +62,9 @@ rail before the next stage takes the current.
 
 * stage delay t_d = C V / I, ring frequency f = 1 / (2 N t_d)
 * C is the next stage's main inverter gates, this stage's latch gates driven
-  by the node, and the drains of the four devices on the node
+  by the node, and the drains of the six devices on the node (main inverter,
+  latch, power-down device or its matching load), found from the cell's
+  connections
 * gate capacitance is Cox W L plus both overlaps, drain capacitance is the
   gate-drain overlap counted twice
 
@@ -70,9 +80,11 @@ drain junction           0              ad = as = 0 at schematic level
 swing V                  0.75 V         thick-oxide threshold
 ======================== ============== =====================================
 
-For the chosen sizes C is 20.4 fF, and the equation gives 4.37 MHz at 2 uA
-for 15 stages. ngspice gives 4.54 MHz at tt and 27 C, a ratio of 0.96. The
-ring current 2 N C VDDA f gives 9.15 uA against 10.27 uA from ngspice. The
+For the chosen sizes C is 20.7 fF, and the equation gives 4.29 MHz at 2 uA
+for 15 stages. ngspice gives 4.42 MHz at tt and 27 C, a ratio of 0.97. The
+ring current 2 N C VDDA f gives 9.07 uA against 10.13 uA from ngspice (the
+test's printout in ``tclsh tests/run.tcl test_hand_ring.tcl``, commit
+b4f8dfc). The
 test ``hand ring frequency and current against ngspice`` in
 ``tests/test_hand_ring.tcl`` fails when either pair differs by more than a
 factor of 1.5.
@@ -83,18 +95,26 @@ factor of 1.5.
 ``benches/dcell_sweep.tcl`` (``make sweep``) builds its decks with
 ``ring::deck`` from ``benches/ring_deck.tcl``. Each deck holds a 15-stage ring
 of the cell, an ideal current into a diode-connected NMOS of the XMNS size
-(VBN), a copy of that NMOS into a diode-connected PMOS of the XMPS size (VBP),
-EN at VDDA and ENB at 0 V. The bias runs from its own 3.3 V source, so the
-reported current is the ring's own. An initial condition of +-0.2 V on the
-first stage's outputs breaks the symmetry. The frequency is taken from the
-rising zero crossings of v(p1) - v(n1), from rise 2 to rise 6. A ring that
-does not reach rise 6 prints 0 and is run once more with a longer stop time.
+(VBN), and a copy of that NMOS into a diode-connected PMOS of the XMPS size
+(VBP). The bias runs from its own 3.3 V source, so the reported current is the
+ring's own. Each point starts from the operating point in power-down (EN at
+0 V, ENB at VDDA), where every stage holds OUTP high and OUTN low, and the
+enables switch at 50 ns. The crossed wrap-around then leaves one wavefront at
+stage 1, so no kick is needed. The frequency is taken from the rising zero
+crossings of v(p1) - v(n1) after the release, from rise 2 to rise 6. A ring
+that does not reach rise 6 prints 0 and is run once more with a longer stop
+time.
 
 Each corner is one ngspice start that loops over the six temperatures
-(-40, 0, 27, 50, 100 and 125 C) and six currents. Five currents form the grid
-0.75, 0.9, 1.0, 1.2 and 1.35 I0, and the sixth is the sensing current
-I_sense = I0 T / 300 K of that temperature. Corners run in two parallel
-workers, and the raw points and a summary are written to ``build/sweep/``.
+(-40, 0, 27, 50, 100 and 125 C) and ten currents. Eight currents form the grid
+0.6, 0.75, 0.9, 1.0, 1.2, 1.35, 1.5 and 1.8 I0, which spans the silicon range
+of a PTAT current set by the ``res_xhigh_po`` resistor (0.66 to 1.69 I0, plan
+Section 4.4). The ninth is the ideal sensing current I_sense = I0 T / 300 K of
+that temperature, and the tenth the silicon sensing current, I_sense divided
+by R(T) / R(27 C) with the model card's tc1 = -2.47e-3 and tc2 = 2.7e-6 per
+kelvin (tnom 25 C), which ngspice does not apply to that resistor (plan
+Section 7.5). Corners run in two parallel workers, and the raw points and a
+summary are written to ``build/sweep/``.
 
 The residual uses ideal currents. D = f(I_sense) / f(I_ref) is mapped to
 temperature through its values at 0 and 100 C, and the residual is the
@@ -104,72 +124,95 @@ the one tilt a that gives the least residual at tt applied unchanged at the
 other corners. The tilted reference frequency is interpolated in log-log
 through the three grid points nearest to the current, and at tt the tilted
 currents are also simulated directly to bound that interpolation (Section 6).
+With the silicon sensing current the reference current is divided by the same
+R(T) / R(27 C), because both currents are set by the same kind of resistor;
+a ring with f exactly proportional to I then leaves no residual, and the
+figure is the ring's own error over the wider current span. Its tilt is
+fitted at tt again.
 
-The sweep of the chosen sizes took 1,839 s of wall time in five parallel workers, and 1,587 to 1,839 s for each corner (36 transients at reltol 1e-5). The figures of Sections 1 and 4 to 6 come from ``tclsh benches/dcell_sweep.tcl -jobs 5`` at commit 1a7b11e (``make sweep`` runs the same with two workers), and the worker files of that run are kept in ``tests/cases/sweep/``, where the tests of the report read them. The attempts of Section 7 came from the same script on copies of the cell, as listed there.
+The sweep of the cell with its power-down devices took 3,414 s of wall time in five parallel workers, and 3,066 to 3,414 s for each corner (60 transients at reltol 1e-5), while a sign-off run and two placement searches shared the machine's eight cores. The figures of Sections 1 and 4 to 6 come from ``tclsh benches/dcell_sweep.tcl -jobs 5`` at commit fc7afb8 (``make sweep`` runs the same with two workers), and the worker files of that run are kept in ``tests/cases/sweep/``, where the tests of the report read them. The first sweep of the same sizes, without the power-down devices and over 0.75 to 1.35 I0, ran at commit 1a7b11e. The attempts of Section 7 came from the same script on copies of the cell before the power-down devices, as listed there.
 
 4. Step Check
 =============
 
-The transient runs with reltol = 1e-5, trtol = 1 and a largest step (tmax) of 4 ns. The local truncation error, not tmax, sets the step. Early probes with a step set by tmax alone converged only to first order, with the period moving 7% from 2 to 1 ns and 0.1% from 0.5 to 0.25 ns. The check at tt, 27 C and I0 gives the following changes of frequency (printed by the sweep).
+The transient runs with reltol = 1e-5, trtol = 1 and a largest step (tmax) of 4 ns. The local truncation error, not tmax, sets the step. Early probes with a step set by tmax alone converged only to first order, with the period moving 7% from 2 to 1 ns and 0.1% from 0.5 to 0.25 ns. The check at tt, 27 C and I0 gives the following changes of frequency (printed by the sweep of Section 3).
 
 ============== ====================== ====== ============ ========== ============
 Case           Options                tmax   f            Change     Run time
 ============== ====================== ====== ============ ========== ============
-base           reltol=1e-5 trtol=1    4 ns   5.598630 MHz            20.8 s per us
-tmax halved    reltol=1e-5 trtol=1    2 ns   5.598630 MHz 0          25.0 s per us
-reltol tenth   reltol=1e-6 trtol=1    4 ns   5.598600 MHz -5.4e-6    43.7 s per us
+base           reltol=1e-5 trtol=1    4 ns   5.431690 MHz            21.7 s per us
+tmax halved    reltol=1e-5 trtol=1    2 ns   5.431670 MHz -3.7e-6    21.3 s per us
+reltol tenth   reltol=1e-6 trtol=1    4 ns   5.431620 MHz -1.3e-5    52.9 s per us
 ============== ====================== ====== ============ ========== ============
 
-Cutting the tolerance tenfold moves the frequency by 5.4e-6, within the 1e-4 criterion of plan Section 7.5. On the earlier sizes (attempt B) the same cut from reltol 1e-4 moved the frequency by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stops the run with a timestep too small just after the kick, so it is not in the table.
+Cutting the tolerance tenfold moves the frequency by 1.3e-5, within the 1e-4 criterion of plan Section 7.5. On the earlier sizes (attempt B) the same cut from reltol 1e-4 moved the frequency by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stopped the run with a timestep too small just after the start, in the first sweep's runs from a kick on stage 1, so it is not in the table.
 
 5. Exponent
 ===========
 
-The exponent of f against I is the slope of a log-log fit over the five grid points at each temperature. The exponents are listed below.
+The exponent of f against I is the slope of a log-log fit over the eight grid points, 0.6 to 1.8 I0, at each temperature. The exponents are listed below.
 
 ====== ======== ======== ======== ======== ======== ========
 Corner -40 C    0 C      27 C     50 C     100 C    125 C
 ====== ======== ======== ======== ======== ======== ========
-tt     0.955    0.941    0.931    0.924    0.907    0.899
-ss     0.956    0.942    0.934    0.926    0.910    0.902
-ff     0.954    0.939    0.929    0.921    0.905    0.896
-sf     0.969    0.953    0.943    0.934    0.915    0.905
-fs     0.947    0.934    0.926    0.918    0.903    0.895
+tt     0.945    0.930    0.921    0.913    0.896    0.888
+ss     0.945    0.931    0.922    0.915    0.899    0.890
+ff     0.944    0.929    0.919    0.911    0.894    0.885
+sf     0.957    0.941    0.931    0.922    0.903    0.893
+fs     0.937    0.924    0.915    0.908    0.892    0.884
 ====== ======== ======== ======== ======== ======== ========
 
-The exponent falls with temperature at every corner, by about 0.055 from -40 to 125 C, and the corners lie within 0.02 of each other at every temperature.
+The exponent falls with temperature at every corner, by about 0.06 from -40 to 125 C, and the corners lie within 0.02 of each other at every temperature. Over the wider span it is about 0.01 lower than over 0.75 to 1.35 I0 in the first sweep (0.955 at tt and -40 C there), because the fit now reaches further into the currents where f bends away from a power law.
 
 6. Residual After Trim
 ======================
 
-The tilt fitted at tt is a = -5.64e-4 per kelvin, so the reference current falls by 9.3% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner.
+**Ideal sensing current.** The tilt fitted at tt is a = -5.96e-4 per kelvin, so the reference current falls by 9.8% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner.
 
 ========== ============ ============ ============ ======================================
 Corner     f at 27 C    Constant     Tilted       Signed error with the tilt at -40, 27,
            and I0       reference    reference    50 and 125 C
 ========== ============ ============ ============ ======================================
-tt         5.599 MHz    3.07 C       0.122 C      +0.122, -0.007, +0.020, -0.122
-ss         5.466 MHz    2.92 C       0.261 C      +0.261, -0.044, -0.034, -0.086
-ff         5.760 MHz    3.18 C       0.197 C      +0.023, +0.027, +0.054, -0.197
-sf         5.780 MHz    3.29 C       0.470 C      -0.047, +0.095, +0.159, -0.470
-fs         5.456 MHz    2.84 C       0.305 C      +0.305, -0.061, -0.063, -0.033
+tt         5.432 MHz    3.27 C       0.100 C      +0.100, -0.007, +0.007, -0.100
+ss         5.298 MHz    3.13 C       0.231 C      +0.231, -0.044, -0.038, -0.081
+ff         5.594 MHz    3.33 C       0.198 C      +0.043, +0.023, +0.043, -0.198
+sf         5.617 MHz    3.44 C       0.428 C      -0.020, +0.079, +0.139, -0.428
+fs         5.284 MHz    3.08 C       0.250 C      +0.250, -0.063, -0.057, -0.043
 ========== ============ ============ ============ ======================================
 
-At tt the tilted currents were also simulated directly, which gave a residual of 0.124 C against 0.122 C from the interpolation, with an interpolation error of 5.6e-6 in frequency.
+At tt the tilted currents were also simulated directly, which gave a residual of 0.102 C against 0.100 C from the interpolation, with an interpolation error of 1.2e-5 in frequency.
 
-The aim of 0.3 C with the tt tilt is met at tt, ss and ff, and missed at sf (0.47 C) and, by 0.005 C, at fs (0.305 C). The tilt that each corner would need on its own, and the residual it leaves, are listed below.
+The aim of 0.3 C with the tt tilt is met at tt, ss, ff and fs, and missed at sf (0.428 C). The cell before the power-down devices, swept over 0.75 to 1.35 I0, left 0.470 C at sf and 0.305 C at fs (commit 1a7b11e). The tilt that each corner would need on its own, and the residual it leaves, are listed below with those of the silicon sensing current.
 
-====== ============ ===========
-Corner Own tilt a   Residual
-====== ============ ===========
-tt     -5.64e-4/K   0.122 C
-ss     -5.44e-4/K   0.151 C
-ff     -5.84e-4/K   0.132 C
-sf     -6.23e-4/K   0.278 C
-fs     -5.32e-4/K   0.134 C
-====== ============ ===========
+====== ============ =========== ============ ===========
+Corner Own tilt a   Residual,   Own tilt a   Residual,
+       (ideal)      ideal       (silicon)    silicon
+====== ============ =========== ============ ===========
+tt     -5.96e-4/K   0.100 C     -7.13e-4/K   0.216 C
+ss     -5.78e-4/K   0.137 C     -6.90e-4/K   0.241 C
+ff     -6.13e-4/K   0.140 C     -7.31e-4/K   0.226 C
+sf     -6.47e-4/K   0.260 C     -8.07e-4/K   0.460 C
+fs     -5.72e-4/K   0.120 C     -6.55e-4/K   0.215 C
+====== ============ =========== ============ ===========
 
-The needed tilts now lie within 0.91e-4 per kelvin of each other, inside the 1.1e-4 per kelvin that the review of the plan changes (PC-1) gives for 0.3 C at every corner, and each corner's own residual is under 0.3 C. The sweep's gate judges the tilt fitted at tt, as the reference mix is set from runs at tt, and fails against 0.3 C with 0.47 C at sf, so ``make sweep`` exits non-zero. The one common tilt that gives the least largest residual over the five corners is printed beside it. It is -5.83e-4 per kelvin and leaves 0.41 C at sf (the gate and the common tilt come from ``tclsh benches/dcell_sweep.tcl -report 1 -stepcheck 0`` on the same points at commit 43163cd).
+With the ideal sensing current the needed tilts lie within 0.75e-4 per kelvin of each other, and the best common tilt (-6.16e-4 per kelvin) leaves 0.360 C at sf.
+
+**Silicon sensing current.** With the sensing current that the resistor's coefficients give (0.66 to 1.69 I0) and the reference divided by the same resistor ratio, the tilt fitted at tt is -7.13e-4 per kelvin, and the residuals are given below.
+
+========== ============ ============ ======================================
+Corner     Constant     Tilted       Signed error with the tilt at -40, 27,
+           reference    reference    50 and 125 C
+========== ============ ============ ======================================
+tt         3.84 C       0.216 C      +0.216, -0.014, +0.020, -0.216
+ss         3.67 C       0.370 C      +0.370, -0.061, -0.045, -0.163
+ff         3.93 C       0.285 C      +0.130, +0.034, +0.082, -0.285
+sf         4.18 C       0.772 C      -0.054, +0.166, +0.278, -0.772
+fs         3.46 C       0.527 C      +0.527, -0.141, -0.147, -0.025
+========== ============ ============ ======================================
+
+The wider span of the silicon current raises the residual 1.4 to 2.2 times at every corner: the sensing ring now runs from 0.66 to 1.69 I0 while the reference ring stays near I0, so the exponent's fall with current and temperature weighs more. The best common tilt (-7.42e-4 per kelvin) leaves 0.678 C at sf. With the tt tilt only tt and ff come within 0.3 C, and with its own tilt every corner but sf does.
+
+The sweep's gate judges the tilt fitted at tt against 0.3 C with both sensing currents, as the reference mix is set from runs at tt, and fails with 0.428 C (ideal) and 0.772 C (silicon), both at sf, so ``make sweep`` exits non-zero (the gate and common tilts come from the same run). The silicon figure is the one that silicon will see, so the ring term of the accuracy budget stays open with it in ``signoff/pending`` (``plan:budget:ring_nonlinearity``). The reference current of the real bias core is not a linear tilt over a resistor ratio, and the accuracy bench on ``ltg_tcore`` replaces these ideal-current figures.
 
 7. Sizing Attempts
 ==================
@@ -199,6 +242,6 @@ The attempts show two levers. The ratio of the main inverters sets the level of 
 8. Limits
 =========
 
-* The aim of 0.3 C is missed at sf (0.47 C) and at fs (0.305 C) with the tt tilt, and at sf (0.41 C) with the best common tilt. The ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``).
-* The frequency is read from rise 2. The attempt G needed four periods to settle at sf, so a cell with a slower start needs ``-skip 4``. The start-up of the chosen cell was not checked apart from the smooth exponents of Section 5.
+* The aim of 0.3 C is missed at sf with the tt tilt: 0.428 C with the ideal sensing current and 0.772 C with the silicon sensing current (0.360 C and 0.678 C with the best common tilt). The ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``). The sizing attempts of Section 7 were judged with the ideal sensing current over the narrower span, and none was repeated with the silicon current.
+* The frequency is read from rise 2 after the release from power-down. The attempt G needed four periods to settle at sf, so a cell with a slower start needs ``-skip 4``.
 * The residuals are for the schematic without layout parasitics, with ideal currents and with the bias mirror of Section 3. Wider starving devices run at a lower overdrive, so a given threshold mismatch gives more current mismatch, which was not evaluated here.

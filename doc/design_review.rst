@@ -245,7 +245,7 @@ Measuring the first laid-out cell against the plan, and a later review of the pl
      - ngspice 45 applies no temperature coefficient to the voltage-dependent ``res_xhigh_po`` body. A 0.35 um by 20 um unit reads 147.30 kOhm at -40 C and 147.27 kOhm at 125 C, while the model card gives tc1 near -2.47e-3 per kelvin. A PTAT current set by it spans 0.78 to 1.33 times nominal in simulation against 0.66 to 1.69 in silicon, and one probe with the coefficients applied left 0.85 C after trim where the plain simulation showed 0.47 C.
      - serious
      - Every bench that simulates this resistor over temperature applies the model's tc1 and tc2 itself, and the hand equations use the same coefficients. The ring's f(I, T) is characterised over 0.6 to 1.8 times the nominal current.
-     - A test of the corrected resistance at -40 and 125 C against the formula and a plain resistor, with the bias hand equations and ``ltg_rarray`` (build step 2), listed as ``plan:case:resistor_tc``. The f(I, T) sweep over 0.6 to 1.8 times the nominal current in the ring repair issue, listed as ``plan:case:sweep_silicon_range``.
+     - A test of the corrected resistance at -40 and 125 C against the formula and a plain resistor, with the bias hand equations and ``ltg_rarray`` (build step 2), listed as ``plan:case:resistor_tc``. The f(I, T) sweep over 0.6 to 1.8 times the nominal current, run in the ring repair issue with the silicon sensing current beside the ideal one (``doc/dcell_sweep.rst`` Section 6); its residual keeps ``plan:budget:ring_nonlinearity`` open.
    * - DR-20
      - Started from three wavefronts at tt, 27 C and 2.5 uA, the 15-stage ring of ``ltg_dcell`` ran at 17.1 MHz for the whole 3 us run instead of 5.6 MHz. Ring nodes float in power-down, so a later enable can start in this mode and leave D off by about a factor of three. The ring bench started only from 0 V.
      - serious
@@ -317,12 +317,12 @@ Giving every ``ltg_dcell`` stage a defined power-down state (DR-20) gave the fin
      - Fix
      - Covered by
    * - DR-28
-     - With the power-down devices on the outputs (OUTP held high, OUTN low) and the latch on the virtual rails it shares with the main inverters, the stage after the crossed wrap-around sees inputs that oppose its held outputs. In power-down it conducts from VDDA through the power-down PMOS, OUTP, the main NMOS gated by INN, vbot and the latch NMOS gated by OUTP to OUTN and the power-down NMOS, and through the latch and main PMOS on the other side. A 15-stage schematic ring drew 24.9 uA in power-down at sf, 125 C and 3.6 V, against the macro's 1 uA.
+     - With the power-down devices on the outputs (OUTP held high, OUTN low) and the latch on the virtual rails it shares with the main inverters, the stage after the crossed wrap-around sees inputs that oppose its held outputs. In power-down it conducts from VDDA through the power-down PMOS, OUTP, the main NMOS gated by INN, vbot and the latch NMOS gated by OUTP to OUTN and the power-down NMOS, and through the latch and main PMOS on the other side. Under the planted fault ``dcell_latch_on_rails``, which builds exactly that stage, the extracted 15-stage ring draws 17.4 to 24.6 uA in power-down at 125 C and 3.3 V over the five corners, and 21.5 to 30.2 uA at 3.6 V, against the macro's 1 uA (``signoff run signoff/lovtherm.toml --only faults``, commit 3e8fa5a).
      - serious
-     - The latch's sources move to the starving side of the enable switches (ptop, nbot). In power-down the open switches part the latch from the main inverters, so no stage conducts. The extracted ring draws at most 107 nA at 3.3 V and 116 nA at 3.6 V (sf, 125 C), the leakage of the stages' off devices.
+     - The latch's sources move to the starving side of the enable switches (ptop, nbot). In power-down the open switches part the latch from the main inverters, so no stage conducts. The extracted ring draws at most 107 nA at 3.3 V and 116 nA at 3.6 V (sf, 125 C), the leakage of the stages' off devices (``doc/ring.rst`` Section 4).
      - The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` (at most 200 nA at 125 C, every corner) and the planted fault ``dcell_latch_on_rails``, which moves the latch back onto the virtual rails and must fail ``ring_powerdown_current``.
    * - DR-29
-     - The ring's hand fundamental shared the extracted wiring of the whole ring among the 2N output nodes, which counts the stages' inner nodes and buses too and gave 1.63 MHz at tt, 27 C and 2 uA against 1.97 MHz extracted. Against that figure the extracted fundamental at sf, 125 C and 2 uA would have stood at about 1.47 times the hand figure, so the release row's 1.5 would have failed a ring that runs correctly within a few percent of drift.
+     - The ring's hand fundamental shared the extracted wiring of the whole ring among the 2N output nodes, which counts the stages' inner nodes and buses too and gave 1.63 MHz at tt, 27 C and 2 uA against 1.97 MHz extracted. Against that figure the extracted fundamental at sf, 125 C and 2 uA (2.40 MHz in the sign-off run of commit b06eaf0) would have stood at about 1.47 times the hand figure, so the release row's 1.5 would have failed a ring that runs correctly within a few percent of drift.
      - moderate
      - The hand fundamental takes only the wiring that touches the output nodes, read from the extracted netlist that the bench simulates, and the cell's own load from its schematic's connections, so the power-down devices and their loads count. It gives 2.03 MHz at 2 uA against 1.65 to 2.29 MHz extracted over the corners at -40 and 125 C (ratios 0.81 to 1.13), while a ring left in three wavefronts runs at 2.4 to 3.3 times it.
      - The hand-equation test with the extracted wiring (within a factor of 1.5 at tt and 27 C), the ring bench's release-figure tests, and the release rows with their fault.

@@ -54,3 +54,8 @@ The budget so far assumes that the reference tilt is set exactly. In silicon it 
 The sweep is a build-step run outside CI, because one five-corner sweep costs about 140 core-minutes at reltol 1e-5, more than the whole sign-off budget of plan Section 7.5 (finding PC-11). Its figures are recorded with their command and commit, and ``make sweep`` runs it with two workers.
 
 The falling reference also changes the PTAT-mix fault of plan Section 7.6. A tilt near -5e-4 per kelvin needs a PTAT share of about 0.2 to 0.4 of the reference current, and with that share one unit of four leaves about 1.1 to 2.1 C and one unit of eight about 0.55 to 1.1 C, by the review's estimate. The fault's hand equation is redone with the real share before the fault is relied on, and a fault that the real design does not fail stays listed as a miss.
+
+3. Area of the Power-Down State
+===============================
+
+The power-down devices of ``ltg_dcell`` and their matching off loads (design review DR-20, ``doc/dcell.rst`` Section 2) widen the cell from 25.76 to 28.06 um (56 to 61 sites), or from 210.2 to 229.0 um2, and ``ltg_ring`` from 3,153.0 to 3,434.5 um2 (``signoff run signoff/lovtherm.toml``, commit b4f8dfc). The running total of Section 1 takes the measured cell and rises from 20,330 to 21,036 um2 (``tclsh hand/area.tcl build/signoff/lovtherm/report.json`` on that run), 3,036 um2 over the redraw threshold and 1,036 um2 over the area limit. ``plan:budget:area_total`` stays in ``signoff/pending`` with the new figure. The levers of Section 1 are unchanged. The four devices are of the least width (0.42 um) at the 0.8 um length that power-down leakage asks (plan Section 4.3), and they share one diffusion with the latch in each row, so the cell gives no smaller form of them.

@@ -49,14 +49,15 @@ testlib::test "hand node capacitance from the cell's connections" {
     testlib::expect_error "no drain on OUTP" {no gate driven by OUTP or no drain on OUTP} {
         hand::node_cap [dict remove $devices XMP2 XMN2 XMP4 XMN4 XMPC XMND]
     }
+    set xmp1 [dict get $devices XMP1]
     testlib::expect_error "garbled width" {positive finite} {
-        hand::node_cap [dict set devices XMP1 w x]
+        hand::node_cap [dict replace $devices XMP1 [dict replace $xmp1 w x]]
     }
     testlib::expect_error "no width" {has no w} {
-        hand::node_cap [dict set devices XMP1 [dict remove [dict get $devices XMP1] w]]
+        hand::node_cap [dict replace $devices XMP1 [dict remove $xmp1 w]]
     }
     testlib::expect_error "model" {neither nfet nor pfet} {
-        hand::node_cap [dict set devices XMP1 model sky130_fd_pr__res_xhigh_po]
+        hand::node_cap [dict replace $devices XMP1 [dict replace $xmp1 model sky130_fd_pr__res_xhigh_po]]
     }
 }
 

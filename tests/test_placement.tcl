@@ -218,9 +218,9 @@ testlib::test "placement sides: reads a table and refuses bad ones" {
 
 testlib::test "placement outline: reads SIZE and refuses a bad LEF" {
     testlib::expect "ltg_dcell" [placement::outline \
-        [file join $root cells ltg_dcell ltg_dcell.lef] ltg_dcell] {25.760 8.160}
+        [file join $root cells ltg_dcell ltg_dcell.lef] ltg_dcell] {28.060 8.160}
     testlib::expect "ltg_ring" [placement::outline \
-        [file join $root cells ltg_ring ltg_ring.lef] ltg_ring] {386.400 8.160}
+        [file join $root cells ltg_ring ltg_ring.lef] ltg_ring] {420.900 8.160}
     set c $placement_test::cases
     testlib::expect_error "no END" {has no MACRO ltg_ring} {
         placement::outline [file join $c cut.lef] ltg_ring
@@ -562,7 +562,7 @@ testlib::test "hand placement: ltg_ring margins come from its stages" {
     set mag [file join $root build mag ltg_ring.mag]
     testlib::expect "no own n-well" [dict exists [checklayout::read_mag $mag] paint nwell] 0
     set got [hand_place::layer_margins $mag]
-    dict for {edge m} {top 1.04 bottom 4.065 left 1.0 right 1.08} {
+    dict for {edge m} {top 1.04 bottom 4.065 left 1.0 right 1.22} {
         testlib::expect_near "n-well $edge" [dict get $got nwell $edge] $m 1e-6
     }
 }

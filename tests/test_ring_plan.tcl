@@ -938,7 +938,7 @@ testlib::test "ring plan shields: a piece that no strap meets is left out, just 
 testlib::test "ring plan shields: a strap next to a jog fails, just past" {
     lassign [ring_plan_test::real] landings width
     set plan [ring_plan_test::real_plan 3]
-    testlib::expect "local 3000" [ringplan::strap_xs $plan 3 $width 3000] {3000 48520 54520}
+    testlib::expect "local 3000" [ringplan::strap_xs $plan 3 $width 3000] {3000 53120 59120}
     set jog [lindex [dict get $plan landings INP] 0]
     foreach side {-1 1} {
         set x [expr {$jog + $side * 640}]

@@ -52,15 +52,19 @@ source [file join $root hand trim.tcl]
 testlib::test "sweep report: committed results fail the gate at sf" {
     lassign [sweeptest::report [sweeptest::copy real]] status output
     testlib::expect "status" $status 1
-    if {![regexp {gate: tt tilt (\S+) per K, worst residual (\S+) C at (\S+), FAIL} $output -> tilt worst corner]} {
-        error "no failing gate line in:\n$output"
+    foreach {label want common} {ideal 0.428 0.360 silicon 0.772 0.678} {
+        if {![regexp "gate, $label sensing: tt tilt (\\S+) per K, worst residual (\\S+) C at (\\S+), FAIL" \
+                  $output -> tilt worst corner]} {
+            error "no failing $label gate line in:\n$output"
+        }
+        testlib::expect "$label corner" $corner sf
+        testlib::expect_near "$label worst" $worst $want 0.002
+        if {![regexp "$label sensing, common tilt \\S+ per K: worst residual (\\S+) C at sf" $output -> cworst]} {
+            error "no $label common-tilt line in:\n$output"
+        }
+        testlib::expect_near "$label common" $cworst $common 0.002
     }
-    testlib::expect "corner" $corner sf
-    testlib::expect_near "worst" $worst 0.470 0.002
-    if {![regexp {common tilt \S+ per K: worst residual 0\.40[78] C at sf} $output]} {
-        error "no common-tilt line in:\n$output"
-    }
-    if {![regexp -line {^tt\s+5\.5986\s+\S+\s+\S+\s+\S+\s+3\.071\s+0\.122} $output]} {
+    if {![regexp -line {^tt\s+5\.4317\s+\S+\s+\S+\s+\S+\s+3\.272\s+0\.100} $output]} {
         error "tt line differs from the recorded sweep:\n$output"
     }
 }

@@ -29,6 +29,29 @@ testlib::test "trim reference current follows the tilt" {
     }
 }
 
+# The model card's coefficients by hand: R(-40) / R(25) = 1 + 2.47e-3 * 65
+# + 2.7e-6 * 65^2 = 1.1719575, R(27) / R(25) = 1 - 2.47e-3 * 2 + 2.7e-6 * 4
+# = 0.9950708, R(125) / R(25) = 1 - 0.247 + 0.027 = 0.78.
+testlib::test "trim resistor ratio and silicon sensing current" {
+    testlib::expect_near "R(-40)" [trim::res_ratio -40] [expr {1.1719575 / 0.9950708}] 1e-9
+    testlib::expect_near "R(125)" [trim::res_ratio 125] [expr {0.78 / 0.9950708}] 1e-9
+    testlib::expect_near "R(27)" [trim::res_ratio 27] 1.0 1e-12
+    testlib::expect_near "I(-40)" [trim::sense_current_si 2e-6 -40] \
+        [expr {2e-6 * 233.15 / 300 * 0.9950708 / 1.1719575}] 1e-15
+    testlib::expect_near "I(125)" [trim::sense_current_si 2e-6 125] \
+        [expr {2e-6 * 398.15 / 300 * 0.9950708 / 0.78}] 1e-15
+    # the silicon span is about 0.66 to 1.69 of the 27 C value (plan Section 4.4)
+    set span [expr {[trim::sense_current_si 1.0 125] / [trim::sense_current_si 1.0 -40]}]
+    testlib::expect_near "span" $span [expr {1.693 / 0.660}] 0.01
+    testlib::expect_near "plain coefficients" [trim::res_ratio 125 -1e-3 0] [expr {0.9 / 0.998}] 1e-9
+}
+
+testlib::test "trim resistor ratio refuses bad input" {
+    testlib::expect_error "garbled temperature" {not a finite number} {trim::res_ratio 27C}
+    testlib::expect_error "garbled coefficient" {not a finite number} {trim::res_ratio 27 x 0}
+    testlib::expect_error "no resistance" {no positive resistance} {trim::res_ratio 125 -1.1e-2 0}
+}
+
 # ------------------------------------------------------------------------------
 # Exponent and interpolation
 # ------------------------------------------------------------------------------
@@ -130,6 +153,36 @@ proc tilt_case {a0} {
     return [list $temps $fs $grids]
 }
 
+# A ring with f exactly proportional to I leaves no residual with the
+# silicon sensing current when the reference is divided by the same
+# resistor ratio, and a residual when it is not.
+testlib::test "trim residual with the resistor ratio on both currents" {
+    set temps {-40 0 27 50 100 125}
+    set fs {}
+    set grids {}
+    set rr {}
+    foreach t $temps {
+        lappend fs [expr {4e12 * [trim::sense_current_si 2e-6 $t]}]
+        set currents {1.2e-6 2e-6 3.6e-6}
+        lappend grids [list $currents [lmap i $currents {expr {4e12 * $i}}]]
+        lappend rr [trim::res_ratio $t]
+    }
+    set r [trim::tilt_residual $temps $fs $grids 2e-6 0.0 $rr]
+    testlib::expect_near "both divided" [dict get $r err] 0.0 1e-6
+    set plain [trim::tilt_residual $temps $fs $grids 2e-6 0.0]
+    if {[dict get $plain err] < 1.0} {
+        error "the resistor's curvature left [dict get $plain err] C with a plain reference, more expected"
+    }
+    set a [trim::common_tilt [list [list $temps $fs $grids $rr]] 2e-6]
+    testlib::expect_near "fitted tilt" $a 0.0 1e-6
+    testlib::expect_error "short ratio list" {differ in length} {
+        trim::tilt_residual $temps $fs $grids 2e-6 0.0 [lrange $rr 0 4]
+    }
+    testlib::expect_error "garbled ratio" {not a finite number} {
+        trim::tilt_residual $temps $fs $grids 2e-6 0.0 [lreplace $rr 2 2 x]
+    }
+}
+
 testlib::test "trim tilt fit recovers the drift" {
     foreach a0 {1.5e-4 -3e-4} {
         lassign [tilt_case $a0] temps fs grids
@@ -192,7 +245,7 @@ testlib::test "trim sweep gate refuses missing or garbled corners" {
     set sets [list [tilt_case 1e-4] [tilt_case 3e-4]]
     testlib::expect_error "names" {differ in length} {trim::gate {ss} $sets 2e-6 0.3}
     testlib::expect_error "none" {no corner data} {trim::gate {} {} 2e-6 0.3}
-    testlib::expect_error "garbled" {not \{temps fsense grids\}} {
+    testlib::expect_error "garbled" {not \{temps fsense grids \?rratios\?\}} {
         trim::worst_residual [list [lrange [tilt_case 1e-4] 0 1]] 2e-6 0
     }
     testlib::expect_error "limit" {not a finite number} {trim::gate {ss fs} $sets 2e-6 x}
