@@ -406,18 +406,19 @@ proc ringbench::figures {values stages} {
 # fundamental f_hand (MHz) and the supply vdd:
 #   f_mhz, modes, phase   as figures gives them for the rises after release
 #   before_mhz            frequency of the three-wavefront start before
-#                         power-down, 0 when it made no two rises
+#                         power-down, 0 when it made no two rises before
+#                         pd_from, the start of power-down
 #   ratio, before_ratio   those frequencies over f_hand
 #   state_v               largest departure of an output from its power-down
 #                         level (OUTP at vdd, OUTN at 0) just before release
-proc ringbench::release_figures {values stages f_hand vdd} {
+proc ringbench::release_figures {values stages f_hand vdd {pd_from Inf}} {
     if {![string is double -strict $f_hand] || $f_hand <= 0} {
         error "ringbench::release_figures: hand fundamental '$f_hand' must be positive"
     }
     set fig [figures $values $stages]
     set w1 [dict get $values w1]
     set w2 [dict get $values w2]
-    set before [expr {$w1 > 0 && $w2 > $w1 ? 1e-6 / ($w2 - $w1) : 0.0}]
+    set before [expr {$w1 > 0 && $w2 > $w1 && $w2 < $pd_from ? 1e-6 / ($w2 - $w1) : 0.0}]
     set state 0.0
     for {set k 1} {$k <= $stages} {incr k} {
         set state [expr {max($state, abs([dict get $values p$k] - $vdd), abs([dict get $values n$k]))}]
@@ -499,7 +500,8 @@ proc ringbench::main {} {
     set main [raw $log $stages]
     set log [spice::run [release_deck $header $netlist $cell $ports $vdd $temp] \
                  [file join $dir ngspice_release]]
-    set rel [release_figures [dict get [raw $log $stages release] rel] $stages $f_hand $vdd]
+    set rel [release_figures [dict get [raw $log $stages release] rel] $stages $f_hand $vdd \
+                 [lindex [release_times] 0]]
     puts [report $main $stages $rel $f_hand]
     puts [format "bench_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }

@@ -160,18 +160,17 @@ Each arrangement is built in two phases, one with the first row in orientation N
 9. Run Time
 ===========
 
-The run times below were measured on this machine (8 cores). The sweep was run at commit 1a7b11e, the placement search at commit 36c88a9, and the other runs at commit 6bbe665.
+The run times below were measured on this machine (8 cores). The ``.ci/run`` ran at commit 4da2cb1 on two cores while the machine was otherwise idle. The sweep and the placement search ran at commits fc7afb8 and b4f8dfc beside other jobs.
 
 ======================================= ============ =========================================
 Run                                     Wall time    Notes
 ======================================= ============ =========================================
-``make views``                          about 2 s    one Magic run
-``signoff run signoff/lovtherm.toml``   17 s         drc, lvs, pex, lef, lock, two faults
-``tclsh tests/run.tcl``                 80 s         own tests, about one core, about 40 s
-                                                     in the placement test
-``.ci/run`` on a clean clone            91 s         two cores (``taskset -c 0,1``), empty HOME
-``make placement-search``               338 s        one core, outside CI
-``make sweep`` at reltol 1e-5           1,839 s      five workers, outside CI
+``make views``                          about 5 s    three Magic runs (the cell and both rings)
+``.ci/run`` on a clean clone            678 s        two cores (``taskset -c 0,1``), empty HOME,
+                                                     sign-off with the ring bench and five faults
+``make placement-search``               136 s        two Magic jobs, outside CI
+``make sweep`` at reltol 1e-5           3,414 s      five workers, outside CI, beside a
+                                                     sign-off run and two placement searches
 ======================================= ============ =========================================
 
-A sweep point costs about 21 s per simulated us at reltol 1e-5, about 2.5 times as much as at reltol 1e-4, so a whole sweep on two cores takes about 75 minutes, and it is kept out of CI.
+A sweep point costs about 22 s per simulated us at reltol 1e-5, about 2.5 times as much as at reltol 1e-4. The sweep now runs 60 points a corner over 0.6 to 1.8 I0, and a corner took 3,066 to 3,414 s of one core, so a whole sweep on two cores takes about two and a half hours, and it is kept out of CI.

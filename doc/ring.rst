@@ -211,23 +211,25 @@ Two faults guard the power-down state, and both are caught (``signoff run signof
 11. Run Time
 ============
 
-The run times below were measured on two cores of this machine (``taskset -c 0,1``). The ``.ci/run`` of commit 593efa0 ran on a clean clone with an empty HOME while the machine was otherwise idle. The sign-off run of commit c238b66 ran while Magic jobs of the placement search used other cores of the machine, and its figures are the same to the last digit.
+The run times below were measured on two cores of this machine (``taskset -c 0,1``) in the ``.ci/run`` of commit 4da2cb1 on a clean clone with an empty HOME, while the machine was otherwise idle, unless the notes say otherwise.
 
 ============================================== =============== ==========================================
 Run                                            Time            Notes
 ============================================== =============== ==========================================
-``.ci/run``, whole                             286 s wall      commit 593efa0, ends in SIGNOFF OPEN and
-                                                               ``190 passed, 1 failed``
-sum of the sign-off checks' times in that run  198 s           spec 148 s, faults 22 s, drc 13 s,
-                                                               lvs 7 s, pex 7 s
-ring bench, one run (three currents)           13.9 to 22.8 s  commit 593efa0, one core each, 15 runs
-ring bench, all runs                           4.5 core-min    commit 593efa0
-ring bench, all runs                           6.1 core-min    commit c238b66, other jobs beside it
-``signoff run signoff/lovtherm.toml``          232 s wall      commit c238b66, other jobs beside it
-``tclsh tests/run.tcl``                        113 s wall      commit ecddbce, about 50 s in the
-                                                               placement test
-``make placement-search CELL=ltg_ring``        549 s wall      commit ecddbce, two Magic jobs, outside CI
-``tclsh benches/ring_schematic.tcl tt``        97 s            commit 0fce5ea, one core, outside CI
+``.ci/run``, whole                             678 s wall      ends in SIGNOFF OPEN and
+                                                               ``202 passed, 1 failed``
+sign-off checks in that run                    about 620 s     spec 222 s, faults 321 s, lvs 33 s,
+                                                               pex 33 s, drc 10 s
+ring bench, one run                            22.4 to 35.1 s  one core each, 15 runs, three currents
+                                                               and the release run
+ring bench, all runs                           6.9 core-min    against 4.5 before the release run
+fault ``dcell_no_powerdown``                   5.1 core-min    the ten runs of ``ring_release_2ua``
+fault ``dcell_latch_on_rails``                 2.3 core-min    the five runs of
+                                                               ``ring_powerdown_current``
+``make placement-search CELL=ltg_ring``        568 s wall      commit b4f8dfc, two Magic jobs beside
+                                                               the f(I, T) sweep, outside CI
+``tclsh benches/ring_schematic.tcl tt``        123 s           commit b4f8dfc, one core beside other
+                                                               jobs, outside CI
 ============================================== =============== ==========================================
 
-The ring line of plan Section 7.5 (15 runs, 3 currents x 1 us, 5 core-minutes) becomes 15 runs of 6.6 simulated us each (3.75, 1.9 and 0.94 us at 1, 2 and 4 uA) at reltol 1e-4 with KLU, 4.5 core-minutes on an idle machine (about 2.7 s per simulated us) and 6.1 core-minutes with other jobs beside it. The line holds on an idle machine, with little margin, in a table that already totals 111 to 141 core-minutes against the 100 core-minute target. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and a looser tolerance once a run shows that it keeps the wavefront count and moves the frequency by less than the rows' margin.
+The ring line of plan Section 7.5 (15 runs, 3 currents x 1 us, 5 core-minutes) becomes 15 runs of about 8.9 simulated us each (3.8, 1.9 and 1.0 us at 1, 2 and 4 uA, each after 50 ns of power-down, and 2.1 us of release run) at reltol 1e-4 with KLU, 6.9 core-minutes, and the two power-down faults add 7.4 core-minutes that the plan's table did not hold. The bench's line is now over its target by 1.9 core-minutes in a table that already totals 111 to 141 core-minutes against the 100 core-minute target. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.

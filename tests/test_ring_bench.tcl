@@ -293,6 +293,10 @@ testlib::test "ring bench release figures refuse a bad hand figure and read a mi
     testlib::expect_error "garbled" {must be positive} {ringbench::release_figures $values 3 x 3.3}
     set rel [ringbench::release_figures [dict merge $values {w2 -1}] 3 1 3.3]
     testlib::expect "no second rise" [dict get $rel before_mhz] 0.0
+    set rel [ringbench::release_figures $values 3 1 3.3 2.9e-7]
+    testlib::expect "second rise after power-down began" [dict get $rel before_mhz] 0.0
+    set rel [ringbench::release_figures $values 3 1 3.3 3.1e-7]
+    testlib::expect_near "second rise just before" [dict get $rel before_mhz] 5.0 1e-9
 }
 
 testlib::test "ring bench stops without its environment" {

@@ -29,7 +29,7 @@ testlib::test "trim reference current follows the tilt" {
     }
 }
 
-# The model card's coefficients by hand: R(-40) / R(25) = 1 + 2.47e-3 * 65
+# The model card's coefficients, worked out: R(-40) / R(25) = 1 + 2.47e-3 * 65
 # + 2.7e-6 * 65^2 = 1.1719575, R(27) / R(25) = 1 - 2.47e-3 * 2 + 2.7e-6 * 4
 # = 0.9950708, R(125) / R(25) = 1 - 0.247 + 0.027 = 0.78.
 testlib::test "trim resistor ratio and silicon sensing current" {
