@@ -20,7 +20,7 @@ The plan was reviewed before any design work for ordinary operation, for limits,
      - The benches as first planned took hours per sign-off run (1.8 to 4.5 s per simulated us of one starved ring, about 9 s of model loading per ngspice start), past the 30-minute run limit.
      - serious
      - Benches are held to about 100 core-minutes. Model headers use the kit's ``combined/continuous`` files (``lib/spice.tcl``), all temperatures of a sample share one ngspice start, and each issue replaces an estimate with a measured time.
-     - ``doc/dcell.rst`` gives the measured sign-off time of the delay-cell issue. ``doc/ring.rst`` Section 10 gives the ring bench's measured 6.1 core-minutes against the 5 of plan Section 7.5, with the ways to shorten it, and a whole sign-off run of 232 s on two cores.
+     - ``doc/dcell.rst`` gives the measured sign-off time of the delay-cell issue. ``doc/ring.rst`` Section 11 gives the ring bench's measured 6.9 core-minutes with the release run against the 5 of plan Section 7.5, 7.4 core-minutes for the two power-down faults, the ways to shorten the bench, and a whole ``.ci/run`` of 678 s on two cores.
    * - DR-2
      - With ideal currents, a ring whose f goes as about I^0.86 and slows 9% over temperature left -2.22 C after a two-point trim.
      - serious
