@@ -282,8 +282,23 @@ proc corner_set {an {sense fs}} {
 
 proc residual_at {an a {sense fs}} {
     global -i0
-    return [trim::tilt_residual {*}[lrange [corner_set $an $sense] 0 2] ${-i0} $a \
-        [lindex [corner_set $an $sense] 3]]
+    lassign [corner_set $an $sense] temps fsense grids rratios
+    return [trim::tilt_residual $temps $fsense $grids ${-i0} $a $rratios]
+}
+
+# Report lines "CORNER e1 e2 ..." of the signed errors stored under key in
+# each corner of the corners dict, under a title line; corners without them
+# are left out.
+proc error_lines {corners names key title} {
+    set lines [list "" $title]
+    foreach corner $names {
+        if {![dict exists $corners $corner $key] || [dict get $corners $corner $key] eq ""} {
+            continue
+        }
+        lappend lines [format "%-6s %s" $corner \
+            [join [lmap e [dict get $corners $corner $key errors] {format %8.3f $e}] ""]]
+    }
+    return $lines
 }
 
 set corners {}
@@ -368,24 +383,8 @@ foreach corner ${-corners} {
     lappend report [format "%-6s %s" $corner \
         [join [lmap t ${-temps} {format %8.4f [dict get $an $t exponent]}] ""]]
 }
-lappend report ""
-lappend report "signed error with the tilt, C"
-foreach corner ${-corners} {
-    if {![dict exists $corners $corner rest] || [dict get $corners $corner rest] eq ""} {
-        continue
-    }
-    lappend report [format "%-6s %s" $corner \
-        [join [lmap e [dict get $corners $corner rest errors] {format %8.3f $e}] ""]]
-}
-lappend report ""
-lappend report "signed error with a constant reference, C"
-foreach corner ${-corners} {
-    if {![dict exists $corners $corner res0]} {
-        continue
-    }
-    lappend report [format "%-6s %s" $corner \
-        [join [lmap e [dict get $corners $corner res0 errors] {format %8.3f $e}] ""]]
-}
+lappend report {*}[error_lines $corners ${-corners} rest "signed error with the tilt, C"]
+lappend report {*}[error_lines $corners ${-corners} res0 "signed error with a constant reference, C"]
 
 # The same with the silicon sensing current, the PTAT voltage over the
 # res_xhigh_po resistor with the model card's temperature coefficients,
@@ -411,15 +410,7 @@ foreach corner ${-corners} {
         [dict get $rt err] [dict get $rt at] $own [dict get $ro err]]
     dict set corners $corner rest_si $rt
 }
-lappend report ""
-lappend report "signed error with the tilt, silicon sensing current, C"
-foreach corner ${-corners} {
-    if {![dict exists $corners $corner rest_si]} {
-        continue
-    }
-    lappend report [format "%-6s %s" $corner \
-        [join [lmap e [dict get $corners $corner rest_si errors] {format %8.3f $e}] ""]]
-}
+lappend report {*}[error_lines $corners ${-corners} rest_si "signed error with the tilt, silicon sensing current, C"]
 
 # Gate before layout: the tilt fitted at tt, as the reference mix is set from
 # tt runs, must hold every corner within 0.3 C, with the ideal and with the

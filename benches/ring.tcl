@@ -301,6 +301,7 @@ proc ringbench::release_deck {header netlist cell ports vdd temp} {
     lappend lines "  meas tran tb when vd1=0 rise=[expr {$release_skip + 1}] td=$release"
     lappend lines "  echo \"raw rel ta \$&ta\""
     lappend lines "  echo \"raw rel tb \$&tb\""
+    # figures takes a mean supply current; the release run reports none
     lappend lines "  echo \"raw rel iavg 0\""
     lappend lines {*}[stage_rises rel $n]
     lappend lines "  destroy all"

@@ -230,8 +230,8 @@ proc trim::tilt_residual {temps fsense grids i0 a {rratios {}}} {
 
 # The tilt that gives the least largest residual, by golden section between
 # lo and hi (the largest of the absolute errors is convex in a).
-proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3} {rratios {}}} {
-    return [common_tilt [list [list $temps $fsense $grids $rratios]] $i0 $lo $hi]
+proc trim::fit_tilt {temps fsense grids i0 {lo -2e-3} {hi 2e-3}} {
+    return [common_tilt [list [list $temps $fsense $grids]] $i0 $lo $hi]
 }
 
 # Largest residual over several corners at tilt a; sets holds one
