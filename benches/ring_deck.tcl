@@ -19,11 +19,13 @@ source [file join $ring::root lib schematic.tcl]
 # Device sizes from the cell schematic
 # ------------------------------------------------------------------------------
 
-# Returns a dict NAME -> {w W l L} for every device of the cell's subckt.
+# Returns a dict NAME -> {w W l L m M} for every device of the cell's
+# subckt: M fingers of W by L.
 proc ring::sizes {path {name ltg_dcell}} {
     set result {}
     dict for {inst device} [schematic::devices $path $name] {
-        dict set result [string toupper $inst] [list w [dict get $device w] l [dict get $device l]]
+        dict set result [string toupper $inst] [list w [dict get $device w] \
+            l [dict get $device l] m [dict get $device m]]
     }
     return $result
 }
@@ -33,7 +35,8 @@ proc ring::sizes {path {name ltg_dcell}} {
 # ------------------------------------------------------------------------------
 
 # Supplies, the enables, and the starving bias: an ideal current into a
-# diode pair of the stage's starving sizes, on a supply of its own so that
+# diode pair built from the stage's starving fingers, each diode as many
+# fingers as the device it feeds, on a supply of its own so that
 # the ring's VDDA current leaves it out. The enables hold power-down until
 # release, then switch in one edge. With pd_from, the ring starts enabled,
 # enters power-down at pd_from and leaves it at release. Lines of a deck.
@@ -67,8 +70,10 @@ proc ring::supplies {cell vdda current {release ""} {pd_from ""}} {
     }
     set wn [dict get $sizes XMNS w]
     set ln [dict get $sizes XMNS l]
+    set mn [dict get $sizes XMNS m]
     set wp [dict get $sizes XMPS w]
     set lp [dict get $sizes XMPS l]
+    set mp [dict get $sizes XMPS m]
     return [list \
         "* supplies, bias on its own source" \
         "vdda vdda 0 $vdda" \
@@ -78,11 +83,11 @@ proc ring::supplies {cell vdda current {release ""} {pd_from ""}} {
         "ven  en   0 $en" \
         "venb enb  0 $enb" \
         "" \
-        "* starving bias, diodes of the stage's starving sizes" \
+        "* starving bias, diodes of the stage's starving fingers" \
         "ibias vddb vbn dc $current" \
-        "XMB1 vbn vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln" \
-        "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln" \
-        "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp" \
+        "XMB1 vbn vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln m=$mn" \
+        "XMB2 vbp vbn 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=$wn l=$ln m=$mn" \
+        "XMB3 vbp vbp vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp m=$mp" \
         ""]
 }
 

@@ -95,14 +95,14 @@ proc hand::drain_cap {type w} {
 # drives (the next stage's devices gated by INP, and this stage's latch
 # devices gated by OUTP) and the drains on OUTP (main inverter, latch,
 # power-down device and its matching off load). devices is the cell's
-# device dict NAME -> {d g s b model w l} (schematic::devices); the type
-# comes from the model name.
+# device dict NAME -> {d g s b model w l m} (schematic::devices), each
+# device m fingers of w by l; the type comes from the model name.
 proc hand::node_cap {devices} {
     set cap 0.0
     set gates 0
     set drains 0
     dict for {name dev} $devices {
-        foreach key {d g s model w l} {
+        foreach key {d g s model w l m} {
             if {![dict exists $dev $key]} {
                 error "hand::node_cap: device $name has no $key"
             }
@@ -110,6 +110,11 @@ proc hand::node_cap {devices} {
         foreach key {w l} {
             positive "$name $key" [dict get $dev $key]
         }
+        set m [dict get $dev m]
+        if {![string is integer -strict $m] || $m < 1} {
+            error "hand::node_cap: device $name finger count '$m' is not a whole number of at least 1"
+        }
+        set w [expr {$m * [dict get $dev w]}]
         set model [dict get $dev model]
         if {[string match *nfet* $model]} {
             set type n
@@ -119,11 +124,11 @@ proc hand::node_cap {devices} {
             error "hand::node_cap: device $name model '$model' is neither nfet nor pfet"
         }
         if {[dict get $dev g] in {INP OUTP}} {
-            set cap [expr {$cap + [gate_cap $type [dict get $dev w] [dict get $dev l]]}]
+            set cap [expr {$cap + [gate_cap $type $w [dict get $dev l]]}]
             incr gates
         }
         if {"OUTP" in [list [dict get $dev d] [dict get $dev s]]} {
-            set cap [expr {$cap + [drain_cap $type [dict get $dev w]]}]
+            set cap [expr {$cap + [drain_cap $type $w]}]
             incr drains
         }
     }

@@ -32,7 +32,7 @@ testlib::test "hand node capacitance from the cell's connections" {
     testlib::expect_near "cox" [hand::cox] [expr {3.9 * 8.854e-12 / 11.6e-9}] 1e-9
     set devices {}
     dict for {name dev} [schematic::devices [file join $root cells ltg_dcell ltg_dcell.spice] ltg_dcell] {
-        dict set devices $name [dict merge $dev {w 1.0 l 1.0}]
+        dict set devices $name [dict merge $dev {w 1.0 l 1.0 m 1}]
     }
     # four gates on INP and OUTP of 1 um2 with both overlaps (two of each
     # type), six drains on OUTP (three of each type, the power-down device
@@ -49,7 +49,18 @@ testlib::test "hand node capacitance from the cell's connections" {
     testlib::expect_error "no drain on OUTP" {no gate driven by OUTP or no drain on OUTP} {
         hand::node_cap [dict remove $devices XMP2 XMN2 XMP4 XMN4 XMPC XMND]
     }
+    # three fingers of XMP2 (gate INN, drain OUTP) add two more drains
+    set xmp2 [dict get $devices XMP2]
+    testlib::expect_near "three fingers" \
+        [hand::node_cap [dict replace $devices XMP2 [dict replace $xmp2 m 3]]] \
+        [expr {$want + 2 * 2 * 0.194e-15}] 1e-20
     set xmp1 [dict get $devices XMP1]
+    testlib::expect_error "no finger count" {has no m} {
+        hand::node_cap [dict replace $devices XMP1 [dict remove $xmp1 m]]
+    }
+    testlib::expect_error "half a finger" {whole number} {
+        hand::node_cap [dict replace $devices XMP1 [dict replace $xmp1 m 1.5]]
+    }
     testlib::expect_error "garbled width" {positive finite} {
         hand::node_cap [dict replace $devices XMP1 [dict replace $xmp1 w x]]
     }
@@ -73,7 +84,9 @@ testlib::test "ring deck wraps crossed and copies the bias sizes" {
     set sizes [ring::sizes [file join $root cells ltg_dcell ltg_dcell.spice]]
     set w [dict get $sizes XMNS w]
     set l [dict get $sizes XMNS l]
-    testlib::expect "bias" [regexp "XMB1 vbn vbn 0 +0 +sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l" $deck] 1
+    testlib::expect "bias" [regexp "XMB1 vbn vbn 0 +0 +sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l m=1\n" $deck] 1
+    testlib::expect "pmos diode fingers" \
+        [regexp {XMB3 vbp vbp vddb vddb +sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=2.0 m=2\n} $deck] 1
     testlib::expect "points" [regexp -all {\n  tran } $deck] 2
     testlib::expect "temps" [regexp -all {option temp=} $deck] 2
 

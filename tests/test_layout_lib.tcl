@@ -30,6 +30,26 @@ testlib::test "layout reads every device of the delay cell" {
     }
 }
 
+testlib::test "layout reader takes each device as drawn, m fingers of w by l" {
+    set devices [schematic::devices $spice ltg_dcell]
+    testlib::expect "XMPS finger" [list [dict get $devices XMPS w] [dict get $devices XMPS l]] {1.0 2.0}
+    testlib::expect "XMPS fingers" [dict get $devices XMPS m] 2
+    testlib::expect "XMN1 fingers" [dict get $devices XMN1 m] 3
+    set cases_fingers [file join $cases dcell_fingers.spice]
+    set devices [schematic::devices $cases_fingers ltg_dcell]
+    testlib::expect "stated" [dict get $devices XMPS m] 2
+    testlib::expect "absent is one" [dict get $devices XMNS m] 1
+}
+
+testlib::test "layout reader refuses garbled finger counts, nf and mult" {
+    set path [file join $cases dcell_fingers.spice]
+    testlib::expect_error "half" {not a whole number of fingers} {schematic::devices $path half_finger}
+    testlib::expect_error "zero" {not a whole number of fingers} {schematic::devices $path no_finger}
+    testlib::expect_error "nf" {'nf' in} {schematic::devices $path with_nf}
+    testlib::expect_error "mult" {'mult' in} {schematic::devices $path with_mult}
+    testlib::expect_error "negative" {not a positive size} {schematic::devices $path negative_width}
+}
+
 testlib::test "layout reader refuses a missing file" {
     testlib::expect_error "missing" {cannot read} {
         schematic::devices [file join $cases no_such.spice] ltg_dcell

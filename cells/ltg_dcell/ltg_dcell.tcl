@@ -22,7 +22,8 @@ set models {
     p sky130_fd_pr__pfet_g5v0d10v5
 }
 
-# one row's device list in placement order, fingers from W
+# one row's device list in placement order, each finger as the schematic
+# states it
 proc row_devices {schematic kind names wmax} {
     set result {}
     foreach name $names {
@@ -33,10 +34,13 @@ proc row_devices {schematic kind names wmax} {
         if {[dict get $dev model] ne [dict get $::models $kind]} {
             error "ltg_dcell: $name is [dict get $dev model], not [dict get $::models $kind]"
         }
-        set nf [expr {int(ceil([dict get $dev w] / $wmax - 1e-9))}]
-        set fw [expr {round([dict get $dev w] / $nf * 200) / 200.0}]
-        if {$fw < 0.42} {
-            error "ltg_dcell: $name finger width $fw is under 0.42 um"
+        set nf [dict get $dev m]
+        set fw [dict get $dev w]
+        if {$fw < 0.42 || $fw > $wmax} {
+            error "ltg_dcell: $name finger width $fw is outside 0.42 to $wmax um"
+        }
+        if {abs($fw * 200 - round($fw * 200)) > 1e-6} {
+            error "ltg_dcell: $name finger width $fw is off the 5 nm grid"
         }
         lappend result [dict create name $name d [dict get $dev d] g [dict get $dev g] \
                             s [dict get $dev s] w $fw l [dict get $dev l] nf $nf]
