@@ -58,7 +58,8 @@ update-views: update-lef
 # Own checks
 # ------------------------------------------------------------------------------
 
-check-layout: $(MAGS)
+# The finger check extracts each cell's GDS with signoff.
+check-layout: $(MAGS) $(GDSS)
 	$(TCLSH) lib/check_layout_run.tcl $(MAGS)
 
 # least clean gap of a cell to kit standard cells on each side

@@ -9,28 +9,28 @@ ltg_dcell Differential Delay Cell
 
 A stage is non-inverting from (INP, INN) to (OUTP, OUTN), so a ring of any length closes with its wrap-around crossed (last OUTP to first INN, last OUTN to first INP).
 
-The devices are sized as follows (W and L in um, ``cells/ltg_dcell/ltg_dcell.spice``).
+The devices are sized as follows (``cells/ltg_dcell/ltg_dcell.spice``). Each device is stated as it is drawn, as m parallel fingers of width W and length L in um, because the kit's models give a finger a current that depends on its width beyond W itself. One 2 um PMOS finger at L = 2 um carries 1.09 uA where two 1 um fingers carry 1.47 uA at the same bias (tt, 1.2 V of gate drive, 1.5 V on the drain), and LVS, which merges parallel devices, cannot tell the two apart (Section 7).
 
-====== ==================== ====== ====== ===========================
-Device Role                 W      L      Gate, drain and source
-====== ==================== ====== ====== ===========================
-XMPS   PMOS starving        2      2      VBP, ptop from VDDA
-XMNS   NMOS starving        1      2      VBN, nbot from VSS
-XMPE   PMOS enable          2      0.5    ENB, vtop from ptop
-XMNE   NMOS enable          1      0.5    EN, vbot from nbot
-XMP1   main inverter        3      0.5    INP, OUTN from vtop
-XMN1   main inverter        3      0.5    INP, OUTN from vbot
-XMP2   main inverter        3      0.5    INN, OUTP from vtop
-XMN2   main inverter        3      0.5    INN, OUTP from vbot
-XMP3   latch                0.42   2      OUTP, OUTN from ptop
-XMN3   latch                0.42   2      OUTP, OUTN from nbot
-XMP4   latch                0.42   2      OUTN, OUTP from ptop
-XMN4   latch                0.42   2      OUTN, OUTP from nbot
-XMPC   power-down, OUTP     0.42   0.8    EN, OUTP from VDDA
-XMNC   power-down, OUTN     0.42   0.8    ENB, OUTN from VSS
-XMPD   matching off load    0.42   0.8    VDDA, OUTN from VDDA
-XMND   matching off load    0.42   0.8    VSS, OUTP from VSS
-====== ==================== ====== ====== ===========================
+====== ==================== ====== ====== ====== ===========================
+Device Role                 W      L      m      Gate, drain and source
+====== ==================== ====== ====== ====== ===========================
+XMPS   PMOS starving        1      2      2      VBP, ptop from VDDA
+XMNS   NMOS starving        1      2      1      VBN, nbot from VSS
+XMPE   PMOS enable          1      0.5    2      ENB, vtop from ptop
+XMNE   NMOS enable          1      0.5    1      EN, vbot from nbot
+XMP1   main inverter        1      0.5    3      INP, OUTN from vtop
+XMN1   main inverter        1      0.5    3      INP, OUTN from vbot
+XMP2   main inverter        1      0.5    3      INN, OUTP from vtop
+XMN2   main inverter        1      0.5    3      INN, OUTP from vbot
+XMP3   latch                0.42   2      1      OUTP, OUTN from ptop
+XMN3   latch                0.42   2      1      OUTP, OUTN from nbot
+XMP4   latch                0.42   2      1      OUTN, OUTP from ptop
+XMN4   latch                0.42   2      1      OUTN, OUTP from nbot
+XMPC   power-down, OUTP     0.42   0.8    1      EN, OUTP from VDDA
+XMNC   power-down, OUTN     0.42   0.8    1      ENB, OUTN from VSS
+XMPD   matching off load    0.42   0.8    1      VDDA, OUTN from VDDA
+XMND   matching off load    0.42   0.8    1      VSS, OUTP from VSS
+====== ==================== ====== ====== ====== ===========================
 
 The inner devices are strong against the starving devices, which keeps f close to proportional to I, and main inverters of equal P and N width keep the exponent of f against I alike at the skewed corners. The starving devices run at a low saturation voltage (W/L of 1 and 0.5 at L = 2 um), which keeps the tilt that each corner needs close to the others (Section 5). They are also the long-channel headers and footers that hold VDDA off in power-down, apart from the power-down devices of Section 2.
 
@@ -109,7 +109,7 @@ At tt, 27 C and I0 the frequency moves by -3.7e-6 when the largest step is halve
 6. Layout
 =========
 
-The cell is drawn by ``cells/ltg_dcell/ltg_dcell.tcl`` in Magic from the sizes in its schematic, which the generator reads at build time. It is three ``unithd`` rows high, with the VSS rail on met1 along the bottom edge and VDDA along the top. The NMOS devices sit in a closed p+ ring tied to VSS, and the PMOS devices in an HV n-well inside a closed n+ ring tied to VDDA. The n-well and HVI keep 1.0 um from every edge, and the LEF carries that keep-out as OBS on met3 to met5. The starving devices form the matched groups ``starve_n`` and ``starve_p``, each with a dummy of the same size at both ends. Devices wider than 1.0 um are drawn as 1.0 um fingers, because the keep-out and both rings leave no room for wider ones in three rows. In each row the power-down device, the latch pair and the matching off load share one diffusion (rail, one output, latch source, the other output, rail), so that each output has one inner contact of the same size in each row (Section 2). The gate of each power-down device crosses the cell on met2 to the enable bus of the other row.
+The cell is drawn by ``cells/ltg_dcell/ltg_dcell.tcl`` in Magic from the sizes in its schematic, which the generator reads at build time. It is three ``unithd`` rows high, with the VSS rail on met1 along the bottom edge and VDDA along the top. The NMOS devices sit in a closed p+ ring tied to VSS, and the PMOS devices in an HV n-well inside a closed n+ ring tied to VDDA. The n-well and HVI keep 1.0 um from every edge, and the LEF carries that keep-out as OBS on met3 to met5. The starving devices form the matched groups ``starve_n`` and ``starve_p``, each with a dummy of the same size at both ends. Each device is drawn as the fingers that its schematic states, and the generator refuses a finger wider than 1.0 um, because the keep-out and both rings leave no room for wider ones in three rows. In each row the power-down device, the latch pair and the matching off load share one diffusion (rail, one output, latch source, the other output, rail), so that each output has one inner contact of the same size in each row (Section 2). The gate of each power-down device crosses the cell on met2 to the enable bus of the other row.
 
 The size and area are given below (run ``make views`` and ``signoff run signoff/lovtherm.toml``, commit b4f8dfc).
 

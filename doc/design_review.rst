@@ -284,8 +284,8 @@ Building ``ltg_ring`` and running its bench on the extracted netlist gave the fi
    * - DR-24
      - The extracted 15-stage ring runs at 43% of the schematic ring's frequency at the same starving current (1.97 against 4.56 MHz at tt, 27 C and 2 uA), because the stage's own wiring (47 fF) and the ring's phase wiring more than double the node capacitance. At the nominal 2.5 uA the sensing ring would run at about 2.4 MHz against the 5 to 10 MHz of plan Section 4.1. With about 180 reference periods in a 90 us window, D has a step near 1.9e-4, about 0.06 C, against 7e-5 and 0.02 C in plan Section 4.2, so the quantization term grows about 2.6 times.
      - moderate
-     - Not fixed in this issue. The choices are less wiring in ``ltg_dcell`` (its channel lines cross the whole cell), more starving current within the current budget, or the lower frequency with the resolution budget redone. The choice is made with the bias design, before ``ltg_tcore`` is laid out.
-     - ``doc/ring.rst`` Section 6 and the hand-equation test with the extracted wiring. Listed as ``plan:budget:ring_frequency``.
+     - Decided in the third review of the plan: the extra load is linear, does not drift with temperature and is the same in both rings, so the design keeps the lower frequency. Plan Section 4.1 now targets 2 to 4 MHz for the extracted sensing ring at 27 C, and plan Section 4.2 redoes the resolution budget at that frequency.
+     - ``doc/ring.rst`` Section 6 and the hand-equation test with the extracted wiring. With bias diodes of the stage's fingers (DR-32) the ring runs about 11% slower than in this row, so it stays listed as ``plan:budget:ring_frequency`` until the noise bench (build step 4) shows the resolution at that frequency.
    * - DR-25
      - The first layout ran the feedback on met3, with the upper chain's two polarities on neighbouring tracks and the runs of both chains side by side. Each connection coupled to a connection of the other chain whose phase changes along the ring, and the stages' rising edges stood up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA.
      - moderate
@@ -326,3 +326,73 @@ Giving every ``ltg_dcell`` stage a defined power-down state (DR-20) gave the fin
      - moderate
      - The hand fundamental takes only the wiring that touches the output nodes, read from the extracted netlist that the bench simulates, and the cell's own load from its schematic's connections, so the power-down devices and their loads count. It gives 2.03 MHz at 2 uA against 1.65 to 2.29 MHz extracted over the corners at -40 and 125 C (ratios 0.81 to 1.13), while a ring left in three wavefronts runs at 2.4 to 3.3 times it.
      - The hand-equation test with the extracted wiring (within a factor of 1.5 at tt and 27 C), the ring bench's release-figure tests, and the release rows with their fault.
+
+8. Findings of the Third Review
+===============================
+
+The landed ring and its repairs were measured again by a clean-clone ``.ci/run``, a random draw of eight planted faults and an independent simulation of the extracted ring, and the plan changes that followed were reviewed by one fresh reviewer (R3). Each finding was shown by a run or by the plan's numbers. None eased a limit. Where the covering part belongs to a later issue, the row of ``signoff/pending`` that waits for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - ``tclsh hand/area.tcl`` on the measured ``ltg_dcell`` (229 um2) and the scaled unlaid lines gives 21,036 um2 against the 20,000 um2 limit. Each of the 15 stages of a ring carries its own 1.0 um side keep-out and side ring segments, so about 3 um of every inner boundary holds no device.
+     - serious
+     - Inside a ring block the stages become tiles that abut on one VDDA n-well with continuous ring bars, and the keep-out and the closing ring segments stand only at the block's two ends. The standalone ``ltg_dcell`` keeps its keep-out and rings.
+     - Not built yet. The tile repair brings the ring's sign-off, layout check and placement test with tiles, and the running total. Listed as ``plan:budget:area_total``.
+   * - DR-31
+     - A clean-clone ``.ci/run`` took 12.4 minutes on 8 cores, 8.1 of them in the fault stage, because ``dcell_no_powerdown`` and ``dcell_latch_on_rails`` re-ran the ring bench at the 10 and 5 points of their target rows, where one point shows each fault.
+     - moderate
+     - Every fault is aimed at an own row that holds one run, at the corner and temperature where it shows most. The PTAT-mix fault, which must break the specification's accuracy row, is the one exception.
+     - Not built yet (the repair of faults, pin directions and the leakage inventory). Listed as ``plan:budget:ring_bench_time``, which carries the measured fault times.
+   * - DR-32
+     - On the extracted ring with ideal currents, a PMOS bias diode of one 2 um finger feeding the stage's two drawn 1 um fingers left 1.7 to 2.9 C after the two-point trim at tt, against 0.17 C with a diode of two 1 um fingers, and ran the ring 11% faster. The ``ltg_dcell`` schematic stated the starving PMOS as one device of W = 2 um, so a run of the schematic and a run of the extracted netlist modelled different devices.
+     - serious
+     - Every schematic states each device as drawn (finger W and L, ``m`` for parallel fingers), the generator draws exactly those fingers, and every bias diode in a bench is built from the finger of the device it feeds.
+     - ``cells/ltg_dcell/ltg_dcell.spice`` and its generator, which refuses ``nf``, ``mult`` and fingers wider than the row allows. The ring bench's diodes read the stage's fingers (test ``ring deck wraps crossed and copies the bias sizes``). ``tclsh benches/diode_finger.tcl`` records the effect on the extracted ring, with its hand comparison (``doc/ring.rst`` Section 12). The finger check of R3-2.
+   * - DR-33
+     - The random draw changed ``P1`` of ``ltg_ring`` from OUTPUT to INPUT in the committed LEF, and only the rebuilt comparison failed. With the generator writing the wrong direction every check passes, and a placer that trusts DIRECTION treats a ring phase as a load.
+     - moderate
+     - The layout check derives each pin's direction from the schematic and fails a LEF that differs.
+     - Not built yet. Listed as ``plan:case:pin_direction``.
+   * - DR-34
+     - The random draw shortened the four power-down devices of ``ltg_dcell`` from L = 0.8 to 0.5 um in both views, and every check passed, because the power-down rows measure those devices while they are on.
+     - moderate
+     - A leakage inventory reads every schematic, fails any device that holds VDDA off in power-down or leaks into a starved node and is shorter than 0.8 um with no long header, and sums the leakage at sf, 125 C and 3.6 V.
+     - Not built yet. Listed as ``plan:case:leakage_inventory``, with the draw's patch as its case that must fail.
+   * - DR-35
+     - The extracted ring's power-down current at sf, 125 C and 3.6 V is 116 nA with the combined continuous models and 257 nA with the kit's original micro-binned models, over the ring's own 200 nA row, and ff runs 5 to 7% faster in the original set.
+     - moderate
+     - The project uses the combined continuous set, as ``signoff`` does, and the leakage inventory reports every block in both sets, with the macro aimed under 1 uA in both.
+     - Not built yet. Listed as ``plan:case:leakage_inventory``.
+   * - R3-1
+     - 21,036 um2 less about 860 um2 for the tiles, with the routing share, is about 20,180 um2, still over the 20,000 um2 limit.
+     - serious
+     - ``ltg_tcore`` stacks its two rings mirrored about one shared VSS bar with no keep-out between them, and the skewed rings are tiled too. The area row stays open until the drawn blocks are measured.
+     - Not built yet. Listed as ``plan:budget:area_total``, ``plan:cell:ltg_tcore`` and ``lovtherm:spec:area``.
+   * - R3-2
+     - The kit's netgen setup merges parallel devices by adding W and drops ``nf`` and ``mult``. A schematic of two 2/2 um PMOS against a layout of four 1 um fingers matches with no property error, and a PTAT current through a 2 um diode into 1 um fingers left 2.24 C after trim in a probe, against 0.07 C with matched fingers.
+     - serious
+     - The layout check compares every device's finger W, L and count in the extracted netlist with the schematic and fails a difference.
+     - ``make check-layout`` (``lib/fingers.tcl``) on every cell, with its tests in ``tests/test_fingers.tcl``, among them the ``ltg_dcell`` schematic of commit 1de16f5 (one 2 um finger against two drawn 1 um fingers), which must fail, and the planted fault ``dcell_finger_split``, which brings that schematic and its generator back and must fail ``make check-layout``.
+   * - R3-3
+     - The bench table alone totalled 111 to 141 core-minutes, 55 to 70 minutes on two cores with perfect packing, before the build, the own tests and the faults, and the one-run fault rule contradicted the PTAT-mix fault.
+     - serious
+     - The whole ``.ci/run`` is budgeted at 100 core-minutes on two cores, the PTAT-mix fault is the named exception, and every issue that adds a bench measures ``.ci/run`` on two cores.
+     - The measured ``.ci/run`` on two cores of each issue (``doc/ring.rst`` Section 11). Listed as ``plan:budget:ring_bench_time`` until the budget review after the accuracy bench.
+   * - R3-4
+     - For 1 uA in both model sets the macro must stay near 450 nA in the combined set, and the two temperature rings already take 232 nA there (514 nA in the older set).
+     - moderate
+     - The leakage inventory gives every block in both sets, with an aim of about 450 nA in the combined set. The specification's row is judged by ``signoff`` in the combined set.
+     - Not built yet. Listed as ``plan:case:leakage_inventory`` and ``lovtherm:spec:powerdown_current``.
+   * - R3-5
+     - The noise bench integrated only the bias noise, so a figure of 0.196 C would pass while quantization (0.03 to 0.04 C) and ring jitter, added in quadrature, reach the 0.2 C limit.
+     - moderate
+     - The bench adds both terms in quadrature, quantization from its own counts at each corner and temperature and jitter from a hand equation.
+     - The noise bench (build step 4). Listed as ``lovtherm:spec:resolution``.

@@ -19,7 +19,7 @@ The feedback wiring is drawn so that every stage drives the same metal:
 * Every jog is padded to the same met3 length (2.38 um), and every run to the same met4 length (46.46 um). The connection at the fold and the wrap-around are padded by a fold onto the outer heights.
 * VSS shield lines on met4 run between and outside the four runs and are strapped to the VSS rail in every stage, so that no run lies beside a run of another phase.
 
-A first layout without shields ran the connections on met3, with the two polarities of the upper chain on neighbouring tracks and the runs of the two chains side by side. Its extracted ring placed the stages' rising edges up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA (the layout of commit 60b35d3 with the bench of commit c238b66, ``signoff sim signoff/lovtherm.toml ring --corner tt``). Each connection coupled to a connection of the other chain whose phase changes along the ring, and the two chains coupled their own polarities unequally. With the shields the worst departure is 0.18 step (Section 5).
+A first layout without shields ran the connections on met3, with the two polarities of the upper chain on neighbouring tracks and the runs of the two chains side by side. Its extracted ring placed the stages' rising edges up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA (the layout of commit 60b35d3 with the bench of commit c238b66, ``signoff sim signoff/lovtherm.toml ring --corner tt``). Each connection coupled to a connection of the other chain whose phase changes along the ring, and the two chains coupled their own polarities unequally. With the shields the worst departure is 0.15 step (Section 5).
 
 2. Pins
 =======
@@ -40,32 +40,32 @@ VSS           ground    met1 rail along the bottom edge, and the shields
 3. Ring Bench
 =============
 
-The ring bench (``benches/ring.tcl``) is a command bench of ``signoff``. It runs the extracted ``ltg_ring`` at every corner and at -40, 27 and 125 C, once each, with the starving current set by an ideal source into a diode pair of the stage's starving sizes. At each of 1, 2 and 4 uA it starts a transient with every node of the ring and of the bias at 0 V, the supplies on and the ring in power-down, and releases power-down after 50 ns. It measures the frequency over the period after the second rise of stage 1 after the release, the mean VDDA current of the ring over that period (the bias diodes run from their own supply), the number of wavefronts running round the ring, and the largest departure of a stage's rising edge from its place among the 2N even phases. A ring that does not oscillate prints a frequency of 0 and 0 wavefronts. The same run gives the VDDA current in power-down from two operating points, and a second transient releases the ring from power-down after a three-wavefront start (Section 4).
+The ring bench (``benches/ring.tcl``) is a command bench of ``signoff``. It runs the extracted ``ltg_ring`` at every corner and at -40, 27 and 125 C, once each, with the starving current set by an ideal source into a diode pair built from the stage's starving fingers. Each diode has as many fingers of the same W and L as the device it feeds, so the PMOS diode is two fingers of W = 1 um and L = 2 um, and the NMOS diode is one such finger. At each of 1, 2 and 4 uA it starts a transient with every node of the ring and of the bias at 0 V, the supplies on and the ring in power-down, and releases power-down after 50 ns. It measures the frequency over the period after the second rise of stage 1 after the release, the mean VDDA current of the ring over that period (the bias diodes run from their own supply), the number of wavefronts running round the ring, and the largest departure of a stage's rising edge from its place among the 2N even phases. A ring that does not oscillate prints a frequency of 0 and 0 wavefronts. The same run gives the VDDA current in power-down from two operating points, and a second transient releases the ring from power-down after a three-wavefront start (Section 4).
 
-Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least half the first tt frequency) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5, and the rows of Section 4 hold the power-down state, current and release. Every row is met. The frequency and ring current are given below (run ``signoff run signoff/lovtherm.toml``, commit b4f8dfc, on a clone of that commit while the f(I, T) sweep's five workers ran beside it).
+Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least half the first tt frequency) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5, and the rows of Section 4 hold the power-down state, current and release. Every row is met. The frequency and ring current are given below (run ``signoff run signoff/lovtherm.toml``, commit 29c05bf).
 
 ====== ====== ========== ======== ========== ======== ========== ========
 Corner Temp   f at 1 uA  I ring   f at 2 uA  I ring   f at 4 uA  I ring
 (C)           (MHz)      (uA)     (MHz)      (uA)     (MHz)      (uA)
 ====== ====== ========== ======== ========== ======== ========== ========
-tt     -40    0.843      4.85     1.740      9.10     3.309      16.59
-tt     27     0.951      5.32     1.883      9.88     3.485      17.70
-tt     125    1.113      6.17     2.088      11.12    3.758      19.52
-ss     -40    0.814      4.51     1.650      8.39     3.077      15.16
-ss     27     0.903      4.91     1.758      9.03     3.219      16.10
-ss     125    1.034      5.60     1.926      10.08    3.451      17.67
-ff     -40    0.877      5.19     1.846      9.90     3.536      18.08
-ff     27     1.009      5.76     2.023      10.81    3.757      19.41
-ff     125    1.209      6.88     2.276      12.35    4.107      21.65
-sf     -40    0.862      5.16     1.823      9.82     3.524      17.85
-sf     27     0.989      5.74     2.028      10.80    3.769      19.22
-sf     125    1.199      6.95     2.292      12.40    4.106      21.36
-fs     -40    0.846      4.60     1.691      8.67     3.155      15.88
-fs     27     0.943      5.06     1.806      9.38     3.318      16.97
-fs     125    1.081      5.86     1.995      10.62    3.600      18.86
+tt     -40    0.812      4.17     1.571      7.97     2.998      15.03
+tt     27     0.883      4.62     1.684      8.70     3.182      16.20
+tt     125    1.011      5.48     1.893      10.06    3.491      18.22
+ss     -40    0.765      3.87     1.483      7.42     2.837      14.03
+ss     27     0.827      4.27     1.584      8.08     2.991      15.04
+ss     125    0.940      5.00     1.765      9.24     3.268      16.80
+ff     -40    0.866      4.50     1.668      8.58     3.188      16.19
+ff     27     0.946      5.02     1.801      9.44     3.388      17.50
+ff     125    1.095      6.05     2.042      11.04    3.757      19.91
+sf     -40    0.876      4.54     1.693      8.62     3.217      16.09
+sf     27     0.952      5.04     1.820      9.45     3.405      17.33
+sf     125    1.096      6.09     2.059      11.05    3.750      19.62
+fs     -40    0.752      3.95     1.460      7.57     2.812      14.39
+fs     27     0.829      4.42     1.587      8.36     3.017      15.65
+fs     125    0.970      5.32     1.818      9.80     3.379      17.85
 ====== ====== ========== ======== ========== ======== ========== ========
 
-The power-down devices and their matching loads (``doc/dcell.rst`` Section 2) slowed the ring by 3 to 5% against the ring without them (1.883 against 1.971 MHz at tt, 27 C and 2 uA, the latter in the sign-off run of commit b06eaf0), through their drains and the 2.3 um wider stage. At constant starving current the extracted ring runs 12 to 39% faster at 125 C than at -40 C, and the schematic ring shows the same sense (Section 6). The frequency goes as about I^0.94 at tt and 27 C between 1 and 4 uA.
+Until commit 29c05bf the bench's PMOS diode was one finger of W = 2 um, while the stage's starving PMOS is drawn as two fingers of 1 um. Against the sign-off run of commit b4f8dfc, which had that diode, the ring of commit 29c05bf runs 10.6% slower at tt, 27 C and 2 uA (1.684 against 1.883 MHz), and between 13.7% slower and 1.7% faster over the 45 points. In the sign-off runs of commits b4f8dfc and b06eaf0, both with the one-finger diode, the power-down devices and their matching loads (``doc/dcell.rst`` Section 2) slowed the ring by 3 to 5% against the ring without them (1.883 MHz at commit b4f8dfc against 1.971 MHz at commit b06eaf0, at tt, 27 C and 2 uA), through their drains and the 2.3 um wider stage. At constant starving current the extracted ring runs 15 to 29% faster at 125 C than at -40 C, and the schematic ring shows the same sense (Section 6). The frequency goes as about I^0.93 at tt and 27 C between 1 and 4 uA.
 
 4. Start-Up, Power-Down and Release
 ===================================
@@ -74,27 +74,27 @@ Each of the 45 points of Section 3 is a start from all nodes at 0 V with the sup
 
 The balanced schematic ring now starts as well. Before the power-down devices, a schematic ring started from 0 V stayed balanced within numerical noise and needed a differential kick (design review DR-27). From the power-down state the crossed wrap-around gives stage 1 the one imbalance, so ``benches/ring_schematic.tcl`` and the f(I, T) sweep start without a kick.
 
-**Release after a three-wavefront start.** A differential ring of odd N can run stably with three wavefronts at about three times its frequency (design review DR-20). The bench's second transient starts the ring enabled from three wavefronts (stages 1 to 5 with OUTP high, 6 to 10 low, 11 to 15 high) at 2 uA, lets it run for 2.5 of its own periods at the guessed frequency, holds power-down for 50 ns, and releases it. It reads every output just before the release, and measures stage 1's frequency before the power-down and, over one period after the first rise, after the release, with the wavefront count of Section 3. Both frequencies are divided by the hand fundamental at 2 uA, 2.03 MHz: ``hand/ring.tcl`` with the cell's own load from its schematic's connections (the power-down device and its matching load included) and the extracted wiring that touches the 30 output nodes, read from the netlist that the bench simulates (design review DR-29). The results are given below (run as in Section 3).
+**Release after a three-wavefront start.** A differential ring of odd N can run stably with three wavefronts at about three times its frequency (design review DR-20). The bench's second transient starts the ring enabled from three wavefronts (stages 1 to 5 with OUTP high, 6 to 10 low, 11 to 15 high) at 2 uA, lets it run for 2.5 of its own periods at the guessed frequency, holds power-down for 50 ns, and releases it. It reads every output just before the release, and measures stage 1's frequency before the power-down and, over one period after the first rise, after the release, with the wavefront count of Section 3. Both frequencies are divided by the hand fundamental at 2 uA, 2.03 MHz at every corner and temperature. It comes from ``hand/ring.tcl`` with the cell's own load from its schematic's connections (the power-down device and its matching load included) and the extracted wiring that touches the 30 output nodes, read from the netlist that the bench simulates (design review DR-29). The results are given below (run as in Section 3).
 
 ====== ====== =============== ============== ============= =========== =============
 Corner Temp   Before power-   Ratio to hand  After release Ratio to    Wavefronts
 (C)           down (MHz)                     (MHz)         hand        after release
 ====== ====== =============== ============== ============= =========== =============
-tt     -40    5.222           2.57           1.740         0.858       1
-tt     125    6.224           3.07           2.087         1.028       1
-ss     -40    4.949           2.44           1.649         0.813       1
-ss     125    5.765           2.84           1.924         0.948       1
-ff     -40    5.486           2.70           1.848         0.910       1
-ff     125    6.738           3.32           2.274         1.121       1
-sf     -40    5.454           2.69           1.823         0.898       1
-sf     125    6.668           3.29           2.293         1.130       1
-fs     -40    5.073           2.50           1.691         0.834       1
-fs     125    6.018           2.97           1.996         0.984       1
+tt     -40    4.691           2.31           1.571         0.774       1
+tt     125    5.679           2.80           1.892         0.933       1
+ss     -40    4.430           2.18           1.483         0.731       1
+ss     125    5.293           2.61           1.764         0.870       1
+ff     -40    4.983           2.46           1.668         0.822       1
+ff     125    6.120           3.02           2.042         1.006       1
+sf     -40    5.050           2.49           1.693         0.834       1
+sf     125    6.144           3.03           2.053         1.012       1
+fs     -40    4.359           2.15           1.460         0.719       1
+fs     125    5.455           2.69           1.818         0.896       1
 ====== ====== =============== ============== ============= =========== =============
 
-Before power-down every point ran at 2.4 to 3.3 times the hand fundamental and at 2.91 to 3.02 times its own frequency after release, so the three-wavefront mode was running. After release every point ran in its fundamental, within 0.4% of the frequency of Section 3 at 2 uA. The own row ``ring_release_2ua`` holds the ratio after release between 0.5 and 1.5 at every corner at -40 and 125 C (a ring left in three wavefronts reads near 3, a stalled one 0), and ``ring_release_fundamental`` holds one wavefront. The runs at 27 C give 0.87 to 1.00 and one wavefront too.
+Before power-down every point ran at 2.15 to 3.03 times the hand fundamental and at 2.98 to 3.00 times its own frequency after release, so the three-wavefront mode was running. After release every point ran in its fundamental, within 0.3% of the frequency of Section 3 at 2 uA. The own row ``ring_release_2ua`` holds the ratio after release between 0.5 and 1.5 at every corner at -40 and 125 C (a ring left in three wavefronts reads about 2 to 3, as before power-down above, and a stalled one 0), and ``ring_release_fundamental`` holds one wavefront. The runs at 27 C give 0.78 to 0.90 and one wavefront too.
 
-**The power-down state.** Just before the release, after 50 ns of power-down, no output stood more than 0.49 mV from its level (OUTP at VDDA, OUTN at 0 V) at any corner and temperature, 0.26 mV at best. The own row ``ring_powerdown_state`` holds that departure to at most 0.1 V at every corner and at -40, 27 and 125 C.
+**The power-down state.** Just before the release, after 50 ns of power-down, no output stood more than 0.51 mV from its level (OUTP at VDDA, OUTN at 0 V) at any corner and temperature, 0.24 mV at best (run as in Section 3). The own row ``ring_powerdown_state`` holds that departure to at most 0.1 V at every corner and at -40, 27 and 125 C.
 
 **Power-down current.** The VDDA current of the ring in power-down, from the operating point with EN low and ENB high and the starving bias still on, is given below at 125 C (run as in Section 3). It is the leakage of the off devices, mainly the main inverters' devices of L = 0.5 um, which see the full supply between an output held at a rail and a virtual rail that the other output holds at the opposite rail.
 
@@ -108,7 +108,7 @@ sf     106.9           116.3
 fs     9.1             28.3
 ====== =============== ===============
 
-At -40 and 27 C it is at most 2.5 nA. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. These figures are the ring's line of the leakage inventory of plan Section 4.3.
+At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. These figures are the ring's line of the leakage inventory of plan Section 4.3.
 
 5. Phase Spacing
 ================
@@ -118,38 +118,38 @@ A sampler reads the ring's phase to 1/(2N) of a period, so the rising edges of t
 ======= ======================= =========================
 Current Worst departure (step)  Where
 ======= ======================= =========================
-1 uA    0.141                   fs, -40 C
-2 uA    0.145                   ss, 27 C
-4 uA    0.151                   ff, 27 C
+1 uA    0.133                   fs, 125 C
+2 uA    0.138                   fs, 27 C
+4 uA    0.148                   ss, 125 C
 ======= ======================= =========================
 
-Before the power-down devices the worst departure was 0.178 step, at sf, 125 C and 4 uA (commit c238b66). There the stages of the upper chain each ran about 0.03 step late, and the stages driven by the fold and the wrap-around ran 0.04 and 0.09 step early, because the padding of those two connections lies on the outer heights beside one shield instead of two. The wiring is unchanged, and the per-stage departures of the changed cell were not broken down again. A departure of 0.15 step moves the phase read at one window edge by 0.15/30 of a period, which in a 90 us window of a 2 MHz ring is about 3e-5 of D, or about 0.01 C.
+Before the power-down devices the worst departure was 0.178 step, at sf, 125 C and 4 uA (commit c238b66). There the stages of the upper chain each ran about 0.03 step late, and the stages driven by the fold and the wrap-around ran 0.04 and 0.09 step early, because the padding of those two connections lies on the outer heights beside one shield instead of two. The wiring is unchanged. The per-stage departures were not broken down again, either for the cell with the power-down devices or for the finger diodes of commit 29c05bf. A departure of 0.15 step moves the phase read at one window edge by 0.15/30 of a period, which in a 90 us window of a 2 MHz ring is about 3e-5 of D, or about 0.01 C.
 
 6. Schematic and Extracted Ring
 ===============================
 
-The extracted ring runs at 40 to 43% of the schematic ring's frequency at the same starving current. The schematic ring below is the same 15-stage ring of the ``ltg_dcell`` schematic with no wiring, started from the power-down state (run ``tclsh benches/ring_schematic.tcl tt``, commit b4f8dfc), and the extracted figures are those of Section 3.
+The extracted ring runs at 36 to 38% of the schematic ring's frequency at the same starving current. The schematic ring below is the same 15-stage ring of the ``ltg_dcell`` schematic with no wiring, biased by the same finger diodes and started from the power-down state (run ``tclsh benches/ring_schematic.tcl tt``, commit 29c05bf), and the extracted figures are those of Section 3.
 
 ====== ======= ============= ============= ======== ============= =============
 Temp   Current f schematic   f extracted   Ratio    I schematic   I extracted
 (C)    (uA)    (MHz)         (MHz)                  (uA)          (uA)
 ====== ======= ============= ============= ======== ============= =============
--40    1       2.167         0.843         0.39     4.87          4.85
--40    2       4.186         1.740         0.42     9.33          9.10
--40    4       8.024         3.309         0.41     17.71         16.59
-27     1       2.314         0.951         0.41     5.36          5.32
-27     2       4.432         1.883         0.42     10.16         9.88
-27     4       8.344         3.485         0.42     18.95         17.70
-125    1       2.596         1.113         0.43     6.27          6.17
-125    2       4.858         2.088         0.43     11.58         11.12
-125    4       8.949         3.758         0.42     21.08         19.52
+-40    1       2.220         0.812         0.37     4.99          4.17
+-40    2       4.327         1.571         0.36     9.63          7.97
+-40    4       8.105         2.998         0.37     17.95         15.03
+27     1       2.413         0.883         0.37     5.56          4.62
+27     2       4.526         1.684         0.37     10.38         8.70
+27     4       8.451         3.182         0.38     19.26         16.20
+125    1       2.712         1.011         0.37     6.54          5.48
+125    2       5.032         1.893         0.38     11.99         10.06
+125    4       9.115         3.491         0.38     21.54         18.22
 ====== ======= ============= ============= ======== ============= =============
 
-The ring current hardly changes, because a ring draws about 2N C VDDA f and the wiring raises C about as much as it lowers f. The extracted wiring of ``ltg_ring`` is 1,159 fF (figure ``ltg_ring.wiring_fF``). Of it, 801 fF lies inside the 15 stages (53.4 fF each, figure ``ltg_dcell.wiring_fF``) and 358 fF in the ring's own wiring and shields. The capacitors that touch the 30 output nodes sum to 692 fF (each counted at each output it touches), 23.1 fF a node against about 20.7 fF of device capacitance from the hand equation. The stage's own wiring is the larger part of the slowdown.
+The extracted ring draws 83 to 85% of the schematic ring's current, so it moves 2.2 to 2.3 times the schematic ring's charge in each period (I/f). A ring draws about 2N C VDDA f, so the wiring raises the switched capacitance by about that factor. The extracted wiring of ``ltg_ring`` is 1,159 fF (figure ``ltg_ring.wiring_fF`` of the run of Section 3). Of it, 801 fF lies inside the 15 stages (53.4 fF each, figure ``ltg_dcell.wiring_fF``) and 358 fF in the ring's own wiring and shields. The capacitors that touch the 30 output nodes of that run's netlist sum to 692 fF (each counted at each output it touches), 23.1 fF a node against about 20.7 fF of device capacitance from the hand equation. The wiring figures and the device capacitance are the same as at commit b4f8dfc. The stage's own wiring is the larger part of the slowdown.
 
-The hand equation of ``hand/ring.tcl`` (f = I / (2 N C V) with the node capacitance from the cell's connections, a swing of one thick-oxide threshold, and the extracted wiring of the output nodes shared among them) gives 2.03 MHz at 2 uA against 1.88 MHz for the extracted ring at tt and 27 C, and 1.65 to 2.29 MHz over the corners at -40 and 125 C. The test ``hand ring frequency with wiring against the extracted ring`` reads the extracted figure and the netlist of the sign-off run that ``make test`` has just made, and fails when the two differ by more than a factor of 1.5. Before the repair the hand equation shared the wiring of the whole ring, inner nodes and buses included, among the outputs, and gave 1.63 MHz against 1.97 MHz (design review DR-29).
+The hand equation of ``hand/ring.tcl`` (f = I / (2 N C V) with the node capacitance from the cell's connections, a swing of one thick-oxide threshold, and the extracted wiring of the output nodes shared among them) gives 2.03 MHz at 2 uA, 1.21 times the 1.684 MHz of the extracted ring at tt and 27 C. Over the corners at -40 and 125 C the extracted ring runs at 1.460 to 2.059 MHz at 2 uA (Section 3). The test ``hand ring frequency with wiring against the extracted ring`` reads the extracted figure and the netlist of the sign-off run that ``make test`` has just made, and fails when the two differ by more than a factor of 1.5. Before the repair the hand equation shared the wiring of the whole ring, inner nodes and buses included, among the outputs, and gave 1.63 MHz against 1.97 MHz (design review DR-29).
 
-The plan's sensing ring runs at 5 to 10 MHz at 27 C (plan Section 4.1). At the nominal 2.5 uA the extracted ring runs at about 2.3 MHz (between 1.88 MHz at 2 uA and 3.49 MHz at 4 uA), so the plan's frequency is missed by a factor of about two. Design review DR-24 gives the consequences and the choices.
+The plan keeps the lower frequency of the extracted ring (design review DR-24, decided). Plan Section 4.1 now targets 2 to 4 MHz for the extracted sensing ring at 27 C, about 2.3 MHz at the nominal 2.5 uA at tt. At tt and 27 C the extracted ring runs at 1.684 MHz at 2 uA and 3.182 MHz at 4 uA (Section 3). The bench does not run 2.5 uA. An estimate with the exponent between 2 and 4 uA (f as I^0.92) gives about 2.07 MHz at 2.5 uA, about 10% under the plan's 2.3 MHz and inside its 2 to 4 MHz. The same estimate gives 1.94 to 2.23 MHz over the corners at 27 C, so by this estimate the ss and fs corners fall just under 2 MHz.
 
 7. Supply Current
 =================
@@ -159,17 +159,17 @@ The ring draws the following VDDA current for each uA of starving current (Secti
 =========== ======================= ======================================
 Current     tt, 27 C (uA per uA)    Least and greatest over corners and T
 =========== ======================= ======================================
-1 uA        5.32                    4.51 (ss, -40 C) to 6.95 (sf, 125 C)
-2 uA        4.94                    4.19 (ss, -40 C) to 6.20 (sf, 125 C)
-4 uA        4.43                    3.79 (ss, -40 C) to 5.41 (ff, 125 C)
+1 uA        4.62                    3.87 (ss, -40 C) to 6.09 (sf, 125 C)
+2 uA        4.35                    3.71 (ss, -40 C) to 5.53 (sf, 125 C)
+4 uA        4.05                    3.51 (ss, -40 C) to 4.98 (ff, 125 C)
 =========== ======================= ======================================
 
-Both outputs of every stage swing, so the differential ring draws nearly twice the single-ended figure. At ff, 125 C and 4 uA the ring draws 21.7 uA at 3.3 V. A ring's current goes as C VDDA f, so about 9% more is expected at 3.6 V, and the plan's 25 uA for the sensing ring at ff, 125 C and 3.6 V (plan Section 4.3) would hold up to about 4 uA of starving current. The bench does not run the oscillating ring at 3.6 V (only its power-down operating point), and the supply bench of the finished macro takes that point.
+Both outputs of every stage swing, so the differential ring draws more than the single-ended figure, 1.4 to 1.6 times it at tt and 27 C. At ff, 125 C and 4 uA the ring draws 19.9 uA at 3.3 V, the most of any point. A ring's current goes as C VDDA f, so about 9% more is expected at 3.6 V. That gives about 21.7 uA at 4 uA of starving current, under the plan's 25 uA for the sensing ring at ff, 125 C and 3.6 V (plan Section 4.3). The bench does not run the oscillating ring at 3.6 V (only its power-down operating point), and the supply bench of the finished macro takes that point.
 
 8. Layout and Area
 ==================
 
-Both sizes are three ``unithd`` rows high, and the ring adds no area to its stages, because its wiring runs over them. The plan's line is 150 um2 a stage (plan Section 4.5), and the ring is 53% over it, as its stage is. The power-down devices and their loads widened the stage by 2.30 um (5 sites), from 25.76 to 28.06 um, and the ring by 8.9%. The figures below come from the sign-off run of Section 3.
+Both sizes are three ``unithd`` rows high, and the ring adds no area to its stages, because its wiring runs over them. The plan's line is 150 um2 a stage (plan Section 4.5), and the ring is 53% over it, as its stage is. The power-down devices and their loads widened the stage by 2.30 um (5 sites), from 25.76 to 28.06 um, and the ring by 8.9%. The figures below come from the sign-off run of Section 3 (commit 29c05bf) and are the same as at commit b4f8dfc.
 
 =========== ======= ===================== ============= ============ ==============
 Cell        Stages  Size (um)             Area (um2)    Plan (um2)   Wiring (fF)
@@ -178,7 +178,7 @@ ltg_ring    15      420.90 x 8.16         3,434.5       2,250        1,159.1
 ltg_ring7   7       196.42 x 8.16         1,602.8       1,050        529.0
 =========== ======= ===================== ============= ============ ==============
 
-``make check-layout`` passes on both sizes. ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
+``make check-layout`` passes on both sizes (the clean run of the fault check in the same sign-off run). ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
 
 9. Placement
 ============
@@ -201,12 +201,14 @@ The gaps are those of ``ltg_dcell``, because the ring's n-well and rails at its 
 10. Faults
 ==========
 
-The delay-cell short (``tests/faults/dcell_output_short.patch``, OUTP and OUTN bridged in met1 in every stage) fails lvs, as before. It must also fail the ring bench through a frequency of 0, and the configuration plants it for that (``dcell_short_ring``, aimed at the one-run row ``ring_oscillates_nominal``). The sign-off command extracts no netlist from the patched ring, because the short joins the ports Pk and Nk, so the bench never runs and the fault counts as no catch. The item stays open in ``signoff/pending`` with a reason that starts with 'tool:'. The own test ``ring bench prints 0 for the extracted ring with every stage output shorted`` stands in. It joins Pk and Nk of the sign-off netlist of ``ltg_ring`` in a wrapper, runs the bench's deck at 4 uA, and must read a frequency of 0 and 0 wavefronts, while the same run without the join must oscillate.
+The delay-cell short (``tests/faults/dcell_output_short.patch``, OUTP and OUTN bridged in met1 in every stage) fails lvs, as before, and lvs of ``ltg_dcell`` catches it in the sign-off run of commit 29c05bf. It must also fail the ring bench through a frequency of 0, and the configuration plants it for that (``dcell_short_ring``, aimed at the one-run row ``ring_oscillates_nominal``). The sign-off command extracts no netlist from the patched ring, because the short joins the ports Pk and Nk, so the bench never runs and the fault counts as no catch. The item stays open in ``signoff/pending`` with a reason that starts with 'tool:'. The own test ``ring bench prints 0 for the extracted ring with every stage output shorted`` stands in. It joins Pk and Nk of the sign-off netlist of ``ltg_ring`` in a wrapper, runs the bench's deck at 4 uA, and must read a frequency of 0 and 0 wavefronts, while the same run without the join must oscillate.
 
-Two faults guard the power-down state, and both are caught (``signoff run signoff/lovtherm.toml``, commit b4f8dfc):
+In that run (``signoff run signoff/lovtherm.toml``, commit 29c05bf) the fault check catches four of its five faults: ``dcell_output_short``, ``dcell_ring_deleted``, ``dcell_no_powerdown`` and ``dcell_latch_on_rails``. ``dcell_short_ring`` stays open with its 'tool:' reason.
 
-* ``dcell_no_powerdown`` removes the power-down devices from the cell's schematic and its generator's rows. Every node then floats in power-down, and after release the ring keeps its three wavefronts: ``ring_release_2ua`` reads 2.43 to 4.47 times the hand fundamental at the ten points, with three wavefronts at each.
-* ``dcell_latch_on_rails`` puts the latch back on the virtual rails. The stage after the wrap-around then conducts in power-down, and ``ring_powerdown_current`` reads 17.4 to 24.6 uA at 125 C and 3.3 V, and ``ring_powerdown_current_high`` 21.5 to 30.2 uA at 3.6 V (design review DR-28).
+Two faults guard the power-down state, and both are caught in that run. Each fault run runs only the one row that it targets and keeps no per-point figures, so each range below is the one that the row reports.
+
+* ``dcell_no_powerdown`` removes the power-down devices from the cell's schematic and its generator's rows. Every node then floats in power-down, and after release the ring runs a harmonic. ``ring_release_2ua`` reads 2.27 to 3.42 times the hand fundamental at the ten points, against 0.72 to 1.01 for the ring of Section 4. The fault run of commit 29c05bf keeps no wavefront count. In the sign-off run of commit b4f8dfc, with the one-finger PMOS diode, the row read 2.43 to 4.47 with three wavefronts at each point.
+* ``dcell_latch_on_rails`` puts the latch back on the virtual rails (design review DR-28). The stage after the wrap-around then conducts in power-down, and ``ring_powerdown_current`` reads 17.4 to 24.6 uA at 125 C and 3.3 V, as at commit b4f8dfc. The fault run does not run ``ring_powerdown_current_high``, which read 21.5 to 30.2 uA at 3.6 V in the sign-off run of commit b4f8dfc.
 
 11. Run Time
 ============

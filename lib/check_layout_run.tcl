@@ -1,6 +1,8 @@
 # ==============================================================================
-# check_layout_run.tcl : runs the layout check in Magic per cell
+# check_layout_run.tcl : runs the layout and finger checks per cell
 # ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] fingers.tcl]
 
 namespace eval checkrun {
     variable here    [file dirname [file normalize [info script]]]
@@ -161,6 +163,24 @@ proc checkrun::check {magpath {base ""}} {
     return [list [expr {[llength $reasons] ? "fail" : "pass"}] $reasons]
 }
 
+# Magic check, then finger check of one cell. finger_step is a command
+# prefix that takes the cell name and returns problem lines; by default the
+# extracted netlist against the schematic. Returns {verdict reasons}.
+proc checkrun::check_all {magpath {finger_step ""} {base ""}} {
+    variable root
+    if {$finger_step eq ""} {
+        set finger_step [list fingers::check $root]
+    }
+    set cell [file rootname [file tail $magpath]]
+    lassign [check $magpath $base] verdict reasons
+    if {[catch {{*}$finger_step $cell} problems]} {
+        set problems [list "finger: [lindex [split $problems \n] 0]"]
+    }
+    lappend reasons {*}$problems
+    set failed [expr {$verdict ne "pass" || [llength $reasons]}]
+    return [list [expr {$failed ? "fail" : "pass"}] $reasons]
+}
+
 proc checkrun::main {argv} {
     if {![llength $argv]} {
         puts stderr "usage: tclsh lib/check_layout_run.tcl CELL.mag ..."
@@ -169,7 +189,7 @@ proc checkrun::main {argv} {
     set failed 0
     foreach magpath $argv {
         set cell [file rootname [file tail $magpath]]
-        lassign [check $magpath] verdict reasons
+        lassign [check_all $magpath] verdict reasons
         foreach reason $reasons {
             puts "$cell: $reason"
         }
