@@ -9,7 +9,7 @@ ltg_dcell Differential Delay Cell
 
 A stage is non-inverting from (INP, INN) to (OUTP, OUTN), so a ring of any length closes with its wrap-around crossed (last OUTP to first INN, last OUTN to first INP).
 
-The devices are sized as follows (``cells/ltg_dcell/ltg_dcell.spice``). Each device is stated as it is drawn, as m parallel fingers of width W and length L in um, because the kit's models give a finger a current that depends on its width beyond W itself. One 2 um PMOS finger at L = 2 um carries 1.09 uA where two 1 um fingers carry 1.47 uA at the same bias (tt, 1.2 V of gate drive, 1.5 V on the drain), and LVS, which merges parallel devices, cannot tell the two apart (Section 7).
+The devices are sized as follows (``cells/ltg_dcell/ltg_dcell.spice``). Each device is stated as it is drawn, as m parallel fingers of width W and length L in um, because the kit's models give a finger a current that depends on its width beyond W itself. One 2 um PMOS finger at L = 2 um carries 1.09 uA where two 1 um fingers carry 1.47 uA at the same bias (tt, 1.2 V of gate drive, 1.5 V on the drain), and LVS, which merges parallel devices, cannot tell the two apart (Section 8, and plan Section 4.4 for these figures).
 
 ====== ==================== ====== ====== ====== ===========================
 Device Role                 W      L      m      Gate, drain and source
@@ -154,8 +154,11 @@ Each arrangement is built in two phases, one with the first row in orientation N
 * ``tests/faults/dcell_ring_deleted.patch`` leaves the NMOS outside a closed p+ ring, and ``make check-layout`` fails with "not inside a closed p+ ring".
 * ``tests/faults/dcell_no_powerdown.patch`` removes XMPC and XMNC, and the ring bench's release row fails: the ring released after a three-wavefront start keeps its three wavefronts.
 * ``tests/faults/dcell_latch_on_rails.patch`` puts the latch on the virtual rails, and the ring bench's power-down current row fails (Section 2).
+* ``tests/faults/dcell_finger_split.patch`` states the devices by their total width and splits them in the generator, and ``make check-layout`` fails on the fingers while LVS passes.
 
 ``make check-layout`` passes on the cell. Its own tests build faulty copies of the cell (a ring deleted or cut, a pin moved 5 nm, a dummy erased, the n-well pushed 10 nm into the keep-out) and a missing and a garbled layout file, and each gives its expected verdict.
+
+LVS cannot see a wrong finger, because the kit's netgen setup merges parallel devices by adding their widths and drops ``nf`` and ``mult``. ``make check-layout`` therefore also extracts each cell with ``signoff extract`` and compares every device's finger W, L and count in that netlist with the schematic (``lib/fingers.tcl``). Devices are matched by model, gate, bulk and the pair of drain and source nets, the ring's schematic is flattened through its ``ltg_dcell`` instances, and the shorted dummies at the ends of the matched groups are left out on both sides. A netlist that is missing, stale or does not parse fails the cell. The check passes on ``ltg_dcell``, ``ltg_ring`` and ``ltg_ring7``. Its tests (``tests/test_fingers.tcl``) include the schematic of commit 1de16f5, which stated XMPS as one device of W = 2 um against the two drawn 1 um fingers and must fail, a finger count off by one either way, a finger W or L off by 5 nm either way, and garbled and missing netlists. The planted fault ``dcell_finger_split`` brings back that schematic and the generator that split each device into fingers of at most 1 um. The layout is then drawn exactly as before and passes LVS, and ``make check-layout`` must report ``ltg_dcell: finger: XMPS``.
 
 9. Run Time
 ===========

@@ -289,7 +289,7 @@ Building ``ltg_ring`` and running its bench on the extracted netlist gave the fi
    * - DR-25
      - The first layout ran the feedback on met3, with the upper chain's two polarities on neighbouring tracks and the runs of both chains side by side. Each connection coupled to a connection of the other chain whose phase changes along the ring, and the stages' rising edges stood up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA.
      - moderate
-     - The connections run on met4 at their own heights between VSS shield lines strapped to the rail in every stage, with equal met3 and met4 lengths. The worst departure over every corner, temperature and current is 0.18 step.
+     - The connections run on met4 at their own heights between VSS shield lines strapped to the rail in every stage, with equal met3 and met4 lengths. The worst departure over every corner, temperature and current was 0.18 step then, and is 0.148 step with the power-down devices and bias diodes of the stage's fingers (sign-off run of commit 29c05bf).
      - The own rows ``ring_phase_spacing_1ua`` to ``_4ua`` (at most 0.25 step at every point), on the ring bench's phase figure.
    * - DR-26
      - The delay-cell short joins OUTP and OUTN of every stage, which are the ring's ports Pk and Nk. ``signoff`` then extracts no netlist ("ltg_ring can't be extracted: the ports P1 and N1 are shorted"), the ring bench never runs, and the planted fault counts as no catch.

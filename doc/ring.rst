@@ -42,7 +42,7 @@ VSS           ground    met1 rail along the bottom edge, and the shields
 
 The ring bench (``benches/ring.tcl``) is a command bench of ``signoff``. It runs the extracted ``ltg_ring`` at every corner and at -40, 27 and 125 C, once each, with the starving current set by an ideal source into a diode pair built from the stage's starving fingers. Each diode has as many fingers of the same W and L as the device it feeds, so the PMOS diode is two fingers of W = 1 um and L = 2 um, and the NMOS diode is one such finger. At each of 1, 2 and 4 uA it starts a transient with every node of the ring and of the bias at 0 V, the supplies on and the ring in power-down, and releases power-down after 50 ns. It measures the frequency over the period after the second rise of stage 1 after the release, the mean VDDA current of the ring over that period (the bias diodes run from their own supply), the number of wavefronts running round the ring, and the largest departure of a stage's rising edge from its place among the 2N even phases. A ring that does not oscillate prints a frequency of 0 and 0 wavefronts. The same run gives the VDDA current in power-down from two operating points, and a second transient releases the ring from power-down after a three-wavefront start (Section 4).
 
-Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least half the first tt frequency) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5, and the rows of Section 4 hold the power-down state, current and release. Every row is met. The frequency and ring current are given below (run ``signoff run signoff/lovtherm.toml``, commit 29c05bf).
+Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least 0.5, 1 and 2 MHz, about 60% of the tt figures at 27 C) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5, and the rows of Section 4 hold the power-down state, current and release. Every row is met. The frequency and ring current are given below (run ``signoff run signoff/lovtherm.toml``, commit 29c05bf).
 
 ====== ====== ========== ======== ========== ======== ========== ========
 Corner Temp   f at 1 uA  I ring   f at 2 uA  I ring   f at 4 uA  I ring
@@ -235,3 +235,43 @@ fault ``dcell_latch_on_rails``                 2.3 core-min    the five runs of
 ============================================== =============== ==========================================
 
 The ring line of plan Section 7.5 (15 runs, 3 currents x 1 us, 5 core-minutes) becomes 15 runs of about 8.9 simulated us each (3.8, 1.9 and 1.0 us at 1, 2 and 4 uA, each after 50 ns of power-down, and 2.1 us of release run) at reltol 1e-4 with KLU, 6.9 core-minutes, and the two power-down faults add 7.4 core-minutes that the plan's table did not hold. The bench's line is now over its target by 1.9 core-minutes in a table that already totals 111 to 141 core-minutes against the 100 core-minute target. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.
+
+12. Bias Diode Fingers
+======================
+
+A bias diode copies the finger of the device it feeds (design review DR-32), because the kit's models give a finger a current that depends on its width beyond W itself. The effect of a wrong finger was run once on the extracted ring. ``benches/diode_finger.tcl`` runs the netlist of the sign-off run of Section 3 with the ring bench's bias, with its PMOS diode drawn as the stage's own fingers (two of 1 um by 2 um) and as one finger of their whole width (2 um by 2 um), at reltol 1e-5 with KLU. Each run also gives, from its operating point, the current of a copy of the stage's starving PMOS fingers held at the diode's own voltage, over the bias current. The results at tt, 27 C and 2 uA are given below (run ``tclsh benches/diode_finger.tcl``, commit a66403a, on the sign-off netlist of commit 29c05bf, whose layout is unchanged at a66403a).
+
+============== =============== ================= =============
+PMOS diode     Frequency (MHz) Copy current over  VBP (V)
+                               bias current
+============== =============== ================= =============
+two 1 um       1.6853          1.026             2.045
+one 2 um       1.8756          1.294             2.003
+============== =============== ================= =============
+
+The one-finger diode runs the ring 11.3% faster, as the plan's finding gives. Its lower VBP lets the stage's two 1 um fingers carry 29% more than the bias current. With the stage's own fingers the copy carries 2.6% more, because the NMOS mirror that feeds the PMOS diode stands at a higher drain voltage than its own diode.
+
+The bench compares the change with a hand figure. Each half period charges a node through the starving PMOS, at the copy's share r of the bias current, and discharges one through the starving NMOS at the bias current, so the period goes as 1/r + 1. At this point the hand figure is 1.1139 against 1.1129 simulated. The bench fails when the two excesses over 1 differ in sign or by more than a factor of 1.5, which catches a doubled effect or a swapped sense.
+
+The change is not the same at every current and temperature, which is why a wrong diode finger leaves an error after the two-point trim. The same bench at other points gives the ratios below (run ``tclsh benches/diode_finger.tcl -corner C -temp T -ua I``, commit a66403a).
+
+====== ====== ======= ============ ============ ===========
+Corner Temp   Current Copy current Frequency    Hand
+       (C)    (uA)    ratio, one   ratio, one   figure
+                      2 um finger  over two
+====== ====== ======= ============ ============ ===========
+tt     -40    1       1.465        1.0354       1.1723
+tt     -40    2       1.331        1.1056       1.1292
+tt     -40    4       1.221        1.1023       1.0904
+tt     27     1       1.395        1.0754       1.1471
+tt     27     2       1.294        1.1129       1.1139
+tt     27     4       1.201        1.0952       1.0813
+tt     125    1       1.316        1.0993       1.1161
+tt     125    2       1.244        1.1021       1.0922
+tt     125    4       1.170        1.0764       1.0669
+sf     -40    1       1.476        0.9816       1.1752
+sf     125    4       1.179        1.0845       1.0698
+fs     -40    1       1.453        1.1236       1.1692
+====== ====== ======= ============ ============ ===========
+
+At 2 and 4 uA the hand figure stays within 0.025 of the simulated ratio. At 1 uA and -40 C it does not hold: the PMOS copy carries 47% more current, but the ring runs only 3.5% faster at tt and 1.8% slower at sf, and the bench reports the disagreement at those points and at tt, 27 C and 1 uA. The cause was not isolated by a run. One candidate is the stage's weak latch, whose sources sit on the starving side of the enable switches, so that a stronger PMOS starving device also strengthens the latch that each transition must overcome. The sensing current spans about 1.65 to 4.5 uA over temperature (0.66 to 1.8 times 2.5 uA), so 1 uA lies below the range that the rings run at. The hand figure is therefore used only at the recorded point, and the points at 1 uA were not studied further.

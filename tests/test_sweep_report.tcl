@@ -96,3 +96,23 @@ testlib::test "sweep report: a missing corner file fails" {
     testlib::expect "status" $status 1
     testlib::expect "message" [regexp {ff: no result file} $output] 1
 }
+
+# The sweep of the schematic as drawn (m fingers of w by l) at tt and sf.
+testlib::test "sweep report: schematic as drawn fails the gate at sf" {
+    set dir [file join $::root build tests sweep drawn]
+    file delete -force $dir
+    file mkdir $dir
+    foreach file [glob -directory [file join $::root tests cases sweep_drawn] *.txt] {
+        file copy $file $dir
+    }
+    lassign [sweeptest::report $dir -corners {tt sf}] status output
+    testlib::expect "status" $status 1
+    foreach {label want} {ideal 0.489 silicon 0.810} {
+        if {![regexp "gate, $label sensing: tt tilt \\S+ per K, worst residual (\\S+) C at (\\S+), FAIL" \
+                  $output -> worst corner]} {
+            error "no failing $label gate line in:\n$output"
+        }
+        testlib::expect "$label corner" $corner sf
+        testlib::expect "$label residual" $worst $want
+    }
+}
