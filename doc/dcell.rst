@@ -70,41 +70,45 @@ VSS     ground    met1 rail, y 0-0.34 um        ground
 4. Operating Point
 ==================
 
-The nominal starving current I0 is 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents and the bias branch not counted, each point started from the power-down state (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit fc7afb8).
+The nominal starving current I0 is 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents into diodes of the stage's fingers and the bias branch not counted, each point started from the power-down state. The tt and sf rows come from the schematic as drawn (run ``tclsh benches/dcell_sweep.tcl -corners "tt sf" -jobs 2``, commit 29c05bf). The other corners were not swept again, and their rows come from the schematic that stated devices by their total width (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit fc7afb8).
 
-====== =========== ============
-Corner Frequency   Ring current
-====== =========== ============
-tt     5.432 MHz   12.41 uA
-ss     5.298 MHz   11.75 uA
-ff     5.594 MHz   13.18 uA
-sf     5.617 MHz   13.01 uA
-fs     5.284 MHz   12.04 uA
-====== =========== ============
+====== ========= =========== ============
+Corner Run       Frequency   Ring current
+====== ========= =========== ============
+tt     29c05bf   5.564 MHz   12.70 uA
+sf     29c05bf   5.781 MHz   13.32 uA
+tt     fc7afb8   5.432 MHz   12.41 uA
+ss     fc7afb8   5.298 MHz   11.75 uA
+ff     fc7afb8   5.594 MHz   13.18 uA
+sf     fc7afb8   5.617 MHz   13.01 uA
+fs     fc7afb8   5.284 MHz   12.04 uA
+====== ========= =========== ============
 
-The power-down devices, their loads and the latch's move to the starving side lowered the frequency by about 3% against the cell without them (5.599 MHz at tt, commit 1a7b11e). The ring draws about 5.0 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep is 24.9 uA, at ff, 125 C and 1.8 I0.
+The schematic as drawn runs 2.4% faster at tt and 2.9% faster at sf than the total-width schematic, because its main inverters and enable PMOS are now modelled as the 1 um fingers that the layout draws. The share of each device in that change was not separated. The power-down devices, their loads and the latch's move to the starving side lowered the frequency by about 3% against the cell without them (5.599 MHz at tt, commit 1a7b11e). The ring draws about 5.1 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep of commit fc7afb8 is 24.9 uA, at ff, 125 C and 1.8 I0.
 
-The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the cell's connections and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.29 MHz and 9.07 uA at 2 uA, tt and 27 C, against 4.42 MHz and 10.13 uA from ngspice. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
+The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the cell's connections and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.29 MHz and 9.33 uA at 2 uA, tt and 27 C, against 4.55 MHz and 10.40 uA from ngspice (the test's printout in ``tclsh tests/run.tcl``, commit a66403a). It counts each device by its whole width, m W. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
 
 5. Linearity and Residual After Trim
 ====================================
 
-A 15-stage ring of the cell was swept from 0.6 to 1.8 times I0, the span of a PTAT current set by the kit's ``res_xhigh_po`` resistor, and over -40, 0, 27, 50, 100 and 125 C at all five corners (``doc/dcell_sweep.rst`` gives the method, every table and the sizing attempts). The least and greatest exponent of f against I over temperature and the residual after a two-point trim at 0 and 100 C, with ideal currents, are summarised below (run as in Section 4). The ideal sensing current is proportional to absolute temperature. The silicon one is that current over the resistor's R(T) / R(27 C) with the model card's coefficients, and its reference is divided by the same ratio.
+A 15-stage ring of the cell was swept from 0.6 to 1.8 times I0, the span of a PTAT current set by the kit's ``res_xhigh_po`` resistor, and over -40, 0, 27, 50, 100 and 125 C (``doc/dcell_sweep.rst`` gives the method, every table and the sizing attempts). The least and greatest exponent of f against I over temperature and the residual after a two-point trim at 0 and 100 C, with ideal currents, are summarised below, with the runs of Section 4. The ideal sensing current is proportional to absolute temperature. The silicon one is that current over the resistor's R(T) / R(27 C) with the model card's coefficients, and its reference is divided by the same ratio. Each run's tilts are fitted at its own tt row.
 
-====== =============== ========== ============ ============ ============
-Corner Exponent,       Constant   tt tilt,     Own tilt,    tt tilt,
-       least, greatest reference  ideal        ideal        silicon
-====== =============== ========== ============ ============ ============
-tt     0.888, 0.945    3.27 C     0.100 C      0.100 C      0.216 C
-ss     0.890, 0.945    3.13 C     0.231 C      0.137 C      0.370 C
-ff     0.885, 0.944    3.33 C     0.198 C      0.140 C      0.285 C
-sf     0.893, 0.957    3.44 C     0.428 C      0.260 C      0.772 C
-fs     0.884, 0.937    3.08 C     0.250 C      0.120 C      0.527 C
-====== =============== ========== ============ ============ ============
+====== ========= =============== ========== ============ ============ ============
+Corner Run       Exponent,       Constant   tt tilt,     Own tilt,    tt tilt,
+                 least, greatest reference  ideal        ideal        silicon
+====== ========= =============== ========== ============ ============ ============
+tt     29c05bf   0.870, 0.923    3.32 C     0.089 C      0.089 C      0.206 C
+sf     29c05bf   0.870, 0.932    3.73 C     0.489 C      0.214 C      0.810 C
+tt     fc7afb8   0.888, 0.945    3.27 C     0.100 C      0.100 C      0.216 C
+ss     fc7afb8   0.890, 0.945    3.13 C     0.231 C      0.137 C      0.370 C
+ff     fc7afb8   0.885, 0.944    3.33 C     0.198 C      0.140 C      0.285 C
+sf     fc7afb8   0.893, 0.957    3.44 C     0.428 C      0.260 C      0.772 C
+fs     fc7afb8   0.884, 0.937    3.08 C     0.250 C      0.120 C      0.527 C
+====== ========= =============== ========== ============ ============ ============
 
-The aim of 0.3 C with one tilt fitted at tt is met at tt, ss, ff and fs and missed at sf (0.428 C) with the ideal sensing current. With the silicon sensing current it is missed at ss, sf and fs (0.772 C at sf), and the best common tilt leaves 0.678 C at sf. The sweep's gate fails, and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs with the ideal current over the narrower span.
+The aim of 0.3 C with one tilt fitted at tt is met at tt and missed at sf with the schematic as drawn, 0.489 C with the ideal sensing current and 0.810 C with the silicon one. The total-width schematic met it at tt, ss, ff and fs with the ideal current and missed it at sf (0.428 C). The sweep's gate fails, and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs with the ideal current over the narrower span.
 
-At tt, 27 C and I0 the frequency moves by -3.7e-6 when the largest step is halved, because the tolerances set the step, and by -1.3e-5 when reltol is cut from 1e-5 to 1e-6 (same run). The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
+At tt, 27 C and I0 the frequency does not move in its seventh digit when the largest step is halved, because the tolerances set the step, and moves by -1.4e-5 when reltol is cut from 1e-5 to 1e-6 (run of commit 29c05bf). The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
 
 6. Layout
 =========

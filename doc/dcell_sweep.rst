@@ -19,34 +19,39 @@ state (``doc/dcell.rst`` Section 2). Only W and L were sized; the latch
 sources and the power-down devices came after the sizing of Section 7, and
 Sections 1 to 6 are the sweep of the cell with them.
 
-The cell is sized as follows (``cells/ltg_dcell/ltg_dcell.spice``, W and L in
-um).
+The cell is sized as follows (``cells/ltg_dcell/ltg_dcell.spice``). Each
+device is stated as it is drawn, m parallel fingers of width W and length L in
+um, since commit 29c05bf. Before it the schematic stated XMPS, XMPE and the
+four main inverter devices as one device of their total width, which the
+kit's models treat as a different device from the drawn fingers (design
+review DR-32).
 
-====== ============== ====== ====== ==============================
-Device Role           W      L      Note
-====== ============== ====== ====== ==============================
-XMPS   PMOS starving  2      2      mirrors the bias diode
-XMNS   NMOS starving  1      2      mirrors the bias diode
-XMPE   PMOS enable    2      0.5    gate ENB
-XMNE   NMOS enable    1      0.5    gate EN
-XMP1   main inverter  3      0.5    INP to OUTN
-XMN1   main inverter  3      0.5    INP to OUTN
-XMP2   main inverter  3      0.5    INN to OUTP
-XMN2   main inverter  3      0.5    INN to OUTP
-XMP3   latch          0.42   2      OUTP to OUTN
-XMN3   latch          0.42   2      OUTP to OUTN
-XMP4   latch          0.42   2      OUTN to OUTP
-XMN4   latch          0.42   2      OUTN to OUTP
-XMPC   power-down     0.42   0.8    gate EN, holds OUTP at VDDA
-XMNC   power-down     0.42   0.8    gate ENB, holds OUTN at VSS
-XMPD   off load       0.42   0.8    gate VDDA, on OUTN
-XMND   off load       0.42   0.8    gate VSS, on OUTP
-====== ============== ====== ====== ==============================
+====== ============== ====== ====== ====== ==============================
+Device Role           W      L      m      Note
+====== ============== ====== ====== ====== ==============================
+XMPS   PMOS starving  1      2      2      mirrors the bias diode
+XMNS   NMOS starving  1      2      1      mirrors the bias diode
+XMPE   PMOS enable    1      0.5    2      gate ENB
+XMNE   NMOS enable    1      0.5    1      gate EN
+XMP1   main inverter  1      0.5    3      INP to OUTN
+XMN1   main inverter  1      0.5    3      INP to OUTN
+XMP2   main inverter  1      0.5    3      INN to OUTP
+XMN2   main inverter  1      0.5    3      INN to OUTP
+XMP3   latch          0.42   2      1      OUTP to OUTN
+XMN3   latch          0.42   2      1      OUTP to OUTN
+XMP4   latch          0.42   2      1      OUTN to OUTP
+XMN4   latch          0.42   2      1      OUTN to OUTP
+XMPC   power-down     0.42   0.8    1      gate EN, holds OUTP at VDDA
+XMNC   power-down     0.42   0.8    1      gate ENB, holds OUTN at VSS
+XMPD   off load       0.42   0.8    1      gate VDDA, on OUTN
+XMND   off load       0.42   0.8    1      gate VSS, on OUTP
+====== ============== ====== ====== ====== ==============================
 
 The total gate area is 18.2 um2 per cell. The nominal starving current I0 is
-2.5 uA. At tt and 27 C the 15-stage ring then runs at 5.43 MHz and draws
-12.4 uA from VDDA (ring only, bias branch excluded), against 5.60 MHz and
-12.6 uA before the power-down devices.
+2.5 uA. At tt and 27 C the 15-stage ring then runs at 5.564 MHz and draws
+12.70 uA from VDDA (ring only, bias branch excluded), against 5.432 MHz and
+12.41 uA when the schematic stated the devices by their total width (commit
+fc7afb8), and 5.60 MHz and 12.6 uA before the power-down devices.
 
 Each stage is non-inverting from (INP, INN) to (OUTP, OUTN), so a ring is
 closed with the wrap-around crossed (last OUTP to first INN, last OUTN to
@@ -81,10 +86,12 @@ swing V                  0.75 V         thick-oxide threshold
 ======================== ============== =====================================
 
 For the chosen sizes C is 20.7 fF, and the equation gives 4.29 MHz at 2 uA
-for 15 stages. ngspice gives 4.42 MHz at tt and 27 C, a ratio of 0.97. The
-ring current 2 N C VDDA f gives 9.07 uA against 10.13 uA from ngspice (the
-test's printout in ``tclsh tests/run.tcl test_hand_ring.tcl``, commit
-b4f8dfc). The
+for 15 stages. ngspice gives 4.55 MHz at tt and 27 C, a ratio of 0.94. The
+ring current 2 N C VDDA f gives 9.33 uA against 10.40 uA from ngspice (the
+test's printout in ``tclsh tests/run.tcl``, commit a66403a). The hand
+equation counts each device by its whole width, m W, and the schematic's
+finger model makes the ngspice ring about 3% faster than the total-width
+schematic did (4.42 MHz at commit b4f8dfc). The
 test ``hand ring frequency and current against ngspice`` in
 ``tests/test_hand_ring.tcl`` fails when either pair differs by more than a
 factor of 1.5.
@@ -94,9 +101,10 @@ factor of 1.5.
 
 ``benches/dcell_sweep.tcl`` (``make sweep``) builds its decks with
 ``ring::deck`` from ``benches/ring_deck.tcl``. Each deck holds a 15-stage ring
-of the cell, an ideal current into a diode-connected NMOS of the XMNS size
-(VBN), and a copy of that NMOS into a diode-connected PMOS of the XMPS size
-(VBP). The bias runs from its own 3.3 V source, so the reported current is the
+of the cell, an ideal current into a diode-connected NMOS built from the
+fingers of XMNS (VBN), and a copy of that NMOS into a diode-connected PMOS
+built from the fingers of XMPS (VBP), each diode as many fingers of the same
+W and L as the device it feeds. The bias runs from its own 3.3 V source, so the reported current is the
 ring's own. Each point starts from the operating point in power-down (EN at
 0 V, ENB at VDDA), where every stage holds OUTP high and OUTN low, and the
 enables switch at 50 ns. The crossed wrap-around then leaves one wavefront at
@@ -130,89 +138,97 @@ a ring with f exactly proportional to I then leaves no residual, and the
 figure is the ring's own error over the wider current span. Its tilt is
 fitted at tt again.
 
-The sweep of the cell with its power-down devices took 3,414 s of wall time in five parallel workers, and 3,066 to 3,414 s for each corner (60 transients at reltol 1e-5), while a sign-off run and two placement searches shared the machine's eight cores. The figures of Sections 1 and 4 to 6 come from ``tclsh benches/dcell_sweep.tcl -jobs 5`` at commit fc7afb8 (``make sweep`` runs the same with two workers), and the worker files of that run are kept in ``tests/cases/sweep/``, where the tests of the report read them. The first sweep of the same sizes, without the power-down devices and over 0.75 to 1.35 I0, ran at commit 1a7b11e. The attempts of Section 7 came from the same script on copies of the cell before the power-down devices, as listed there.
+The schematic as drawn was swept at tt and sf, the corner with the largest residual, by ``tclsh benches/dcell_sweep.tcl -corners "tt sf" -jobs 2`` at commit 29c05bf. Each corner took 666 s (tt) and 805 s (sf) of one core for its 60 transients at reltol 1e-5, while a sign-off run and the ring bench's comparisons shared the machine's eight cores. The worker files of that run are kept in ``tests/cases/sweep_drawn/``, where a test of the report reads them. The figures of Sections 1 and 4 to 6 for tt and sf come from that run. ss, ff and fs were not swept again, and their figures come from the last sweep at every corner, ``tclsh benches/dcell_sweep.tcl -jobs 5`` at commit fc7afb8, on the schematic that stated devices by their total width (``make sweep`` runs the same with two workers). Its worker files are kept in ``tests/cases/sweep/``. The tables name the run of every row. The first sweep of the same sizes, without the power-down devices and over 0.75 to 1.35 I0, ran at commit 1a7b11e. The attempts of Section 7 came from the same script on copies of the cell before the power-down devices, as listed there.
 
 4. Step Check
 =============
 
-The transient runs with reltol = 1e-5, trtol = 1 and a largest step (tmax) of 4 ns. The local truncation error, not tmax, sets the step. Early probes with a step set by tmax alone converged only to first order, with the period moving 7% from 2 to 1 ns and 0.1% from 0.5 to 0.25 ns. The check at tt, 27 C and I0 gives the following changes of frequency (printed by the sweep of Section 3).
+The transient runs with reltol = 1e-5, trtol = 1 and a largest step (tmax) of 4 ns. The local truncation error, not tmax, sets the step. Early probes with a step set by tmax alone converged only to first order, with the period moving 7% from 2 to 1 ns and 0.1% from 0.5 to 0.25 ns. The check at tt, 27 C and I0 gives the following changes of frequency (printed by the sweep of the schematic as drawn, Section 3). The run times per simulated microsecond are four times lower than in the sweep of commit fc7afb8 (21.7 s per us), which ran with five workers beside other jobs.
 
 ============== ====================== ====== ============ ========== ============
 Case           Options                tmax   f            Change     Run time
 ============== ====================== ====== ============ ========== ============
-base           reltol=1e-5 trtol=1    4 ns   5.431690 MHz            21.7 s per us
-tmax halved    reltol=1e-5 trtol=1    2 ns   5.431670 MHz -3.7e-6    21.3 s per us
-reltol tenth   reltol=1e-6 trtol=1    4 ns   5.431620 MHz -1.3e-5    52.9 s per us
+base           reltol=1e-5 trtol=1    4 ns   5.564390 MHz            5.9 s per us
+tmax halved    reltol=1e-5 trtol=1    2 ns   5.564390 MHz 0          5.5 s per us
+reltol tenth   reltol=1e-6 trtol=1    4 ns   5.564310 MHz -1.4e-5    12.5 s per us
 ============== ====================== ====== ============ ========== ============
 
-Cutting the tolerance tenfold moves the frequency by 1.3e-5, within the 1e-4 criterion of plan Section 7.5. On the earlier sizes (attempt B) the same cut from reltol 1e-4 moved the frequency by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stopped the run with a timestep too small just after the start, in the first sweep's runs from a kick on stage 1, so it is not in the table.
+Cutting the tolerance tenfold moves the frequency by 1.4e-5, within the 1e-4 criterion of plan Section 7.5. On the earlier sizes (attempt B) the same cut from reltol 1e-4 moved the frequency by 2.7e-4, which is why the sweep runs at 1e-5. Halving trtol stopped the run with a timestep too small just after the start, in the first sweep's runs from a kick on stage 1, so it is not in the table.
 
 5. Exponent
 ===========
 
 The exponent of f against I is the slope of a log-log fit over the eight grid points, 0.6 to 1.8 I0, at each temperature. The exponents are listed below.
 
-====== ======== ======== ======== ======== ======== ========
-Corner -40 C    0 C      27 C     50 C     100 C    125 C
-====== ======== ======== ======== ======== ======== ========
-tt     0.945    0.930    0.921    0.913    0.896    0.888
-ss     0.945    0.931    0.922    0.915    0.899    0.890
-ff     0.944    0.929    0.919    0.911    0.894    0.885
-sf     0.957    0.941    0.931    0.922    0.903    0.893
-fs     0.937    0.924    0.915    0.908    0.892    0.884
-====== ======== ======== ======== ======== ======== ========
+====== ========= ======== ======== ======== ======== ======== ========
+Corner Run       -40 C    0 C      27 C     50 C     100 C    125 C
+====== ========= ======== ======== ======== ======== ======== ========
+tt     29c05bf   0.923    0.909    0.900    0.893    0.878    0.870
+sf     29c05bf   0.932    0.917    0.907    0.898    0.880    0.870
+tt     fc7afb8   0.945    0.930    0.921    0.913    0.896    0.888
+ss     fc7afb8   0.945    0.931    0.922    0.915    0.899    0.890
+ff     fc7afb8   0.944    0.929    0.919    0.911    0.894    0.885
+sf     fc7afb8   0.957    0.941    0.931    0.922    0.903    0.893
+fs     fc7afb8   0.937    0.924    0.915    0.908    0.892    0.884
+====== ========= ======== ======== ======== ======== ======== ========
 
-The exponent falls with temperature at every corner, by about 0.06 from -40 to 125 C, and the corners lie within 0.02 of each other at every temperature. Over the wider span it is about 0.01 lower than over 0.75 to 1.35 I0 in the first sweep (0.955 at tt and -40 C there), because the fit now reaches further into the currents where f bends away from a power law.
+The exponent falls with temperature at every corner, by about 0.05 to 0.06 from -40 to 125 C, and the corners lie within 0.02 of each other at every temperature in each run. The schematic as drawn lowers it by about 0.02 at tt and sf, so its ring is a little less linear than the total-width schematic had shown. Over the wider span it is about 0.01 lower than over 0.75 to 1.35 I0 in the first sweep (0.955 at tt and -40 C there), because the fit now reaches further into the currents where f bends away from a power law.
 
 6. Residual After Trim
 ======================
 
-**Ideal sensing current.** The tilt fitted at tt is a = -5.96e-4 per kelvin, so the reference current falls by 9.8% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner.
+**Ideal sensing current.** For the schematic as drawn the tilt fitted at tt is a = -6.08e-4 per kelvin, so the reference current falls by 10.0% from -40 to 125 C. The residual after the two-point trim at 0 and 100 C is given below for each corner, the rows of commit fc7afb8 with that run's own tt tilt (-5.96e-4 per kelvin).
 
-========== ============ ============ ============ ======================================
-Corner     f at 27 C    Constant     Tilted       Signed error with the tilt at -40, 27,
-           and I0       reference    reference    50 and 125 C
-========== ============ ============ ============ ======================================
-tt         5.432 MHz    3.27 C       0.100 C      +0.100, -0.007, +0.007, -0.100
-ss         5.298 MHz    3.13 C       0.231 C      +0.231, -0.044, -0.038, -0.081
-ff         5.594 MHz    3.33 C       0.198 C      +0.043, +0.023, +0.043, -0.198
-sf         5.617 MHz    3.44 C       0.428 C      -0.020, +0.079, +0.139, -0.428
-fs         5.284 MHz    3.08 C       0.250 C      +0.250, -0.063, -0.057, -0.043
-========== ============ ============ ============ ======================================
+========== ========= ============ ============ ============ ======================================
+Corner     Run       f at 27 C    Constant     Tilted       Signed error with the tilt at -40, 27,
+                     and I0       reference    reference    50 and 125 C
+========== ========= ============ ============ ============ ======================================
+tt         29c05bf   5.564 MHz    3.32 C       0.089 C      +0.089, -0.003, +0.020, -0.089
+sf         29c05bf   5.781 MHz    3.73 C       0.489 C      -0.254, +0.150, +0.232, -0.489
+tt         fc7afb8   5.432 MHz    3.27 C       0.100 C      +0.100, -0.007, +0.007, -0.100
+ss         fc7afb8   5.298 MHz    3.13 C       0.231 C      +0.231, -0.044, -0.038, -0.081
+ff         fc7afb8   5.594 MHz    3.33 C       0.198 C      +0.043, +0.023, +0.043, -0.198
+sf         fc7afb8   5.617 MHz    3.44 C       0.428 C      -0.020, +0.079, +0.139, -0.428
+fs         fc7afb8   5.284 MHz    3.08 C       0.250 C      +0.250, -0.063, -0.057, -0.043
+========== ========= ============ ============ ============ ======================================
 
-At tt the tilted currents were also simulated directly, which gave a residual of 0.102 C against 0.100 C from the interpolation, with an interpolation error of 1.2e-5 in frequency.
+At tt the tilted currents were also simulated directly, which gave a residual of 0.090 C against 0.089 C from the interpolation, with an interpolation error of 2.5e-5 in frequency (commit 29c05bf).
 
-The aim of 0.3 C with the tt tilt is met at tt, ss, ff and fs, and missed at sf (0.428 C). The cell before the power-down devices, swept over 0.75 to 1.35 I0, left 0.470 C at sf and 0.305 C at fs (commit 1a7b11e). The tilt that each corner would need on its own, and the residual it leaves, are listed below with those of the silicon sensing current.
+The aim of 0.3 C with the tt tilt is met at tt and missed at sf, where the schematic as drawn leaves 0.489 C against 0.428 C for the total-width schematic. The cell before the power-down devices, swept over 0.75 to 1.35 I0, left 0.470 C at sf and 0.305 C at fs (commit 1a7b11e). The tilt that each corner would need on its own, and the residual it leaves, are listed below with those of the silicon sensing current.
 
-====== ============ =========== ============ ===========
-Corner Own tilt a   Residual,   Own tilt a   Residual,
-       (ideal)      ideal       (silicon)    silicon
-====== ============ =========== ============ ===========
-tt     -5.96e-4/K   0.100 C     -7.13e-4/K   0.216 C
-ss     -5.78e-4/K   0.137 C     -6.90e-4/K   0.241 C
-ff     -6.13e-4/K   0.140 C     -7.31e-4/K   0.226 C
-sf     -6.47e-4/K   0.260 C     -8.07e-4/K   0.460 C
-fs     -5.72e-4/K   0.120 C     -6.55e-4/K   0.215 C
-====== ============ =========== ============ ===========
+====== ========= ============ =========== ============ ===========
+Corner Run       Own tilt a   Residual,   Own tilt a   Residual,
+                 (ideal)      ideal       (silicon)    silicon
+====== ========= ============ =========== ============ ===========
+tt     29c05bf   -6.08e-4/K   0.089 C     -7.26e-4/K   0.206 C
+sf     29c05bf   -6.94e-4/K   0.214 C     -8.59e-4/K   0.370 C
+tt     fc7afb8   -5.96e-4/K   0.100 C     -7.13e-4/K   0.216 C
+ss     fc7afb8   -5.78e-4/K   0.137 C     -6.90e-4/K   0.241 C
+ff     fc7afb8   -6.13e-4/K   0.140 C     -7.31e-4/K   0.226 C
+sf     fc7afb8   -6.47e-4/K   0.260 C     -8.07e-4/K   0.460 C
+fs     fc7afb8   -5.72e-4/K   0.120 C     -6.55e-4/K   0.215 C
+====== ========= ============ =========== ============ ===========
 
-With the ideal sensing current the needed tilts lie within 0.75e-4 per kelvin of each other, and the best common tilt (-6.16e-4 per kelvin) leaves 0.360 C at sf.
+In the run of commit 29c05bf the tilts that tt and sf need lie 0.86e-4 per kelvin apart with the ideal sensing current, against 0.51e-4 in the run of commit fc7afb8, and the best common tilt of the two corners (-6.55e-4 per kelvin) leaves 0.340 C at sf. In the run of commit fc7afb8 the needed tilts of the five corners lie within 0.75e-4 per kelvin of each other, and the best common tilt (-6.16e-4 per kelvin) leaves 0.360 C at sf.
 
-**Silicon sensing current.** With the sensing current that the resistor's coefficients give (0.66 to 1.69 I0) and the reference divided by the same resistor ratio, the tilt fitted at tt is -7.13e-4 per kelvin, and the residuals are given below.
+**Silicon sensing current.** With the sensing current that the resistor's coefficients give (0.66 to 1.69 I0) and the reference divided by the same resistor ratio, the tilt fitted at tt is -7.26e-4 per kelvin for the schematic as drawn (-7.13e-4 in the run of commit fc7afb8), and the residuals are given below.
 
-========== ============ ============ ======================================
-Corner     Constant     Tilted       Signed error with the tilt at -40, 27,
-           reference    reference    50 and 125 C
-========== ============ ============ ======================================
-tt         3.84 C       0.216 C      +0.216, -0.014, +0.020, -0.216
-ss         3.67 C       0.370 C      +0.370, -0.061, -0.045, -0.163
-ff         3.93 C       0.285 C      +0.130, +0.034, +0.082, -0.285
-sf         4.18 C       0.772 C      -0.054, +0.166, +0.278, -0.772
-fs         3.46 C       0.527 C      +0.527, -0.141, -0.147, -0.025
-========== ============ ============ ======================================
+========== ========= ============ ============ ======================================
+Corner     Run       Constant     Tilted       Signed error with the tilt at -40, 27,
+                     reference    reference    50 and 125 C
+========== ========= ============ ============ ======================================
+tt         29c05bf   3.88 C       0.206 C      +0.206, -0.022, +0.015, -0.206
+sf         29c05bf   4.53 C       0.810 C      -0.351, +0.238, +0.381, -0.810
+tt         fc7afb8   3.84 C       0.216 C      +0.216, -0.014, +0.020, -0.216
+ss         fc7afb8   3.67 C       0.370 C      +0.370, -0.061, -0.045, -0.163
+ff         fc7afb8   3.93 C       0.285 C      +0.130, +0.034, +0.082, -0.285
+sf         fc7afb8   4.18 C       0.772 C      -0.054, +0.166, +0.278, -0.772
+fs         fc7afb8   3.46 C       0.527 C      +0.527, -0.141, -0.147, -0.025
+========== ========= ============ ============ ======================================
 
-The wider span of the silicon current raises the residual 1.4 to 2.2 times at every corner: the sensing ring now runs from 0.66 to 1.69 I0 while the reference ring stays near I0, so the exponent's fall with current and temperature weighs more. The best common tilt (-7.42e-4 per kelvin) leaves 0.678 C at sf. With the tt tilt only tt and ff come within 0.3 C, and with its own tilt every corner but sf does.
+The wider span of the silicon current raises the residual 1.4 to 2.3 times at every corner: the sensing ring now runs from 0.66 to 1.69 I0 while the reference ring stays near I0, so the exponent's fall with current and temperature weighs more. The best common tilt of tt and sf in the run of commit 29c05bf (-7.96e-4 per kelvin) leaves 0.580 C at sf, and that of the five corners in the run of commit fc7afb8 (-7.42e-4 per kelvin) 0.678 C.
 
-The sweep's gate judges the tilt fitted at tt against 0.3 C with both sensing currents, as the reference mix is set from runs at tt, and fails with 0.428 C (ideal) and 0.772 C (silicon), both at sf, so ``make sweep`` exits non-zero (the gate and common tilts come from the same run). The silicon figure is the one that silicon will see, so the ring term of the accuracy budget stays open with it in ``signoff/pending`` (``plan:budget:ring_nonlinearity``). The reference current of the real bias core is not a linear tilt over a resistor ratio, and the accuracy bench on ``ltg_tcore`` replaces these ideal-current figures.
+The sweep's gate judges the tilt fitted at tt against 0.3 C with both sensing currents, as the reference mix is set from runs at tt. For the schematic as drawn it fails with 0.489 C (ideal) and 0.810 C (silicon), both at sf, so ``make sweep`` exits non-zero. The silicon figure is the one that silicon will see, so the ring term of the accuracy budget stays open with it in ``signoff/pending`` (``plan:budget:ring_nonlinearity``). ss, ff and fs were not swept with the schematic as drawn, so the worst corner is known only from tt and sf, and the run of commit fc7afb8 had sf as its worst corner too. The reference current of the real bias core is not a linear tilt over a resistor ratio, and the accuracy bench on ``ltg_tcore`` replaces these ideal-current figures.
 
 7. Sizing Attempts
 ==================
@@ -242,6 +258,7 @@ The attempts show two levers. The ratio of the main inverters sets the level of 
 8. Limits
 =========
 
-* The aim of 0.3 C is missed at sf with the tt tilt: 0.428 C with the ideal sensing current and 0.772 C with the silicon sensing current (0.360 C and 0.678 C with the best common tilt). The ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``). The sizing attempts of Section 7 were judged with the ideal sensing current over the narrower span, and none was repeated with the silicon current.
+* The aim of 0.3 C is missed at sf with the tt tilt: for the schematic as drawn 0.489 C with the ideal sensing current and 0.810 C with the silicon sensing current (0.340 C and 0.580 C with the best common tilt of tt and sf). The ring term stays open in ``signoff/pending`` (``plan:budget:ring_nonlinearity``). The sizing attempts of Section 7 were judged on the total-width schematic with the ideal sensing current over the narrower span, and none was repeated with the schematic as drawn or the silicon current.
+* ss, ff and fs were swept only on the total-width schematic (commit fc7afb8).
 * The frequency is read from rise 2 after the release from power-down. The attempt G needed four periods to settle at sf, so a cell with a slower start needs ``-skip 4``.
 * The residuals are for the schematic without layout parasitics, with ideal currents and with the bias mirror of Section 3. Wider starving devices run at a lower overdrive, so a given threshold mismatch gives more current mismatch, which was not evaluated here.
