@@ -22,9 +22,6 @@ namespace eval diodefinger {
     # lie within this factor, with the same sign.
     variable factor 1.5
 }
-source [file join $diodefinger::root lib spice.tcl]
-source [file join $diodefinger::root lib schematic.tcl]
-source [file join $diodefinger::root benches ring_deck.tcl]
 source [file join $diodefinger::root benches ring.tcl]
 
 # ------------------------------------------------------------------------------
@@ -127,19 +124,8 @@ proc diodefinger::deck {header netlist form} {
 proc diodefinger::figures {text form} {
     variable count
     variable ua
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*raw\s} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
-            error "diodefinger::figures: garbled line '$line'"
-        }
-        if {[lindex $words 1] eq $form} {
-            dict set values [lindex $words 2] [lindex $words 3]
-        }
-    }
+    set raw [ringbench::raw_lines $text]
+    set values [expr {[dict exists $raw $form] ? [dict get $raw $form] : {}}]
     foreach key {icopy vbp ta tb} {
         if {![dict exists $values $key]} {
             error "diodefinger::figures: no $key for the $form diode in the log"

@@ -314,12 +314,9 @@ proc ringbench::release_deck {header netlist cell ports vdd temp} {
 # Results
 # ------------------------------------------------------------------------------
 
-# Reads the raw lines of a log into a dict TAG -> KEY -> value. A raw line
-# that does not parse, or a missing key, is an error. The main run's log
-# (kind main) holds every current and the power-down current, the release
-# run's log (kind release) the tag rel.
-proc ringbench::raw {text stages {kind main}} {
-    variable currents
+# Reads the lines "raw TAG KEY VALUE" of a log into a dict TAG -> KEY ->
+# value. A raw line that does not parse is an error.
+proc ringbench::raw_lines {text} {
     set result {}
     foreach line [split $text \n] {
         if {![regexp {^\s*raw\s} $line]} {
@@ -332,6 +329,15 @@ proc ringbench::raw {text stages {kind main}} {
         lassign $words - tag key value
         dict set result $tag $key $value
     }
+    return $result
+}
+
+# The raw values of a ring bench log; a missing key is an error. The main
+# run's log (kind main) holds every current and the power-down current, the
+# release run's log (kind release) the tag rel.
+proc ringbench::raw {text stages {kind main}} {
+    variable currents
+    set result [raw_lines $text]
     set rises {ta tb iavg}
     for {set k 1} {$k <= $stages} {incr k} {
         lappend rises s$k

@@ -50,6 +50,21 @@ proc fingers::is_comment {line} {
     return [expr {$line eq "" || [string index $line 0] eq "*"}]
 }
 
+# Statements of a SPICE file without comments, each {where line words head}
+# with where as path:line and head the first word in lower case.
+proc fingers::statements {path} {
+    set result {}
+    foreach entry [lines $path] {
+        lassign $entry number line
+        if {[is_comment $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lappend result [list "$path:$number" $line $words [string tolower [lindex $words 0]]]
+    }
+    return $result
+}
+
 # micrometres to integer nanometres
 proc fingers::nm {um} {
     return [expr {int(round($um * 1000.0))}]
@@ -115,14 +130,8 @@ proc fingers::read_subckt {path name} {
     set items    {}
     set found    0
     set finished 0
-    foreach entry [lines $path] {
-        lassign $entry number line
-        set where "$path:$number"
-        if {[is_comment $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
+    foreach statement [statements $path] {
+        lassign $statement where line words head
 
         if {$head eq ".subckt"} {
             if {$state ne "before"} {
@@ -293,14 +302,8 @@ proc fingers::extracted {path name} {
     variable layout_params
     set state before
     set devices {}
-    foreach entry [lines $path] {
-        lassign $entry number line
-        set where "$path:$number"
-        if {[is_comment $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
+    foreach statement [statements $path] {
+        lassign $statement where line words head
 
         if {$state eq "before"} {
             if {$head ne ".subckt" || [llength $words] < 2} {
