@@ -213,28 +213,33 @@ Two faults guard the power-down state, and both are caught in that run. Each fau
 11. Run Time
 ============
 
-The run times below were measured on two cores of this machine (``taskset -c 0,1``) in the ``.ci/run`` of commit 4da2cb1 on a clean clone with an empty HOME, while the machine was otherwise idle, unless the notes say otherwise.
+The run times below were measured on two cores of this machine (``taskset -c 0,1``) in the ``.ci/run`` of commit 60bedf7 on a clean clone with an empty HOME, while the machine was otherwise idle, unless the notes say otherwise.
 
 ============================================== =============== ==========================================
 Run                                            Time            Notes
 ============================================== =============== ==========================================
-``.ci/run``, whole                             678 s wall      ends in SIGNOFF OPEN and
-                                                               ``202 passed, 1 failed``
-sign-off checks in that run                    about 620 s     spec 222 s, faults 321 s, lvs 33 s,
-                                                               pex 33 s, drc 10 s
-ring bench, one run                            22.4 to 35.1 s  one core each, 15 runs, three currents
+``.ci/run``, whole                             178 s wall      ends in SIGNOFF OPEN and
+                                                               ``232 passed, 1 failed``
+sign-off checks in that run                    about 155 s     spec 61 s, faults 80 s, drc 4 s,
+                                                               lvs 3 s, pex 3 s
+ring bench, one run                            6.6 to 8.0 s    one core each, 15 runs, three currents
                                                                and the release run
-ring bench, all runs                           6.9 core-min    against 4.5 before the release run
-fault ``dcell_no_powerdown``                   5.1 core-min    the ten runs of ``ring_release_2ua``
-fault ``dcell_latch_on_rails``                 2.3 core-min    the five runs of
+ring bench, all runs                           1.8 core-min    15 runs
+fault ``dcell_no_powerdown``                   77 s wall       the ten runs of ``ring_release_2ua``,
+                                                               beside the other faults
+fault ``dcell_latch_on_rails``                 37 s wall       the five runs of
                                                                ``ring_powerdown_current``
+fault ``dcell_finger_split``                   6 s wall        ``make layout`` and ``make check-layout``
+``make check-layout``                          about 5 s       three cells, Magic check and finger check
 ``make placement-search CELL=ltg_ring``        568 s wall      commit b4f8dfc, two Magic jobs beside
                                                                the f(I, T) sweep, outside CI
-``tclsh benches/ring_schematic.tcl tt``        123 s           commit b4f8dfc, one core beside other
+``tclsh benches/ring_schematic.tcl tt``        about 100 s     commit 29c05bf, one core beside other
                                                                jobs, outside CI
+``tclsh benches/diode_finger.tcl``             18 s            commit a66403a, two runs of one core,
+                                                               outside CI
 ============================================== =============== ==========================================
 
-The ring line of plan Section 7.5 (15 runs, 3 currents x 1 us, 5 core-minutes) becomes 15 runs of about 8.9 simulated us each (3.8, 1.9 and 1.0 us at 1, 2 and 4 uA, each after 50 ns of power-down, and 2.1 us of release run) at reltol 1e-4 with KLU, 6.9 core-minutes, and the two power-down faults add 7.4 core-minutes that the plan's table did not hold. The bench's line is now over its target by 1.9 core-minutes in a table that already totals 111 to 141 core-minutes against the 100 core-minute target. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.
+The same ``.ci/run`` took 678 s at commit 4da2cb1, with ring bench runs of 22.4 to 35.1 s each (6.9 core-minutes) and 7.4 core-minutes for the two power-down faults. The ``.ci/run`` of commit 1de16f5, the last before the schematic was stated as drawn, took 201 s the same way on the same day (spec 68 s, faults 96 s), so the difference from 678 s lies in the machine's state between the two measurements and not in the change. The ring line of plan Section 7.5 is 5 core-minutes, and the bench now takes 1.8. Both power-down faults still re-run every point of their target rows (design review DR-31), which the repair of faults and pin directions changes. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.
 
 12. Bias Diode Fingers
 ======================
