@@ -152,7 +152,7 @@ Each arrangement is built in two phases, one with the first row in orientation N
 8. Sign-off
 ===========
 
-``signoff run signoff/lovtherm.toml`` judges ``ltg_dcell`` for drc, lvs, pex and lef, and compares the committed LEF with the one just built. All of these pass, and the run ends in SIGNOFF OPEN because the specification rows wait for blocks that are not built yet (``signoff/pending``). The faults below are planted in copies of the project (commit b4f8dfc):
+``signoff run signoff/lovtherm.toml`` judges ``ltg_dcell`` for drc, lvs, pex and lef, and compares the committed LEF with the one just built. All of these pass, and the run ends in SIGNOFF OPEN because the specification rows wait for blocks that are not built yet (``signoff/pending``). The faults below are planted in copies of the project, and every one is caught but the ring bench's catch of the output short (``.ci/run`` of commit 60bedf7):
 
 * ``tests/faults/dcell_output_short.patch`` bridges OUTP and OUTN in met1, and lvs fails. Its catch by the ring bench is open for a reason of the tool (``doc/ring.rst`` Section 10).
 * ``tests/faults/dcell_ring_deleted.patch`` leaves the NMOS outside a closed p+ ring, and ``make check-layout`` fails with "not inside a closed p+ ring".
@@ -167,17 +167,17 @@ LVS cannot see a wrong finger, because the kit's netgen setup merges parallel de
 9. Run Time
 ===========
 
-The run times below were measured on this machine (8 cores). The ``.ci/run`` ran at commit 4da2cb1 on two cores while the machine was otherwise idle. The sweep and the placement search ran at commits fc7afb8 and b4f8dfc beside other jobs.
+The run times below were measured on this machine (8 cores). The ``.ci/run`` ran at commit 60bedf7 on two cores while the machine was otherwise idle. The sweep of the schematic as drawn ran at commit 29c05bf beside a sign-off run, and the placement search at commit b4f8dfc beside other jobs.
 
 ======================================= ============ =========================================
 Run                                     Wall time    Notes
 ======================================= ============ =========================================
 ``make views``                          about 5 s    three Magic runs (the cell and both rings)
-``.ci/run`` on a clean clone            678 s        two cores (``taskset -c 0,1``), empty HOME,
-                                                     sign-off with the ring bench and five faults
+``.ci/run`` on a clean clone            178 s        two cores (``taskset -c 0,1``), empty HOME,
+                                                     sign-off with the ring bench and six faults
 ``make placement-search``               136 s        two Magic jobs, outside CI
-``make sweep`` at reltol 1e-5           3,414 s      five workers, outside CI, beside a
-                                                     sign-off run and two placement searches
+sweep of tt and sf at reltol 1e-5      805 s        two workers, outside CI, beside a
+                                                     sign-off run
 ======================================= ============ =========================================
 
-A sweep point costs about 22 s per simulated us at reltol 1e-5, about 2.5 times as much as at reltol 1e-4. The sweep now runs 60 points a corner over 0.6 to 1.8 I0, and a corner took 3,066 to 3,414 s of one core, so a whole sweep on two cores takes about two and a half hours, and it is kept out of CI.
+A sweep point cost about 6 s per simulated us at reltol 1e-5 in that run, against about 22 s in the five-worker sweep of commit fc7afb8, where a corner took 3,066 to 3,414 s of one core. The sweep runs 60 points a corner over 0.6 to 1.8 I0, and a corner took 666 s (tt) and 805 s (sf), so a whole sweep of five corners on two cores takes about 35 minutes on an idle machine and up to two and a half hours on a busy one. It is kept out of CI. The same ``.ci/run`` took 678 s at commit 4da2cb1 and 201 s at commit 1de16f5 on the day of the 178 s run, so its time follows the machine's state (``doc/ring.rst`` Section 11).
