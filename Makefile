@@ -84,13 +84,16 @@ signoff: views
 	$(SIGNOFF); status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# Sign-off first, so that the own tests' closing line is the last line.
+# Sign-off and the layout check first, so that the own tests' closing line
+# is the last line.
 test: views
 	@$(SIGNOFF); signoff_status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- sign-off exit $$signoff_status"; \
+	$(TCLSH) lib/check_layout_run.tcl $(MAGS); layout_status=$$?; \
+	echo "---- layout check exit $$layout_status"; \
 	$(TCLSH) tests/run.tcl; tests_status=$$?; \
-	test $$signoff_status -eq 0 -a $$tests_status -eq 0
+	test $$signoff_status -eq 0 -a $$layout_status -eq 0 -a $$tests_status -eq 0
 
 clean:
 	rm -rf build

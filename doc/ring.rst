@@ -203,7 +203,7 @@ The gaps are those of ``ltg_dcell``, because the ring's n-well and rails at its 
 
 The delay-cell short (``tests/faults/dcell_output_short.patch``, OUTP and OUTN bridged in met1 in every stage) fails lvs, as before, and lvs of ``ltg_dcell`` catches it in the sign-off run of commit 29c05bf. It must also fail the ring bench through a frequency of 0, and the configuration plants it for that (``dcell_short_ring``, aimed at the one-run row ``ring_oscillates_nominal``). The sign-off command extracts no netlist from the patched ring, because the short joins the ports Pk and Nk, so the bench never runs and the fault counts as no catch. The item stays open in ``signoff/pending`` with a reason that starts with 'tool:'. The own test ``ring bench prints 0 for the extracted ring with every stage output shorted`` stands in. It joins Pk and Nk of the sign-off netlist of ``ltg_ring`` in a wrapper, runs the bench's deck at 4 uA, and must read a frequency of 0 and 0 wavefronts, while the same run without the join must oscillate.
 
-In that run (``signoff run signoff/lovtherm.toml``, commit 29c05bf) the fault check catches four of its five faults: ``dcell_output_short``, ``dcell_ring_deleted``, ``dcell_no_powerdown`` and ``dcell_latch_on_rails``. ``dcell_short_ring`` stays open with its 'tool:' reason.
+In that run (``signoff run signoff/lovtherm.toml``, commit 29c05bf) the fault check catches four of its five faults: ``dcell_output_short``, ``dcell_ring_deleted``, ``dcell_no_powerdown`` and ``dcell_latch_on_rails``. ``dcell_short_ring`` stays open with its 'tool:' reason. The sixth fault, ``dcell_finger_split``, came after that run. It states the delay cell's devices by their total width and splits them in the generator, so that LVS passes and ``make check-layout`` must report the fingers of every stage, and it is caught in the ``.ci/run`` of commit 60bedf7 (``doc/dcell.rst`` Section 8).
 
 Two faults guard the power-down state, and both are caught in that run. Each fault run runs only the one row that it targets and keeps no per-point figures, so each range below is the one that the row reports.
 

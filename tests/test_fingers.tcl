@@ -239,8 +239,8 @@ testlib::test "fingers: unknown subckt, port count and recursion fail" {
 # Runs of signoff extract
 # ------------------------------------------------------------------------------
 
-testlib::test "fingers: built ltg_dcell and ltg_ring pass" {
-    foreach cell {ltg_dcell ltg_ring} {
+testlib::test "fingers: built ltg_dcell, ltg_ring and ltg_ring7 pass" {
+    foreach cell {ltg_dcell ltg_ring ltg_ring7} {
         set problems [fingers::check $root $cell]
         if {[llength $problems]} {
             error "$cell: [join $problems {; }]"
