@@ -5,65 +5,17 @@
 # Sizes are compared in integer nanometres. Net names are compared without
 # case, as SPICE reads them.
 
+source [file join [file dirname [file normalize [info script]]] schematic.tcl]
+
 namespace eval fingers {
-    variable kit_prefix    sky130_fd_pr__
     variable layout_params {ad pd as ps w l}
     variable config        signoff/lovtherm.toml
     variable timeout       600
 }
 
 # ------------------------------------------------------------------------------
-# Lines and numbers
+# Numbers
 # ------------------------------------------------------------------------------
-
-# Lines of a SPICE file as {number text}, with '+' continuations joined to the
-# statement above. A continuation under a comment, a blank line or nothing is
-# refused, because it is not clear what it continues.
-proc fingers::lines {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read '$path'"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-
-    set result {}
-    set number 0
-    set open 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "+"} {
-            if {!$open} {
-                error "$path:$number: continuation '$line' follows no statement"
-            }
-            lset result end 1 "[lindex $result end 1] [string range $line 1 end]"
-            continue
-        }
-        set open [expr {$line ne "" && [string index $line 0] ne "*"}]
-        lappend result [list $number $line]
-    }
-    return $result
-}
-
-proc fingers::is_comment {line} {
-    return [expr {$line eq "" || [string index $line 0] eq "*"}]
-}
-
-# Statements of a SPICE file without comments, each {where line words head}
-# with where as path:line and head the first word in lower case.
-proc fingers::statements {path} {
-    set result {}
-    foreach entry [lines $path] {
-        lassign $entry number line
-        if {[is_comment $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        lappend result [list "$path:$number" $line $words [string tolower [lindex $words 0]]]
-    }
-    return $result
-}
 
 # micrometres to integer nanometres
 proc fingers::nm {um} {
@@ -74,168 +26,16 @@ proc fingers::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-# A positive size in micrometres, written as a bare number.
-proc fingers::size {key value where} {
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$where: $key '$value' is not a positive size in um"
-    }
-    return [expr {double($value)}]
-}
-
-proc fingers::is_kit {model} {
-    variable kit_prefix
-    return [string match -nocase $kit_prefix* $model]
-}
-
-# Splits an X line into {name nodes model params}; every parameter must
-# follow the last node.
-proc fingers::split_instance {line where} {
-    set words [regexp -all -inline {\S+} $line]
-    set positional {}
-    set params {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} {
-            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> key value]} {
-                error "$where: cannot read parameter '$word' in '$line'"
-            }
-            set key [string tolower $key]
-            if {[dict exists $params $key]} {
-                error "$where: parameter '$key' given twice in '$line'"
-            }
-            dict set params $key $value
-        } elseif {[dict size $params]} {
-            error "$where: '$word' after the parameters in '$line'"
-        } else {
-            lappend positional $word
-        }
-    }
-    if {[llength $positional] < 2} {
-        error "$where: short instance line '$line'"
-    }
-    return [list [lindex $words 0] [lrange $positional 0 end-1] \
-                [lindex $positional end] $params]
-}
-
 # ------------------------------------------------------------------------------
 # Schematic
 # ------------------------------------------------------------------------------
-
-# One subckt of a schematic file. Returns a dict with ports and items, each
-# item {leaf name model d g s b w l m} or {instance name subckt nodes}.
-# Lines outside every subckt may only be comments and .end; lines of other
-# subckts are not this subckt's and are left to their own reading.
-proc fingers::read_subckt {path name} {
-    set state    before
-    set ports    {}
-    set items    {}
-    set found    0
-    set finished 0
-    foreach statement [statements $path] {
-        lassign $statement where line words head
-
-        if {$head eq ".subckt"} {
-            if {$state ne "before"} {
-                error "$where: .subckt inside a subckt"
-            }
-            if {[llength $words] < 2} {
-                error "$where: .subckt without a name"
-            }
-            if {[string equal -nocase [lindex $words 1] $name]} {
-                if {$found} {
-                    error "$where: subckt $name defined twice"
-                }
-                set found 1
-                set state inside
-                set ports [lrange $words 2 end]
-                foreach port $ports {
-                    if {[string first = $port] >= 0} {
-                        error "$where: parameter '$port' on the .subckt line"
-                    }
-                }
-            } else {
-                set state other
-            }
-            continue
-        }
-        if {$head eq ".ends"} {
-            if {$state eq "before"} {
-                error "$where: .ends outside a subckt"
-            }
-            if {$state eq "inside"} {
-                set finished 1
-            }
-            set state before
-            continue
-        }
-        if {$state eq "other"} {
-            continue
-        }
-        if {$state eq "before"} {
-            if {$head eq ".end" && [llength $words] == 1} {
-                continue
-            }
-            error "$where: unparsed line '$line' outside a subckt"
-        }
-        if {[string index $head 0] ne "x"} {
-            error "$where: unparsed line '$line' in subckt $name"
-        }
-        lappend items [schematic_item $line $where]
-    }
-    if {!$found} {
-        error "no subckt $name in '$path'"
-    }
-    if {!$finished} {
-        error "subckt $name in '$path' has no .ends"
-    }
-    return [dict create ports $ports items $items]
-}
-
-# One X line of a schematic: a kit device or an instance of a subckt.
-proc fingers::schematic_item {line where} {
-    lassign [split_instance $line $where] name nodes model params
-    if {![is_kit $model]} {
-        if {[dict size $params]} {
-            error "$where: parameters on instance '$line'"
-        }
-        return [list instance $name $model $nodes]
-    }
-    if {[llength $nodes] != 4} {
-        error "$where: kit device with [llength $nodes] terminals, not 4, in '$line'"
-    }
-    set m 1
-    set sizes {}
-    dict for {key value} $params {
-        switch -- $key {
-            w - l {
-                dict set sizes $key [size $key $value $where]
-            }
-            m {
-                if {![string is integer -strict $value] || $value < 1} {
-                    error "$where: m '$value' is not a whole number of fingers in '$line'"
-                }
-                set m [expr {int($value)}]
-            }
-            nf - mult {
-                error "$where: '$key' in '$line'; state parallel fingers with m"
-            }
-            default {
-                error "$where: unknown parameter '$key' in '$line'"
-            }
-        }
-    }
-    if {![dict exists $sizes w] || ![dict exists $sizes l]} {
-        error "$where: no w= or l= in '$line'"
-    }
-    lassign $nodes d g s b
-    return [list leaf $name $model $d $g $s $b [dict get $sizes w] [dict get $sizes l] $m]
-}
 
 # Kit devices of subckt name in path, flattened through its instances. A
 # subckt NAME is read from ROOT/cells/NAME/NAME.spice. An internal net n of
 # instance X1 becomes x1_n, as in the extracted netlist. Returns a list of
 # dicts {name model d g s b w l m}.
 proc fingers::schematic {path name root} {
-    set subckt [read_subckt $path $name]
+    set subckt [schematic::read_subckt $path $name]
     set nets [dict create]
     foreach port [dict get $subckt ports] {
         dict set nets [string tolower $port] $port
@@ -266,7 +66,7 @@ proc fingers::flatten {subckt root prefix nets stack} {
         if {![file exists $file]} {
             error "instance $prefix$inst of unknown subckt $sub: no '$file'"
         }
-        set inner [read_subckt $file $sub]
+        set inner [schematic::read_subckt $file $sub]
         set ports [dict get $inner ports]
         if {[llength $ports] != [llength $nodes]} {
             error "instance $prefix$inst of $sub has [llength $nodes] nodes,\
@@ -302,7 +102,7 @@ proc fingers::extracted {path name} {
     variable layout_params
     set state before
     set devices {}
-    foreach statement [statements $path] {
+    foreach statement [schematic::statements $path] {
         lassign $statement where line words head
 
         if {$state eq "before"} {
@@ -339,8 +139,8 @@ proc fingers::extracted {path name} {
         }
 
         # device
-        lassign [split_instance $line $where] inst nodes model params
-        if {[llength $nodes] != 4 || ![is_kit $model]} {
+        lassign [schematic::split_instance $line $where] inst nodes model params
+        if {[llength $nodes] != 4 || ![schematic::is_kit $model]} {
             error "$where: '$line' is not a four-terminal kit device"
         }
         dict for {key value} $params {
@@ -355,8 +155,9 @@ proc fingers::extracted {path name} {
             error "$where: no w= or l= in '$line'"
         }
         lassign $nodes d g s b
-        lappend devices [dict create name $inst model $model d $d g $g s $s b $b \
-            w [size w [dict get $params w] $where] l [size l [dict get $params l] $where]]
+        set w [schematic::size w [dict get $params w] $where]
+        set l [schematic::size l [dict get $params l] $where]
+        lappend devices [dict create name $inst model $model d $d g $g s $s b $b w $w l $l]
     }
     if {$state eq "before"} {
         error "no subckt $name in '$path'"
@@ -415,7 +216,7 @@ proc fingers::describe {fingers} {
 # Compares the fingers on each key. schematic holds dicts {name model d g s
 # b w l m}, layout dicts {name model d g s b w l}. Returns problem lines.
 proc fingers::compare {schematic layout} {
-    variable kit_prefix
+    set kit_prefix $::schematic::kit_prefix
 
     # fingers on each key
     set keys [dict create]

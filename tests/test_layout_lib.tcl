@@ -69,7 +69,7 @@ testlib::test "layout reader refuses a cut device line" {
 }
 
 testlib::test "layout reader refuses a file without the subckt" {
-    testlib::expect_error "other" {no devices of nokit_cell} {
+    testlib::expect_error "other" {no subckt nokit_cell} {
         schematic::devices $spice nokit_cell
     }
 }
