@@ -90,7 +90,7 @@ test: views
 	@$(SIGNOFF); signoff_status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- sign-off exit $$signoff_status"; \
-	$(TCLSH) lib/check_layout_run.tcl $(MAGS); layout_status=$$?; \
+	$(MAKE) --no-print-directory check-layout; layout_status=$$?; \
 	echo "---- layout check exit $$layout_status"; \
 	$(TCLSH) tests/run.tcl; tests_status=$$?; \
 	test $$signoff_status -eq 0 -a $$layout_status -eq 0 -a $$tests_status -eq 0
