@@ -33,23 +33,25 @@ proc fingers::um {nm} {
 # Kit devices of subckt name in path, flattened through its instances. A
 # subckt NAME is read from ROOT/cells/NAME/NAME.spice. An internal net n of
 # instance X1 becomes x1_n, as in the extracted netlist. Returns a list of
-# dicts {name model d g s b w l m}.
+# dicts {name model d g s b w l m cell local}, where cell is the subckt that
+# holds the device and local its name there.
 proc fingers::schematic {path name root} {
     set subckt [schematic::read_subckt $path $name]
     set nets [dict create]
     foreach port [dict get $subckt ports] {
         dict set nets [string tolower $port] $port
     }
-    return [flatten $subckt $root "" $nets [list [string tolower $name]]]
+    return [flatten $subckt $root "" $nets [list [string tolower $name]] $name]
 }
 
 # nets maps each port, lower case, to the parent's net
-proc fingers::flatten {subckt root prefix nets stack} {
+proc fingers::flatten {subckt root prefix nets stack cell} {
     set devices {}
     foreach item [dict get $subckt items] {
         if {[lindex $item 0] eq "leaf"} {
             lassign $item kind inst model d g s b w l m
-            set device [dict create name $prefix$inst model $model w $w l $l m $m]
+            set device [dict create name $prefix$inst model $model w $w l $l m $m \
+                            cell $cell local $inst]
             foreach terminal {d g s b} net [list $d $g $s $b] {
                 dict set device $terminal [resolve $nets $prefix $net]
             }
@@ -77,7 +79,7 @@ proc fingers::flatten {subckt root prefix nets stack} {
             dict set map [string tolower $port] [resolve $nets $prefix $node]
         }
         lappend devices {*}[flatten $inner $root \
-            $prefix[string tolower $inst]_ $map [concat $stack [list [string tolower $sub]]]]
+            $prefix[string tolower $inst]_ $map [concat $stack [list [string tolower $sub]]] $sub]
     }
     return $devices
 }
