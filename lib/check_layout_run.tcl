@@ -1,8 +1,9 @@
 # ==============================================================================
-# check_layout_run.tcl : runs the layout and finger checks per cell
+# check_layout_run.tcl : runs the layout, finger and pin checks per cell
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] fingers.tcl]
+source [file join [file dirname [file normalize [info script]]] pins.tcl]
 
 namespace eval checkrun {
     variable here    [file dirname [file normalize [info script]]]
@@ -163,13 +164,17 @@ proc checkrun::check {magpath {base ""}} {
     return [list [expr {[llength $reasons] ? "fail" : "pass"}] $reasons]
 }
 
-# Magic check, then finger check of one cell. finger_step is a command
-# prefix that takes the cell name and returns problem lines; by default the
-# extracted netlist against the schematic. Returns {verdict reasons}.
-proc checkrun::check_all {magpath {finger_step ""} {base ""}} {
+# Magic check, then finger and pin checks of one cell. finger_step and
+# pin_step are command prefixes that take the cell name and return problem
+# lines; by default the extracted netlist and the built LEF against the
+# schematic. Returns {verdict reasons}.
+proc checkrun::check_all {magpath {finger_step ""} {base ""} {pin_step ""}} {
     variable root
     if {$finger_step eq ""} {
         set finger_step [list fingers::check $root]
+    }
+    if {$pin_step eq ""} {
+        set pin_step [list pins::check $root]
     }
     set cell [file rootname [file tail $magpath]]
     lassign [check $magpath $base] verdict reasons
@@ -177,6 +182,14 @@ proc checkrun::check_all {magpath {finger_step ""} {base ""}} {
         set problems [list "finger: [lindex [split $problems \n] 0]"]
     }
     lappend reasons {*}$problems
+
+    # pin directions of the built LEF
+    if {[catch {{*}$pin_step $cell} problems]} {
+        set problems [list [lindex [split $problems \n] 0]]
+    }
+    foreach problem $problems {
+        lappend reasons "pin: $problem"
+    }
     set failed [expr {$verdict ne "pass" || [llength $reasons]}]
     return [list [expr {$failed ? "fail" : "pass"}] $reasons]
 }
