@@ -1,5 +1,5 @@
 # ==============================================================================
-# check_layout.tcl : rings, pin grid, row grid, dummies and keep-out
+# check_layout.tcl : rings, straps, pins, grid, dummies, wiring, keep-out
 # ==============================================================================
 
 # Every length here is an integer in nanometres. Label centres are kept doubled
@@ -17,11 +17,25 @@ namespace eval checklayout {
     variable pring_types {mvpsubdiff mvpsubdiffcont psubdiff psubdiffcont}
     variable nring_types {mvnsubdiff mvnsubdiffcont nsubdiff nsubdiffcont}
 
-    # layers that carry met1 and met2 in a .mag file
+    # layers that carry li1, met1, met3 and met4 in a .mag file
+    variable li_types    {locali viali polycont ndiffc pdiffc mvndiffc mvpdiffc
+                          psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}
     variable met1_types  {metal1 rmetal1 viali via1}
+    variable met3_types  {metal3 rmetal3 via2 via3}
+    variable met4_types  {metal4 rmetal4 via3 via4}
     variable pin_layers  {metal1 met1 m1 metal2 met2 m2}
 
     variable rails       {VSS VDDA}
+
+    # Every point of a ring's side that faces its rail lies within this
+    # distance, along the side, of a strap to the rail.
+    variable strap_reach_nm 2000
+
+    # met3 and met4 area of each phase connection against the middle value.
+    # The via pads overlap the jogs and runs differently from wire to wire,
+    # so clean connections differ by up to 0.07 um2; the limit is 0.5 um of
+    # a 0.3 um wide wire.
+    variable phase_tolerance_nm2 150000
 }
 
 # ------------------------------------------------------------------------------
@@ -925,6 +939,332 @@ proc checklayout::check_keepout {layer rects boundary margin} {
     return $problems
 }
 
+# (f) ring sides strapped to their rail
+
+# The merged span of spans that holds value, or an empty list.
+proc checklayout::span_at {spans value} {
+    foreach span $spans {
+        lassign $span a b
+        if {$a <= $value && $value <= $b} {
+            return $span
+        }
+    }
+    return {}
+}
+
+# x of every strap that joins a ring to the rail below or above it: a
+# contact of the rail's net whose met1 column reaches the rail and whose li1
+# column reaches the ring's outer edge on that side. The met1 and li1
+# rectangles are those of the rail's net, contacts among them.
+proc checklayout::ring_straps {ring side rail met1 li contacts} {
+    lassign $ring rx1 ry1 rx2 ry2
+    lassign $rail ax1 ay1 ax2 ay2
+    switch -- $side {
+        bottom  { set edge $ry1 }
+        top     { set edge $ry2 }
+        default { error "ring side '$side' is neither bottom nor top" }
+    }
+    set result {}
+    foreach contact $contacts {
+        lassign $contact x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        set y [expr {($y1 + $y2) / 2}]
+        if {$x < $rx1 || $x > $rx2 || $x < $ax1 || $x > $ax2} {
+            continue
+        }
+        set metal [span_at [cover $met1 y $x] $y]
+        if {![llength $metal] || [lindex $metal 0] > $ay2 || [lindex $metal 1] < $ay1} {
+            continue
+        }
+        set local [span_at [cover $li y $x] $y]
+        if {![llength $local] || [lindex $local 0] > $edge || [lindex $local 1] < $edge} {
+            continue
+        }
+        lappend result $x
+    }
+    return [lsort -integer -unique $result]
+}
+
+# Longest distance along the side lo..hi from a point to its nearest strap,
+# as {distance where}.
+proc checklayout::strap_reach {lo hi xs} {
+    if {![llength $xs]} {
+        return [list [expr {$hi - $lo}] "with no strap on that side"]
+    }
+    set xs [lsort -integer $xs]
+    set worst [list [expr {[lindex $xs 0] - $lo}] "at its left end"]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        set half [expr {($b - $a) / 2.0}]
+        if {$half > [lindex $worst 0]} {
+            set worst [list $half "between the straps at x [um $a] and [um $b] um"]
+        }
+    }
+    if {$hi - [lindex $xs end] > [lindex $worst 0]} {
+        set worst [list [expr {$hi - [lindex $xs end]}] "at its right end"]
+    }
+    return $worst
+}
+
+# Every ring of the rail's net, its side that faces the nearest rail pin
+# strapped to that rail. rails are the rail pin rectangles, net the read
+# dict of the rail's net.
+proc checklayout::check_straps {ring rail ring_rects rails net limit} {
+    variable met1_types
+    variable li_types
+    set problems {}
+    set met1 [rects_of $net $met1_types]
+    set li [rects_of $net $li_types]
+    set contacts [rects_of $net viali]
+    foreach cluster [clusters $ring_rects 0] {
+        set box [lindex $cluster 0]
+        lassign $box x1 y1 x2 y2
+        set where "([um $x1],[um $y1])"
+        set best {}
+        foreach rect $rails {
+            lassign $rect a b c d
+            if {$d <= $y1} {
+                set gap [expr {$y1 - $d}]
+                set side bottom
+            } elseif {$b >= $y2} {
+                set gap [expr {$b - $y2}]
+                set side top
+            } else {
+                continue
+            }
+            if {$best eq "" || $gap < [lindex $best 0]} {
+                set best [list $gap $side $rect]
+            }
+        }
+        if {$best eq ""} {
+            lappend problems "strap: $ring ring at $where has no $rail rail pin\
+                below or above it"
+            continue
+        }
+        lassign $best gap side rect
+        set xs [ring_straps $box $side $rect $met1 $li $contacts]
+        lassign [strap_reach $x1 $x2 $xs] reach spot
+        if {$reach > $limit} {
+            lappend problems "strap: $ring ring at $where has a point of its\
+                $side side [um [expr {round($reach)}]] um from its nearest\
+                strap to $rail ($spot), over the [um $limit] um limit"
+        }
+    }
+    return $problems
+}
+
+# (g) tiled cells: the same rail straps over every instance of a subcell
+
+# Global point {x y} into the coordinates of an instance with transform
+# {a b c d e f} in nanometres (x' = a x + b y + c, y' = d x + e y + f).
+proc checklayout::to_local {transform point} {
+    lassign $transform a b c d e f
+    lassign $point x y
+    set u [expr {$x - $c}]
+    set v [expr {$y - $f}]
+    return [list [expr {$a * $u + $d * $v}] [expr {$b * $u + $e * $v}]]
+}
+
+# instances are {id master transform} with the transform in nanometres,
+# footprints a dict master -> outline rect in the master's coordinates, and
+# feet the via1 rectangles of the rail's net on its rail. Feet centres are
+# compared doubled, so that half nanometres stay integers.
+proc checklayout::check_tiled_straps {rail instances footprints feet} {
+    set seen [dict create]
+    foreach instance $instances {
+        lassign $instance id master transform
+        if {![dict exists $footprints $master]} {
+            error "no outline of subcell $master"
+        }
+        lassign [dict get $footprints $master] fx1 fy1 fx2 fy2
+        set local {}
+        foreach foot $feet {
+            lassign $foot x1 y1 x2 y2
+            lassign [to_local [twice $transform] \
+                [list [expr {$x1 + $x2}] [expr {$y1 + $y2}]]] u v
+            if {$u >= 2 * $fx1 && $u <= 2 * $fx2 && $v >= 2 * $fy1 && $v <= 2 * $fy2} {
+                lappend local [list $u $v]
+            }
+        }
+        dict lappend seen $master [list $id [lsort -integer -index 0 $local]]
+    }
+    set problems {}
+    dict for {master list} $seen {
+        if {[llength $list] < 2} {
+            continue
+        }
+        set count [dict create]
+        foreach entry $list {
+            dict incr count [lindex $entry 1]
+        }
+        set usual ""
+        set most 0
+        foreach entry $list {
+            set feet [lindex $entry 1]
+            if {[dict get $count $feet] > $most} {
+                set usual $feet
+                set most [dict get $count $feet]
+            }
+        }
+        foreach entry $list {
+            lassign $entry id feet
+            if {$feet ne $usual} {
+                lappend problems "strap: instance $id of $master has $rail rail\
+                    straps at local x [feet_text $feet], $most of the\
+                    [llength $list] instances at [feet_text $usual]"
+            }
+        }
+    }
+    return $problems
+}
+
+# transform for doubled coordinates
+proc checklayout::twice {transform} {
+    lassign $transform a b c d e f
+    return [list $a $b [expr {2 * $c}] $d $e [expr {2 * $f}]]
+}
+
+# doubled feet centres as printed x values
+proc checklayout::feet_text {feet} {
+    if {![llength $feet]} {
+        return "none"
+    }
+    set xs {}
+    foreach foot $feet {
+        lappend xs [um [expr {[lindex $foot 0] / 2.0}]]
+    }
+    return "[join $xs {, }] um"
+}
+
+# (h) phase connections of a ring: the same met3 and met4 on each
+
+# Areas in nm2 of the met3 and met4 reached from each phase pin (P1, N1, ...)
+# through its via2 and then through via3: a dict pin -> {met3 met4}. A pin
+# with no met3 under its centre gets an empty entry.
+proc checklayout::phase_wiring {labels mag} {
+    variable met3_types
+    variable met4_types
+    set pins {}
+    foreach label $labels {
+        lassign $label text layer rect port
+        if {$port && [regexp {^[PN][0-9]+$} $text]} {
+            lappend pins [list $text $rect]
+        }
+    }
+    if {![llength $pins]} {
+        return [dict create]
+    }
+
+    # met3 and met4 groups, joined where a via3 sits in both
+    set via3 [dict create]
+    foreach rect [rects_of $mag via3] {
+        dict set via3 $rect {}
+    }
+    set groups {}
+    set owner [dict create]
+    set parent {}
+    set index 0
+    foreach plane [list $met3_types $met4_types] {
+        foreach cluster [clusters [rects_of $mag $plane]] {
+            lappend groups [list $plane [lindex $cluster 1]]
+            lappend parent $index
+            foreach rect [lindex $cluster 1] {
+                if {[dict exists $via3 $rect]} {
+                    dict lappend owner $rect $index
+                }
+            }
+            incr index
+        }
+    }
+    dict for {rect members} $owner {
+        foreach other [lrange $members 1 end] {
+            set a [root_of $parent [lindex $members 0]]
+            set b [root_of $parent $other]
+            if {$a != $b} {
+                lset parent $a $b
+            }
+        }
+    }
+
+    set result [dict create]
+    foreach pin $pins {
+        lassign $pin text rect
+        lassign $rect x1 y1 x2 y2
+        set start ""
+        set k 0
+        foreach group $groups {
+            if {[lindex $group 0] eq $met3_types} {
+                foreach r [lindex $group 1] {
+                    lassign $r a b c d
+                    if {2 * $a <= $x1 + $x2 && $x1 + $x2 <= 2 * $c &&
+                        2 * $b <= $y1 + $y2 && $y1 + $y2 <= 2 * $d} {
+                        set start $k
+                    }
+                }
+            }
+            incr k
+        }
+        if {$start eq ""} {
+            dict set result $text {}
+            continue
+        }
+        set root [root_of $parent $start]
+        set areas {0 0}
+        set k 0
+        foreach group $groups {
+            if {[root_of $parent $k] == $root} {
+                set slot [expr {[lindex $group 0] eq $met3_types ? 0 : 1}]
+                foreach r [lindex $group 1] {
+                    lassign $r a b c d
+                    lset areas $slot [expr {[lindex $areas $slot] + ($c - $a) * ($d - $b)}]
+                }
+            }
+            incr k
+        }
+        dict set result $text $areas
+    }
+    return $result
+}
+
+# Each connection's met3 and met4 area against the middle value of all.
+proc checklayout::check_phase_wiring {areas tolerance} {
+    set problems {}
+    set full {}
+    dict for {pin pair} $areas {
+        if {[llength $pair] != 2} {
+            lappend problems "phase: pin $pin has no met3 under its centre"
+        } else {
+            lappend full $pin $pair
+        }
+    }
+    if {[dict size $areas] && [dict size $full] < 3} {
+        lappend problems "phase: [dict size $full] phase connections with met3,\
+            too few to compare"
+        return $problems
+    }
+    foreach layer {met3 met4} slot {0 1} {
+        set values {}
+        dict for {pin pair} $full {
+            lappend values [lindex $pair $slot]
+        }
+        set values [lsort -integer $values]
+        set middle [lindex $values [expr {[llength $values] / 2}]]
+        dict for {pin pair} $full {
+            set area [lindex $pair $slot]
+            if {abs($area - $middle) > $tolerance} {
+                lappend problems "phase: $pin carries [um2 $area] um2 of $layer,\
+                    the phase connections' middle value is [um2 $middle] um2\
+                    (more than [um2 $tolerance] um2 apart)"
+            }
+        }
+    }
+    return $problems
+}
+
+# square nanometres to a printed square micrometre value
+proc checklayout::um2 {nm2} {
+    return [format %.4f [expr {$nm2 / 1e6}]]
+}
+
 # ------------------------------------------------------------------------------
 # Run inside Magic
 # ------------------------------------------------------------------------------
@@ -953,6 +1293,8 @@ proc checklayout::check_cell {magpath rundir tlef} {
     variable nring_types
     variable met1_types
     variable keepout_nm
+    variable strap_reach_nm
+    variable phase_tolerance_nm2
 
     set tech [read_tlef $tlef]
     set magpath [file normalize $magpath]
@@ -964,10 +1306,11 @@ proc checklayout::check_cell {magpath rundir tlef} {
         error "layout file $magpath is for technology '[dict get $top tech]',\
             not '[tech name]'"
     }
+    set subs [dict create]
     foreach use [lsort -unique [dict get $top uses]] {
         set sub [file join [file dirname $magpath] $use.mag]
         if {[file exists $sub]} {
-            read_mag $sub
+            dict set subs $use [read_mag $sub]
         }
     }
 
@@ -1118,5 +1461,86 @@ proc checklayout::check_cell {magpath rundir tlef} {
             $boundary $keepout_nm]
     }
     lappend problems {*}[check_keepout HVI $hvi $boundary $keepout_nm]
+
+    # straps of the rings and of tiled subcells
+    set instances [instances_nm $top $subs $lambda_nm]
+    set footprints [lindex $instances 1]
+    set instances [lindex $instances 0]
+    set pins [dict create VSS {} VDDA {}]
+    foreach label [dict get $top labels] {
+        lassign $label text layer rect port
+        if {$port && [dict exists $pins $text]} {
+            dict lappend pins $text $rect
+        }
+    }
+    foreach rail {VSS VDDA} ring {p+ n+} types [list $pring_types $nring_types] {
+        set net [dict get $nets $rail]
+        lappend problems {*}[check_straps $ring $rail [rects_of $net $types] \
+            [dict get $pins $rail] $net $strap_reach_nm]
+        set feet {}
+        foreach via [rects_of $net via1] {
+            lassign $via x1 y1 x2 y2
+            foreach rect [dict get $pins $rail] {
+                lassign $rect a b c d
+                if {2 * $a <= $x1 + $x2 && $x1 + $x2 <= 2 * $c &&
+                    2 * $b <= $y1 + $y2 && $y1 + $y2 <= 2 * $d} {
+                    lappend feet $via
+                    break
+                }
+            }
+        }
+        lappend problems {*}[check_tiled_straps $rail $instances $footprints $feet]
+    }
+
+    # phase connections
+    lappend problems {*}[check_phase_wiring \
+        [phase_wiring [dict get $top labels] $flat] $phase_tolerance_nm2]
     return $problems
+}
+
+# Instances of a read_mag dict as {id master transform} in nanometres, and
+# each master's outline (its FIXED_BBOX, else its paint) in its own
+# coordinates: {instances footprints}.
+proc checklayout::instances_nm {top subs lambda_nm} {
+    set unit [dict get $top unit_nm]
+    set instances {}
+    set footprints [dict create]
+    foreach instance [dict get $top instances] {
+        lassign $instance master id path transform array
+        if {[llength $array]} {
+            error "instance $id of $master is an array, which the strap check\
+                does not read"
+        }
+        if {[llength $transform] != 6} {
+            error "instance $id of $master has no transform"
+        }
+        lassign $transform a b c d e f
+        lappend instances [list $id $master \
+            [list $a $b [expr {$c * $unit}] $d $e [expr {$f * $unit}]]]
+        if {[dict exists $footprints $master]} {
+            continue
+        }
+        if {![dict exists $subs $master]} {
+            error "subcell $master of instance $id was not read"
+        }
+        set sub [mag_nm [dict get $subs $master] $lambda_nm]
+        if {[dict exists $sub props FIXED_BBOX]} {
+            set values [dict get $sub props FIXED_BBOX]
+            if {[llength $values] != 4 || ![ints $values]} {
+                error "subcell $master has a garbled FIXED_BBOX"
+            }
+            set outline {}
+            foreach value $values {
+                lappend outline [expr {$value * [dict get $sub unit_nm]}]
+            }
+        } else {
+            set rects {}
+            dict for {layer list} [dict get $sub paint] {
+                lappend rects {*}$list
+            }
+            set outline [bbox $rects]
+        }
+        dict set footprints $master $outline
+    }
+    return [list $instances $footprints]
 }

@@ -54,12 +54,14 @@ proc cltest::small_cases {} {
     if {![file exists [file join $cases cl_small.mag]]} {
         error "test cell cl_small.mag was not drawn"
     }
+    magic $cases ties [list set ::outdir $cases]\n[list source \
+        [file join $root tests cases check_layout_ties.tcl]]
     mutations cl_small ndelay IN
 
-    # VDDA tie of the n+ ring cut at its mcon
+    # VDDA ties of the n+ ring cut at their mcons
     magic $cases untie [join [list \
         [list load [file join $cases cl_small]] \
-        "box 2.62um 6.5um 2.79um 6.67um" \
+        "box 2.62um 6.5um 10.99um 6.67um" \
         "erase mcon" \
         [list save [file join $cases cl_small_untied]]] \n]
     set drawn 1
@@ -112,6 +114,34 @@ proc cltest::dcell_cases {} {
         file copy -force $file $cases
     }
     mutations ltg_dcell "" ""
+}
+
+# A ring strap of the delay cell and a shield strap foot of ltg_ring7 cut,
+# in copies under build/.
+proc cltest::strap_cases {} {
+    variable root
+    variable cases
+    variable chosen
+    dcell_cases
+    if {[dict exists $chosen straps]} {
+        return
+    }
+    if {![file exists [file join $cases ltg_ring7.mag]]} {
+        error "ltg_ring7.mag is not built (run make layout)"
+    }
+    set body [list set ::outdir $cases]\n
+    append body [list source [file join $root lib check_layout.tcl]]\n
+    append body [list source [file join $root tests cases check_layout_mutate.tcl]]\n
+    append body [list source [file join $root tests cases check_layout_strap_cut.tcl]]\n
+    append body [list cut::ring_strap [file join $cases ltg_dcell.mag] ltg_dcell_strapcut 3]\n
+    append body [list cut::shield_foot [file join $cases ltg_ring7.mag] ltg_ring7_nofoot]\n
+    magic $cases straps $body
+    foreach name {ltg_dcell_strapcut ltg_ring7_nofoot} {
+        if {![file exists [file join $cases $name.mag]]} {
+            error "strap cut $name was not written"
+        }
+    }
+    dict set chosen straps 1
 }
 
 proc cltest::check {name} {
@@ -399,6 +429,205 @@ testlib::test "layout check: pins on and off tracks, rails at the edges" {
 }
 
 # ------------------------------------------------------------------------------
+# Ring straps, tiled straps and phase wiring
+# ------------------------------------------------------------------------------
+
+# Net of a VSS rail along the bottom and li1 straps at xs, each from an mcon
+# on the rail up to y_top; a ring of width 230 around 1000..9000, 1200..3000.
+proc cltest::strap_net {xs {y_top 1200}} {
+    set li {}
+    set contacts {}
+    foreach x $xs {
+        lappend contacts [list [expr {$x - 85}] 85 [expr {$x + 85}] 255]
+        lappend li [list [expr {$x - 85}] 255 [expr {$x + 85}] $y_top]
+    }
+    set ring [cltest::ring 1000 1200 9000 3000 230]
+    return [dict create paint [dict create metal1 {{0 0 10000 340}} locali $li \
+        viali $contacts mvpsubdiff $ring]]
+}
+
+testlib::test "layout check: ring straps found where li1 and met1 reach both ends" {
+    set net [cltest::strap_net {2000 5000 8000}]
+    set li [checklayout::rects_of $net $checklayout::li_types]
+    set met1 [checklayout::rects_of $net $checklayout::met1_types]
+    set contacts [checklayout::rects_of $net viali]
+    set ring {1000 1200 9000 3000}
+    set rail {0 0 10000 340}
+    testlib::expect "three" [checklayout::ring_straps $ring bottom $rail $met1 $li $contacts] \
+        {2000 5000 8000}
+
+    # li1 that stops 5 nm short of the ring
+    set short [cltest::strap_net {2000 5000 8000} 1195]
+    testlib::expect "short li1" [checklayout::ring_straps $ring bottom $rail $met1 \
+        [checklayout::rects_of $short $checklayout::li_types] $contacts] {}
+
+    # an mcon whose met1 does not reach the rail
+    set lifted [list {4915 500 5085 670}]
+    set li2 [list {4915 670 5085 1200} {4915 500 5085 670}]
+    testlib::expect "met1 off the rail" [checklayout::ring_straps $ring bottom $rail \
+        {{4800 450 5200 700}} $li2 $lifted] {}
+
+    # a ring below its rail is strapped on its top side
+    set up [list {4915 5085 5085 5255}]
+    set li3 [list {4915 3000 5085 5085} {4915 5085 5085 5255}]
+    testlib::expect "top side" [checklayout::ring_straps $ring top {0 5000 10000 5340} \
+        {{0 5000 10000 5340}} $li3 $up] {5000}
+    testlib::expect_error "side" {neither bottom nor top} {
+        checklayout::ring_straps $ring left $rail $met1 $li $contacts
+    }
+}
+
+testlib::test "layout check: strap reach at and 5 nm past the limit" {
+    testlib::expect "ends and gaps" [checklayout::strap_reach 1000 9000 {2000 5000 8000}] \
+        {1500.0 {between the straps at x 2.000 and 5.000 um}}
+    testlib::expect "left end" [lindex [checklayout::strap_reach 1000 9000 {3000 5000 8000}] 1] \
+        "at its left end"
+    testlib::expect "right end" [checklayout::strap_reach 1000 9000 {2000 4000}] \
+        {5000 {at its right end}}
+    testlib::expect "none" [checklayout::strap_reach 1000 9000 {}] \
+        {8000 {with no strap on that side}}
+
+    set ring [cltest::ring 1000 1200 9000 3000 230]
+    set rails {{0 0 10000 340}}
+    set net [cltest::strap_net {2000 5000 8000}]
+    testlib::expect "at limit" [checklayout::check_straps p+ VSS $ring $rails $net 1500] {}
+    set net [cltest::strap_net {2000 5010 8000}]
+    set problems [checklayout::check_straps p+ VSS $ring $rails $net 1500]
+    testlib::expect "5 nm past" [regexp {^strap: p\+ ring at \(1.000,1.200\) has a point of its bottom side 1.505 um from its nearest strap to VSS \(between the straps at x 2.000 and 5.010 um\), over the 1.500 um limit$} \
+        [lindex $problems 0]] 1
+    set net [cltest::strap_net {2000 8000}]
+    testlib::expect "one strap left out" [llength [checklayout::check_straps p+ VSS $ring \
+        $rails $net 2000]] 1
+    set problems [checklayout::check_straps p+ VSS $ring {} $net 2000]
+    testlib::expect "no rail pin" [regexp {has no VSS rail pin below or above it} $problems] 1
+    set problems [checklayout::check_straps p+ VSS $ring {{0 1500 10000 1840}} $net 2000]
+    testlib::expect "rail across the ring" [regexp {has no VSS rail pin below or above it} \
+        $problems] 1
+}
+
+# three stages of 28.06 um, the middle one mirrored, with a strap foot at
+# local x 3.0 um in each
+proc cltest::tiles {} {
+    return [list \
+        [list X1 stage {1 0 0 0 1 0}] \
+        [list X2 stage {-1 0 56120 0 1 0}] \
+        [list X3 stage {1 0 56120 0 1 0}]]
+}
+
+proc cltest::foot {x} {
+    return [list [expr {$x - 130}] 40 [expr {$x + 130}] 300]
+}
+
+testlib::test "layout check: tiled straps the same over every instance" {
+    set outlines {stage {0 0 28060 8160}}
+    set feet [list [cltest::foot 3000] [cltest::foot 53120] [cltest::foot 59120]]
+    testlib::expect "clean" [checklayout::check_tiled_straps VSS [cltest::tiles] $outlines $feet] {}
+    testlib::expect "one instance" [checklayout::check_tiled_straps VSS \
+        [lrange [cltest::tiles] 0 0] $outlines [lrange $feet 0 0]] {}
+
+    set problems [checklayout::check_tiled_straps VSS [cltest::tiles] $outlines \
+        [lreplace $feet 1 1]]
+    testlib::expect "left out" $problems [list "strap: instance X2 of stage has VSS rail\
+        straps at local x none, 2 of the 3 instances at 3.000 um"]
+    set problems [checklayout::check_tiled_straps VSS [cltest::tiles] $outlines \
+        [lreplace $feet 2 2 [cltest::foot 59125]]]
+    testlib::expect "5 nm off" [regexp {^strap: instance X3 of stage .* at local x 3.005 um,} \
+        [lindex $problems 0]] 1
+    testlib::expect_error "no outline" {no outline of subcell stage} {
+        checklayout::check_tiled_straps VSS [cltest::tiles] {} $feet
+    }
+}
+
+testlib::test "layout check: instances read in nanometres, garbled ones refused" {
+    set sub [dict create tech sky130A scale {1 2} paint {} labels {} uses {} instances {} \
+        props {FIXED_BBOX {0 0 5612 1632}}]
+    set top [dict create unit_nm 5 instances {{stage X2 {} {-1 0 11224 0 1 0} {}}}]
+    lassign [checklayout::instances_nm $top [dict create stage $sub] 10] instances outlines
+    testlib::expect "instance" $instances {{X2 stage {-1 0 56120 0 1 0}}}
+    testlib::expect "outline" [dict get $outlines stage] {0 0 28060 8160}
+
+    set array [dict set top instances {{stage X2 {} {1 0 0 0 1 0} {0 1 10 0 0 10}}}]
+    testlib::expect_error "array" {is an array} {
+        checklayout::instances_nm $array [dict create stage $sub] 10
+    }
+    set bare [dict set top instances {{stage X2 {} {} {}}}]
+    testlib::expect_error "no transform" {has no transform} {
+        checklayout::instances_nm $bare [dict create stage $sub] 10
+    }
+    set top [dict create unit_nm 5 instances {{stage X2 {} {1 0 0 0 1 0} {}}}]
+    testlib::expect_error "subcell not read" {was not read} {
+        checklayout::instances_nm $top {} 10
+    }
+    dict set sub props FIXED_BBOX {0 0 56x2 1632}
+    testlib::expect_error "garbled outline" {garbled FIXED_BBOX} {
+        checklayout::instances_nm $top [dict create stage $sub] 10
+    }
+    dict set sub props FIXED_BBOX {0 0 5612}
+    testlib::expect_error "short outline" {garbled FIXED_BBOX} {
+        checklayout::instances_nm $top [dict create stage $sub] 10
+    }
+}
+
+# Phase connections at xs: a via2 under the pin, a met3 jog, a via3 and a
+# met4 run of length runs(k).
+proc cltest::phase_cell {names xs runs} {
+    set labels {}
+    set paint [dict create]
+    foreach name $names x $xs run $runs {
+        lappend labels [list $name metal2 [list [expr {$x - 140}] 815 [expr {$x + 140}] 1185] 1]
+        dict lappend paint via2 [list [expr {$x - 140}] 860 [expr {$x + 140}] 1140]
+        dict lappend paint metal3 [list [expr {$x - 150}] 1140 [expr {$x + 150}] 3000]
+        dict lappend paint via3 [list [expr {$x - 160}] 3000 [expr {$x + 160}] 3320]
+        dict lappend paint metal4 [list [expr {$x + 160}] 3000 [expr {$x + 160 + $run}] 3320]
+    }
+    return [list $labels [dict create paint $paint]]
+}
+
+testlib::test "layout check: phase wiring at and just past the tolerance" {
+    set names {P1 N1 P2 N2}
+    set xs {0 100000 200000 300000}
+    lassign [cltest::phase_cell $names $xs {20000 20000 20000 20000}] labels mag
+    set areas [checklayout::phase_wiring $labels $mag]
+    testlib::expect "P1" [dict get $areas P1] [list [expr {280 * 280 + 300 * 1860 + 320 * 320}] \
+        [expr {320 * 320 + 320 * 20000}]]
+    testlib::expect "clean" [checklayout::check_phase_wiring $areas 150000] {}
+
+    # met4 on the very rectangle of P1's via2 is not joined through it
+    dict set mag paint metal4 [concat [dict get $mag paint metal4] {{-140 860 140 1140}}]
+    testlib::expect "met4 over a via2" [checklayout::check_phase_wiring \
+        [checklayout::phase_wiring $labels $mag] 50000] {}
+
+    # 320 nm wide: 468 nm longer is 149760 nm2, 469 nm is 150080 nm2
+    lassign [cltest::phase_cell $names $xs {20000 20468 20000 20000}] labels mag
+    testlib::expect "at tolerance" [checklayout::check_phase_wiring \
+        [checklayout::phase_wiring $labels $mag] 150000] {}
+    lassign [cltest::phase_cell $names $xs {20000 20000 19531 20000}] labels mag
+    set problems [checklayout::check_phase_wiring [checklayout::phase_wiring $labels $mag] 150000]
+    testlib::expect "just past" [llength $problems] 1
+    testlib::expect "named" [regexp {^phase: P2 carries 6.3523 um2 of met4, the phase\
+        connections' middle value is 6.5024 um2 \(more than 0.1500 um2 apart\)$} \
+        [lindex $problems 0]] 1
+}
+
+testlib::test "layout check: phase wiring fails without met3 or with too few pins" {
+    set names {P1 N1 P2 N2}
+    set xs {0 100000 200000 300000}
+    lassign [cltest::phase_cell $names $xs {20000 20000 20000 20000}] labels mag
+    testlib::expect "no phase pins" [checklayout::check_phase_wiring \
+        [checklayout::phase_wiring {{IN metal1 {0 0 10 10} 1}} $mag] 150000] {}
+
+    # the via2 under N2 and its jog erased
+    dict set mag paint via2 [lrange [dict get $mag paint via2] 0 2]
+    dict set mag paint metal3 [lrange [dict get $mag paint metal3] 0 2]
+    set problems [checklayout::check_phase_wiring [checklayout::phase_wiring $labels $mag] 150000]
+    testlib::expect "no met3" $problems {{phase: pin N2 has no met3 under its centre}}
+
+    lassign [cltest::phase_cell {P1 N1} {0 100000} {20000 20000}] labels mag
+    set problems [checklayout::check_phase_wiring [checklayout::phase_wiring $labels $mag] 150000]
+    testlib::expect "two pins" [regexp {too few to compare} $problems] 1
+}
+
+# ------------------------------------------------------------------------------
 # Small test cell in Magic
 # ------------------------------------------------------------------------------
 
@@ -541,6 +770,23 @@ testlib::test "layout check: ltg_dcell with n-well 10 nm into the keep-out fails
     cltest::dcell_cases
     set side [dict get $cltest::chosen ltg_dcell side]
     cltest::expect_fail [cltest::check ltg_dcell_nwell] "^keepout: nwell .* 0.990 um from the $side edge"
+}
+
+testlib::test "layout check: built ltg_ring7 passes" {
+    cltest::dcell_cases
+    cltest::expect_pass [cltest::check ltg_ring7]
+}
+
+testlib::test "layout check: ltg_dcell with one p+ ring strap cut fails" {
+    cltest::strap_cases
+    cltest::expect_fail [cltest::check ltg_dcell_strapcut] \
+        {^strap: p\+ ring at .* from its nearest strap to VSS \(between the straps}
+}
+
+testlib::test "layout check: ltg_ring7 with a shield strap foot erased fails naming the stage" {
+    cltest::strap_cases
+    cltest::expect_fail [cltest::check ltg_ring7_nofoot] \
+        {^strap: instance X1 of ltg_dcell has VSS rail straps at local x none}
 }
 
 # ------------------------------------------------------------------------------
