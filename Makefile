@@ -12,11 +12,14 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    := tclsh
 SIGNOFF  := signoff run signoff/lovtherm.toml
 
+CHECK_LAYOUT = $(TCLSH) lib/check_layout_run.tcl $(MAGS)
+LEAKAGE      = $(TCLSH) hand/leakage.tcl
+
 MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 GDSS := $(foreach c,$(CELLS),build/gds/$(c).gds)
 LEFS := $(foreach c,$(CELLS),build/lef/$(c).lef)
 
-.PHONY: all views layout lef update-lef update-views check-layout placement-search sweep area signoff test own-tests clean
+.PHONY: all views layout lef update-lef update-views check-layout leakage leakage-table placement-search sweep area signoff test own-tests clean
 
 all: views signoff
 
@@ -58,9 +61,18 @@ update-views: update-lef
 # Own checks
 # ------------------------------------------------------------------------------
 
-# The finger check extracts each cell's GDS with signoff.
-check-layout: $(MAGS) $(GDSS)
-	$(TCLSH) lib/check_layout_run.tcl $(MAGS)
+# The finger check extracts each cell's GDS with signoff, and the pin check
+# reads the LEF just built.
+check-layout: $(MAGS) $(GDSS) $(LEFS)
+	$(CHECK_LAYOUT)
+
+# power-down and starved-node leakage of every schematic
+leakage:
+	$(LEAKAGE)
+
+# off current of every drawn finger size, both model sets (about 10 s)
+leakage-table:
+	$(TCLSH) hand/leakage_table.tcl
 
 # least clean gap of a cell to kit standard cells on each side
 CELL ?= ltg_dcell
@@ -84,16 +96,20 @@ signoff: views
 	$(SIGNOFF); status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# Sign-off and the layout check first, so that the own tests' closing line
-# is the last line.
+# Sign-off, the layout check and the leakage inventory first, so that the
+# own tests' closing line is the last line. The checks are called by their
+# commands, not by $(MAKE), so that make -n runs none of them.
 test: views
 	@$(SIGNOFF); signoff_status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- sign-off exit $$signoff_status"; \
-	$(MAKE) --no-print-directory check-layout; layout_status=$$?; \
+	$(CHECK_LAYOUT); layout_status=$$?; \
 	echo "---- layout check exit $$layout_status"; \
+	$(LEAKAGE); leakage_status=$$?; \
+	echo "---- leakage inventory exit $$leakage_status"; \
 	$(TCLSH) tests/run.tcl; tests_status=$$?; \
-	test $$signoff_status -eq 0 -a $$layout_status -eq 0 -a $$tests_status -eq 0
+	test $$signoff_status -eq 0 -a $$layout_status -eq 0 -a $$leakage_status -eq 0 \
+	  -a $$tests_status -eq 0
 
 clean:
 	rm -rf build
