@@ -156,11 +156,13 @@ Each arrangement is built in two phases, one with the first row in orientation N
 
 * ``tests/faults/dcell_output_short.patch`` bridges OUTP and OUTN in met1, and lvs fails. Its catch by the ring bench is open for a reason of the tool (``doc/ring.rst`` Section 10).
 * ``tests/faults/dcell_ring_deleted.patch`` leaves the NMOS outside a closed p+ ring, and ``make check-layout`` fails with "not inside a closed p+ ring".
-* ``tests/faults/dcell_no_powerdown.patch`` removes XMPC and XMNC, and the ring bench's release row fails: the ring released after a three-wavefront start keeps its three wavefronts.
-* ``tests/faults/dcell_latch_on_rails.patch`` puts the latch on the virtual rails, and the ring bench's power-down current row fails (Section 2).
+* ``tests/faults/dcell_no_powerdown.patch`` removes XMPC and XMNC, and the ring bench's release row at sf and 125 C fails: the ring released after a three-wavefront start keeps its three wavefronts.
+* ``tests/faults/dcell_latch_on_rails.patch`` puts the latch on the virtual rails, and the ring bench's power-down current row at ff and 125 C fails (Section 2).
 * ``tests/faults/dcell_finger_split.patch`` states the devices by their total width and splits them in the generator, and ``make check-layout`` fails on the fingers while LVS passes.
 
-``make check-layout`` passes on the cell. Its own tests build faulty copies of the cell (a ring deleted or cut, a pin moved 5 nm, a dummy erased, the n-well pushed 10 nm into the keep-out) and a missing and a garbled layout file, and each gives its expected verdict.
+``make check-layout`` passes on the cell. Its own tests build faulty copies of the cell (a ring deleted or cut, a pin moved 5 nm, a dummy erased, the n-well pushed 10 nm into the keep-out) and a missing and a garbled layout file, and each gives its expected verdict. The check also holds each pin's LEF direction to the one that the schematic gives (``lib/pins.tcl``), and every point of a ring side that faces its rail within 2.0 um of a strap to that rail. The cell's worst point is 1.37 um from its nearest strap, and a copy with one of the nine p+ ring straps to VSS left out (``tests/faults/dcell_ring_strap_missing.patch``) fails at 2.7 um.
+
+The leakage inventory (``make leakage``, ``doc/leakage.rst``) finds the devices that hold VDDA off in power-down or leak into a starved net while running, and fails any of them shorter than 0.8 um with no long device in series. The four power-down devices pass. The main inverter devices and, on the stage after the crossed wrap-around, the enable switches do not (design review DR-36), and stand in ``signoff/pending``. The stage draws 7.7 nA in power-down at sf, 125 C and 3.6 V by the inventory.
 
 LVS cannot see a wrong finger, because the kit's netgen setup merges parallel devices by adding their widths and drops ``nf`` and ``mult``. ``make check-layout`` therefore also extracts each cell with ``signoff extract`` and compares every device's finger W, L and count in that netlist with the schematic (``lib/fingers.tcl``). Devices are matched by model, gate, bulk and the pair of drain and source nets, the ring's schematic is flattened through its ``ltg_dcell`` instances, and the shorted dummies at the ends of the matched groups are left out on both sides. A netlist that is missing, stale or does not parse fails the cell. The check passes on ``ltg_dcell``, ``ltg_ring`` and ``ltg_ring7``. Its tests (``tests/test_fingers.tcl``) include the schematic of commit 1de16f5, which stated XMPS as one device of W = 2 um against the two drawn 1 um fingers and must fail, a finger count off by one either way, a finger W or L off by 5 nm either way, and garbled and missing netlists. The planted fault ``dcell_finger_split`` brings back that schematic and the generator that split each device into fingers of at most 1 um. The layout is then drawn exactly as before and passes LVS, and ``make check-layout`` must report ``ltg_dcell: finger: XMPS``.
 

@@ -350,7 +350,7 @@ The landed ring and its repairs were measured again by a clean-clone ``.ci/run``
      - A clean-clone ``.ci/run`` took 12.4 minutes on 8 cores, 8.1 of them in the fault stage, because ``dcell_no_powerdown`` and ``dcell_latch_on_rails`` re-ran the ring bench at the 10 and 5 points of their target rows, where one point shows each fault.
      - moderate
      - Every fault is aimed at an own row that holds one run, at the corner and temperature where it shows most. The PTAT-mix fault, which must break the specification's accuracy row, is the one exception.
-     - Not built yet (the repair of faults, pin directions and the leakage inventory). Listed as ``plan:budget:ring_bench_time``, which carries the measured fault times.
+     - The one-run rows ``ring_release_sf_hot`` and ``ring_powerdown_ff_hot`` in ``signoff/lovtherm.toml``. The measured fault stage, 23 s on two cores against about 80 s before, in ``doc/run_time.rst``.
    * - DR-32
      - On the extracted ring with ideal currents, a PMOS bias diode of one 2 um finger feeding the stage's two drawn 1 um fingers left 1.7 to 2.9 C after the two-point trim at tt, against 0.17 C with a diode of two 1 um fingers, and ran the ring 11% faster. The ``ltg_dcell`` schematic stated the starving PMOS as one device of W = 2 um, so a run of the schematic and a run of the extracted netlist modelled different devices.
      - serious
@@ -360,17 +360,17 @@ The landed ring and its repairs were measured again by a clean-clone ``.ci/run``
      - The random draw changed ``P1`` of ``ltg_ring`` from OUTPUT to INPUT in the committed LEF, and only the rebuilt comparison failed. With the generator writing the wrong direction every check passes, and a placer that trusts DIRECTION treats a ring phase as a load.
      - moderate
      - The layout check derives each pin's direction from the schematic and fails a LEF that differs.
-     - Not built yet. Listed as ``plan:case:pin_direction``.
+     - The pin check of ``make check-layout`` (``lib/pins.tcl``), with the draw's P1 marked INPUT, a port that no device touches and a garbled LEF among its cases in ``tests/test_pins.tcl``.
    * - DR-34
      - The random draw shortened the four power-down devices of ``ltg_dcell`` from L = 0.8 to 0.5 um in both views, and every check passed, because the power-down rows measure those devices while they are on.
      - moderate
      - A leakage inventory reads every schematic, fails any device that holds VDDA off in power-down or leaks into a starved node and is shorter than 0.8 um with no long header, and sums the leakage at sf, 125 C and 3.6 V.
-     - Not built yet. Listed as ``plan:case:leakage_inventory``, with the draw's patch as its case that must fail.
+     - ``make leakage`` (``hand/leakage.tcl``) in ``make test``, with the draw's patch ``tests/faults/dcell_pd_short.patch`` as the case that must fail (``doc/leakage.rst``). It found the paths of DR-36.
    * - DR-35
      - The extracted ring's power-down current at sf, 125 C and 3.6 V is 116 nA with the combined continuous models and 257 nA with the kit's original micro-binned models, over the ring's own 200 nA row, and ff runs 5 to 7% faster in the original set.
      - moderate
      - The project uses the combined continuous set, as ``signoff`` does, and the leakage inventory reports every block in both sets, with the macro aimed under 1 uA in both.
-     - Not built yet. Listed as ``plan:case:leakage_inventory``.
+     - The inventory's table in both sets, and its two checks at one point, 117.4 nA against the bench's 116.3 nA and 261.2 nA against 257.2 nA from an operating point in the original models (``doc/leakage.rst`` Section 3).
    * - R3-1
      - 21,036 um2 less about 860 um2 for the tiles, with the routing share, is about 20,180 um2, still over the 20,000 um2 limit.
      - serious
@@ -385,14 +385,45 @@ The landed ring and its repairs were measured again by a clean-clone ``.ci/run``
      - The bench table alone totalled 111 to 141 core-minutes, 55 to 70 minutes on two cores with perfect packing, before the build, the own tests and the faults, and the one-run fault rule contradicted the PTAT-mix fault.
      - serious
      - The whole ``.ci/run`` is budgeted at 100 core-minutes on two cores, the PTAT-mix fault is the named exception, and every issue that adds a bench measures ``.ci/run`` on two cores.
-     - The measured ``.ci/run`` on two cores of each issue (``doc/ring.rst`` Section 11). Listed as ``plan:budget:ring_bench_time`` until the budget review after the accuracy bench.
+     - The measured ``.ci/run`` on two cores of each issue, part by part against the table of plan Section 7.5 (``doc/run_time.rst``). Listed as ``plan:budget:ci_time`` until the budget review after the accuracy bench.
    * - R3-4
      - For 1 uA in both model sets the macro must stay near 450 nA in the combined set, and the two temperature rings already take 232 nA there (514 nA in the older set).
      - moderate
      - The leakage inventory gives every block in both sets, with an aim of about 450 nA in the combined set. The specification's row is judged by ``signoff`` in the combined set.
-     - Not built yet. Listed as ``plan:case:leakage_inventory`` and ``lovtherm:spec:powerdown_current``.
+     - ``doc/leakage.rst`` Section 4 gives the landed rings' share in both sets. Listed as ``lovtherm:spec:powerdown_current`` until the supply bench.
    * - R3-5
      - The noise bench integrated only the bias noise, so a figure of 0.196 C would pass while quantization (0.03 to 0.04 C) and ring jitter, added in quadrature, reach the 0.2 C limit.
      - moderate
      - The bench adds both terms in quadrature, quantization from its own counts at each corner and temperature and jitter from a hand equation.
      - The noise bench (build step 4). Listed as ``lovtherm:spec:resolution``.
+
+9. Findings of the Repair of Faults, Pins and Leakage
+=====================================================
+
+Building the leakage inventory, the pin check and the cases of the third review's surviving faults gave the findings below. Each was shown by a run. None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-36
+     - The leakage inventory fails six devices of ``ltg_dcell`` at L = 0.5 um. In power-down OUTP is held at VDDA and OUTN at VSS, and the inverter whose input is high joins the shared virtual rail to OUTN, so the other inverter's NMOS (three fingers) stands alone across the full supply. It gives 111 of the ring's 117 nA at sf, 125 C and 3.6 V, and in the original models the ring draws 261 nA by hand and 257 nA in an operating point of the extracted ring, over the ring's own 200 nA row. The stage after the crossed wrap-around adds its enable switches, which no bias level in power-down guards, because the latch joins the starving nets to the outputs.
+     - moderate
+     - Not taken yet. Main inverter devices of L = 0.8 um (about 10 nA a ring) or one long enable switch for each inverter would remove most of the current. Both change the stage's timing, layout and tiles, so they wait for a redesign of the stage.
+     - ``make leakage``, which fails until the six rows ``plan:leakage:ltg_dcell:*`` of ``signoff/pending`` are met and removed (``doc/leakage.rst`` Section 5).
+   * - DR-37
+     - Three planted faults of the third review's draw passed every check: a met4 pad of the wrap-around connection P15 cut short (about 1.4 fF less in the extracted netlist), one VSS shield strap of ``ltg_ring`` left out, and one strap from the p+ ring of ``ltg_dcell`` to VSS left out. In each case the net stays joined through the others.
+     - moderate
+     - The layout check now holds every point of a ring side that faces its rail within 2.0 um of a strap to that rail (the clean cell's worst point is 1.37 um), the same rail straps over every instance of a tiled subcell, and the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all (clean connections differ by at most 0.07 um2).
+     - ``tests/test_layout_survivors.tcl`` applies each fault's patch to a copy, builds it and must see the layout check fail naming it. Each rule has its own cases in ``tests/test_check_layout.tcl``.
+   * - DR-38
+     - ``make -n test``, which should only print, ran the whole sign-off, because the recipe line that called sign-off also held ``$(MAKE)``, and make runs such lines even in a dry run. The flag reached the fault stage's builds as well, so every fault built nothing and all six were reported as uncaught in that run.
+     - minor
+     - The ``test`` recipe calls the layout check and the leakage inventory by their commands, not through ``$(MAKE)``.
+     - Own test ``make: a dry run of make test runs nothing``.
+

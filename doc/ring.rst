@@ -108,7 +108,7 @@ sf     106.9           116.3
 fs     9.1             28.3
 ====== =============== ===============
 
-At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. These figures are the ring's line of the leakage inventory of plan Section 4.3.
+At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown, and in the sign-off run of commit 7d03ecf. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. The leakage inventory gives 117.4 nA for the sf, 125 C and 3.6 V point by hand and 261 nA in the kit's original models, and it fails the main inverter devices of these paths against the plan's 0.8 um rule (``doc/leakage.rst``, design review DR-36).
 
 5. Phase Spacing
 ================
@@ -178,7 +178,7 @@ ltg_ring    15      420.90 x 8.16         3,434.5       2,250        1,159.1
 ltg_ring7   7       196.42 x 8.16         1,602.8       1,050        529.0
 =========== ======= ===================== ============= ============ ==============
 
-``make check-layout`` passes on both sizes (the clean run of the fault check in the same sign-off run). ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
+``make check-layout`` passes on both sizes (the clean run of the fault check in the same sign-off run). Besides rings, pins, grid, dummies, keep-out and fingers, it now holds each pin's LEF direction to the one its schematic gives (a port on drains is an output, one on gates only an input), every point of a ring side that faces its rail within 2.0 um of a strap to that rail, the same rail straps over every stage, and the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all 30 (clean connections differ by at most 0.07 um2). All three cells pass in the ``.ci/run`` of commit 7d03ecf. ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
 
 9. Placement
 ============
@@ -205,41 +205,33 @@ The delay-cell short (``tests/faults/dcell_output_short.patch``, OUTP and OUTN b
 
 In that run (``signoff run signoff/lovtherm.toml``, commit 29c05bf) the fault check catches four of its five faults: ``dcell_output_short``, ``dcell_ring_deleted``, ``dcell_no_powerdown`` and ``dcell_latch_on_rails``. ``dcell_short_ring`` stays open with its 'tool:' reason. The sixth fault, ``dcell_finger_split``, came after that run. It states the delay cell's devices by their total width and splits them in the generator, so that LVS passes and ``make check-layout`` must report the fingers of every stage, and it is caught in the ``.ci/run`` of commit 60bedf7 (``doc/dcell.rst`` Section 8).
 
-Two faults guard the power-down state, and both are caught in that run. Each fault run runs only the one row that it targets and keeps no per-point figures, so each range below is the one that the row reports.
+Two faults guard the power-down state. Each aims at an own row that holds one run, at the corner and temperature where the fault shows most, while the rows over every corner hold the healthy ring (design review DR-31). Both are caught in the ``.ci/run`` of commit 7d03ecf.
 
-* ``dcell_no_powerdown`` removes the power-down devices from the cell's schematic and its generator's rows. Every node then floats in power-down, and after release the ring runs a harmonic. ``ring_release_2ua`` reads 2.27 to 3.42 times the hand fundamental at the ten points, against 0.72 to 1.01 for the ring of Section 4. The fault run of commit 29c05bf keeps no wavefront count. In the sign-off run of commit b4f8dfc, with the one-finger PMOS diode, the row read 2.43 to 4.47 with three wavefronts at each point.
-* ``dcell_latch_on_rails`` puts the latch back on the virtual rails (design review DR-28). The stage after the wrap-around then conducts in power-down, and ``ring_powerdown_current`` reads 17.4 to 24.6 uA at 125 C and 3.3 V, as at commit b4f8dfc. The fault run does not run ``ring_powerdown_current_high``, which read 21.5 to 30.2 uA at 3.6 V in the sign-off run of commit b4f8dfc.
+* ``dcell_no_powerdown`` removes the power-down devices from the cell's schematic and its generator's rows. Every node then floats in power-down, and after release the ring runs a harmonic. Over the ten points of ``ring_release_2ua`` it read 2.27 to 3.42 times the hand fundamental (sign-off run of commit 7566fc9 with the fault applied), the most at sf and 125 C, so it aims at ``ring_release_sf_hot`` at that point. That row reads 3.42 under the fault and 1.015 for the healthy ring, against its 0.5 to 1.5.
+* ``dcell_latch_on_rails`` puts the latch back on the virtual rails (design review DR-28). The stage after the wrap-around then conducts in power-down. Over the five corners at 125 C and 3.3 V it drew 17.4 to 24.6 uA, the most at ff, so it aims at ``ring_powerdown_ff_hot``. That row reads 24,579 nA under the fault and 52.1 nA for the healthy ring, against its 200 nA.
+
+The third review's draw left three planted layout faults that every check passed: a met4 pad of the wrap-around connection P15 cut short, one VSS shield strap of the ring left out, and one strap of the delay cell's p+ ring to VSS left out. Each is a patch in ``tests/faults/`` that ``tests/test_layout_survivors.tcl`` applies to a copy, builds and checks, and the layout check now fails each one by name through the rules of Section 8 (design review DR-37). The four power-down devices shortened to L = 0.5 um (``tests/faults/dcell_pd_short.patch``) fail the leakage inventory (``doc/leakage.rst``).
 
 11. Run Time
 ============
 
-The run times below were measured on two cores of this machine (``taskset -c 0,1``) in the ``.ci/run`` of commit 60bedf7 on a clean clone with an empty HOME, while the machine was otherwise idle, unless the notes say otherwise.
+The whole ``.ci/run`` and its parts are measured on two cores in ``doc/run_time.rst``. In the ``.ci/run`` of commit 7d03ecf the ring bench made its 15 runs in 5.4 to 6.0 s each, 1.44 core-minutes against the 5 of plan Section 7.5, and the fault stage took 22 s of wall time. Before this repair (commit 7566fc9) the runs took 6.6 to 8.0 s, 1.74 core-minutes, and the fault stage 81 s, because the two power-down faults re-ran the ten and five points of their rows.
+
+The times of the runs outside CI are given below.
 
 ============================================== =============== ==========================================
 Run                                            Time            Notes
 ============================================== =============== ==========================================
-``.ci/run``, whole                             178 s wall      ends in SIGNOFF OPEN and
-                                                               ``232 passed, 1 failed``
-sign-off checks in that run                    about 155 s     spec 61 s, faults 80 s, drc 4 s,
-                                                               lvs 3 s, pex 3 s
-ring bench, one run                            6.6 to 8.0 s    one core each, 15 runs, three currents
-                                                               and the release run
-ring bench, all runs                           1.8 core-min    15 runs
-fault ``dcell_no_powerdown``                   77 s wall       the ten runs of ``ring_release_2ua``,
-                                                               beside the other faults
-fault ``dcell_latch_on_rails``                 37 s wall       the five runs of
-                                                               ``ring_powerdown_current``
-fault ``dcell_finger_split``                   6 s wall        ``make layout`` and ``make check-layout``
-``make check-layout``                          about 5 s       three cells, Magic check and finger check
 ``make placement-search CELL=ltg_ring``        568 s wall      commit b4f8dfc, two Magic jobs beside
-                                                               the f(I, T) sweep, outside CI
+                                                               the f(I, T) sweep
 ``tclsh benches/ring_schematic.tcl tt``        about 100 s     commit 29c05bf, one core beside other
-                                                               jobs, outside CI
-``tclsh benches/diode_finger.tcl``             18 s            commit a66403a, two runs of one core,
-                                                               outside CI
+                                                               jobs
+``tclsh benches/diode_finger.tcl``             18 s            commit a66403a, two runs of one core
+``tclsh benches/ring_tolerance.tcl``           about 40 s      commit 7d03ecf, five runs on one core
+                                                               (Section 13)
 ============================================== =============== ==========================================
 
-The same ``.ci/run`` took 678 s at commit 4da2cb1, with ring bench runs of 22.4 to 35.1 s each (6.9 core-minutes) and 7.4 core-minutes for the two power-down faults. The ``.ci/run`` of commit 1de16f5, the last before the schematic was stated as drawn, took 201 s the same way on the same day (spec 68 s, faults 96 s), so the difference from 678 s lies in the machine's state between the two measurements and not in the change. The ring line of plan Section 7.5 is 5 core-minutes, and the bench now takes 1.8. Both power-down faults still re-run every point of their target rows (design review DR-31), which the repair of faults and pin directions changes. Two ways shorten the bench if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.
+Two ways shorten the bench further if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.
 
 12. Bias Diode Fingers
 ======================
@@ -280,3 +272,26 @@ fs     -40    1       1.453        1.1236       1.1692
 ====== ====== ======= ============ ============ ===========
 
 At 2 and 4 uA the hand figure stays within 0.025 of the simulated ratio. At 1 uA and -40 C it does not hold: the PMOS copy carries 47% more current, but the ring runs only 3.5% faster at tt and 1.8% slower at sf, and the bench reports the disagreement at those points and at tt, 27 C and 1 uA. The cause was not isolated by a run. One candidate is the stage's weak latch, whose sources sit on the starving side of the enable switches, so that a stronger PMOS starving device also strengthens the latch that each transition must overcome. The sensing current spans about 1.65 to 4.5 uA over temperature (0.66 to 1.8 times 2.5 uA), so 1 uA lies below the range that the rings run at. The hand figure is therefore used only at the recorded point, and the points at 1 uA were not studied further.
+
+13. Integration Tolerance
+=========================
+
+No row of the ring bench is an accuracy figure. Its rows hold the frequency above about 60% of its tt value, one wavefront, the phase spacing under 0.25 step, the ratio after release between 0.5 and 1.5, the power-down state within 0.1 V and the power-down current under 200 nA. The bench therefore runs at the loosest tolerance that it shows to be adequate at one point. ``benches/ring_tolerance.tcl`` runs the whole bench on the extracted ring once for each reltol and prints every row figure with its change against reltol 1e-5. The results at sf and 125 C, where the phase spacing and the release ratio stand closest to their limits, are given below (run ``tclsh benches/ring_tolerance.tcl -reltols "1e-2 3e-3 1e-3 1e-4 1e-5" -jobs 1`` on one core, commit 7d03ecf, on the extracted netlist of the sign-off run of commit 7566fc9, whose layout is unchanged). A frequency change is relative, the others absolute.
+
+================== ========= ========= ========= ========= =========
+Figure             1e-2      3e-3      1e-3      1e-4      1e-5
+================== ========= ========= ========= ========= =========
+f at 1 uA (MHz)    1.0964    1.0961    1.0963    1.0965    1.0958
+f at 2 uA (MHz)    2.0583    2.0532    2.0593    2.0588    2.0532
+f at 4 uA (MHz)    3.7549    3.7561    3.7552    3.7502    3.7710
+phase, 1 uA        0.1266    0.1280    0.1278    0.1279    0.1274
+phase, 2 uA        0.1278    0.1161    0.1307    0.1291    0.1327
+phase, 4 uA        0.1279    0.1283    0.1414    0.1477    0.1370
+release ratio      1.0150    1.0151    1.0151    1.0115    1.0116
+state (mV)         0.63      0.51      1.02      0.47      0.48
+power-down (nA)    106.89    106.89    106.89    106.89    106.89
+one run (s)        5.7       5.7       5.9       6.7       16.1
+================== ========= ========= ========= ========= =========
+
+Every point ran one wavefront in all three currents and after release. At tt and 27 C reltol 1e-3 moved the frequencies by 0.02%, 0.03% and -0.75% and the phase spacing by at most 0.011 step against reltol 1e-5 (same command with ``-corner tt -temp 27 -reltols "1e-3 1e-4 1e-5"``). The spread between tolerances is of the same size at 1e-4 as at 1e-2. The bench measures one period of each current with a 4 ns largest step, so its own resolution may set that spread rather than the tolerance, which was not isolated by a run. The largest change of any row figure, 0.017 phase step at 3e-3, is about 7% of the phase limit. The bench now runs at reltol 1e-3. Looser tolerances ran no faster, and every row figure stays at least 30% of its limit away from it at both points. The frequencies of Sections 3 to 7 come from runs at reltol 1e-4 and would move by up to 0.75% at 1e-3.
+

@@ -1,0 +1,36 @@
+=================
+CI Run Time
+=================
+
+1. Budget
+=========
+
+The whole ``.ci/run`` must end within 60 minutes on two cores, and the plan budgets it at 100 core-minutes, part by part. Each issue that changes a bench or a fault measures ``.ci/run`` on two cores and replaces the estimates below with measured figures.
+
+2. Method
+=========
+
+Each commit was cloned afresh, with the shared folder beside it, and ``.ci/run`` was run with an empty HOME as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. Other runs of the session were going on at the same time, most of them held to cores 2 to 7, so the machine was not idle. Each part was then measured alone in the same clone on the same two cores, after ``make clean``, in this order: ``make views``, ``signoff run signoff/lovtherm.toml --only drc,lvs,pex,lef``, ``--only spec``, ``--only faults``, the whole ``signoff run``, ``make check-layout``, ``make leakage`` (after the repair only) and ``tclsh tests/run.tcl``. Core time is user plus system time. A fault run alone first runs its target row on the clean design, so the fault line below is the whole sign-off run less its spec and view checks.
+
+3. Results
+==========
+
+The core time of each part is given below against the plan's lines, before this repair (commit 7566fc9) and after it (commit 7d03ecf).
+
+=============================================== ========== =============== ===============
+Part                                            Budget     7566fc9         7d03ecf
+                                                (core-min) (core-min)      (core-min)
+=============================================== ========== =============== ===============
+building every view, layout check, leakage      6          0.88            1.13
+inventory, own tests
+DRC, LVS, LEF and extraction                    6          0.10            0.09
+ring bench, 15 runs                             5          1.74            1.44
+faults, one run each                            4          2.20            0.64
+sum of the parts                                21         4.92            3.30
+whole ``.ci/run``, measured                                4.94            3.38
+whole ``.ci/run``, wall on two cores                       181 s           131 s
+=============================================== ========== =============== ===============
+
+The fault stage of the whole sign-off run took 81 s of wall time before and 22 s after. The power-down faults now run one bench run each, at the point where each shows most (``doc/ring.rst`` Section 10), in place of the ten and five runs of their earlier rows. The ring bench runs at reltol 1e-3 instead of 1e-4, which made each run 5.4 to 6.0 s instead of 6.6 to 8.0 s (``doc/ring.rst`` Section 13). The own tests grew from 0.78 to 1.03 core-minutes, mostly the three layout fault cases, which build a patched copy each (about 11 s together), and the leakage inventory's check in the original models (about 10 s).
+
+The parts not built yet (the accuracy bench and its fault, noise, supply, pmon, psr, vamodel and conversion) hold 78 of the 99 core-minutes of the plan's table.
