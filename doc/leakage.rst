@@ -49,7 +49,9 @@ ltg_ring7   112      56.11           124.90          3.14             2.50
 
 The standalone ``ltg_dcell`` is taken with the inputs of an inner ring stage (INP high and INN low in power-down). The running leakage of a stage, 0.45 nA, is the four long power-down devices and their loads (XMPC, XMNC, XMPD, XMND). It is split equally between OUTP and OUTN, and is under 4e-4 of the 1.2 uA or more that starves each stage at 125 C.
 
-Two simulations check the power-down figure of ``ltg_ring`` at this point. The ring bench's operating point of the extracted ring in power-down reads 116.25 nA in the combined models (row ``ring_powerdown_current_high`` at sf, 125 C in ``signoff run signoff/lovtherm.toml``, commit 7d03ecf), 1.0% under the inventory. The same operating point in the original models reads 257.2 nA (own test ``leakage inventory: ltg_ring within 10% of the extracted ring in the original models``, commit 15f7445), 1.6% under it. Both tests hold the ratio within 10%. The inventory counts no junction leakage, because the schematic states no drain areas, and the close agreement shows that the channel leakage dominates.
+Two simulations check the power-down figure of ``ltg_ring`` at this point. The ring bench's operating point of the extracted ring in power-down reads 116.25 nA in the combined models (row ``ring_powerdown_current_high`` at sf, 125 C in ``signoff run signoff/lovtherm.toml``, commit 7d03ecf), 1.0% under the inventory. The same operating point in the original models reads 257.2 nA (own test ``leakage inventory: ltg_ring within 10% of the extracted ring in the original models``, commit 15f7445), 1.6% under it. Both tests hold the ratio within 10%. The table's currents are those of the supply of each lone finger, the schematic states no drain areas, and the close agreement shows that the channel leakage of the NMOS dominates.
+
+The running figure is checked the same way. An operating point of the ``ltg_dcell`` schematic with the enables on, each held-off device in turn across the full supply (OUTP at VDDA and OUTN at 0 V, then the reverse), gives 0.432 nA for the drain currents of the four devices, 4% under the inventory's 0.449 nA (own test ``leakage inventory: ltg_dcell running figure within 10% of its devices in an operating point``). About half the difference is the NMOS, whose drain current is 2% under the supply current of the lone finger in the table, and half the PMOS, whose drain current is 0.17 pA against the 3.8 pA that the table takes from its supply.
 
 4. Share of the Macro
 =====================

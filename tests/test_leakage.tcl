@@ -300,3 +300,36 @@ testlib::test "leakage inventory: ltg_ring within 10% of the extracted ring in t
     testlib::expect_near "hand over op" \
         [expr {[dict get $current pd original] / [dict get $values ipd]}] 1.0 0.10
 }
+
+# The held-off devices of ltg_dcell while running, each with the full supply
+# across it: OUTP at VDDA and OUTN at 0 V for XMND and XMPD, then the other
+# way for XMPC and XMNC, enables on and the bias lines near their levels.
+testlib::test "leakage inventory: ltg_dcell running figure within 10% of its devices in an operating point" {
+    set netlist [file join $root cells ltg_dcell ltg_dcell.spice]
+    set lines [list "* leakage check : held-off devices of ltg_dcell while running" \
+                   [spice::header sf] ".include $netlist" ".temp 125" "" \
+                   "vdda vdda 0 3.6" "ven en 0 3.6" "venb enb 0 0" "vbn vbn 0 0.84" "vbp vbp 0 2.49" \
+                   "vinp inp 0 0" "vinn inn 0 3.6" "voutp outp 0 3.6" "voutn outn 0 0" \
+                   "xdut inp inn outp outn vbn vbp en enb vdda 0 ltg_dcell" "" ".control"]
+    foreach {outp outn devices} {3.6 0 {xmnd xmpd} 0 3.6 {xmnc xmpc}} {
+        lappend lines "  alter voutp dc=$outp" "  alter voutn dc=$outn" "  op"
+        foreach device $devices {
+            set kind [expr {[string match xmp* $device] ? "pfet" : "nfet"}]
+            lappend lines "  let i_$device = abs(@m.xdut.$device.msky130_fd_pr__${kind}_g5v0d10v5\[id\])"
+            lappend lines "  echo \"i_$device = \$&i_$device\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    set values [spice::values [spice::run [join $lines \n] \
+                                   [file join $root build tests leakage running_op]]]
+    set sum 0.0
+    foreach device {xmnd xmpd xmnc xmpc} {
+        if {![dict exists $values i_$device]} {
+            error "no current of $device in the run"
+        }
+        set sum [expr {$sum + [dict get $values i_$device]}]
+    }
+    set table [leakage::read_table [file join $root hand leakage_table.txt]]
+    set current [leakage::currents [leakage::inventory $root ltg_dcell] $table]
+    testlib::expect_near "hand over op" [expr {[dict get $current run combined] / $sum}] 1.0 0.10
+}
