@@ -39,16 +39,21 @@ source [file join $leakage::root lib fingers.tcl]
 # Table of off currents
 # ------------------------------------------------------------------------------
 
-# Reads the table that hand/leakage_table.tcl writes. Returns a dict with
-# point {process temp vdd} and, for each "model w l", a dict set -> A.
-proc leakage::read_table {path} {
-    variable sets
+proc leakage::read_text {path what} {
     if {![file exists $path]} {
-        error "leakage: no table $path"
+        error "leakage: no $what $path"
     }
     set fd [open $path]
     set text [read $fd]
     close $fd
+    return $text
+}
+
+# Reads the table that hand/leakage_table.tcl writes. Returns a dict with
+# point {process temp vdd} and, for each "model w l", a dict set -> A.
+proc leakage::read_table {path} {
+    variable sets
+    set text [read_text $path table]
     set result [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -496,21 +501,12 @@ proc leakage::inventory {root cell} {
 # Keys plan:leakage:CELL:DEVICE of short devices, by the cell that holds
 # them and their name there, sorted and once each.
 proc leakage::keys {devices} {
-    set result {}
-    foreach device $devices {
-        lappend result "plan:leakage:[dict get $device cell]:[dict get $device local]"
-    }
-    return [lsort -unique $result]
+    return [lmap name [names $devices] {string cat plan:leakage: $name}]
 }
 
 # Rows plan:leakage:* of a pending file.
 proc leakage::pending_rows {path} {
-    if {![file exists $path]} {
-        error "leakage: no pending list $path"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
+    set text [read_text $path "pending list"]
     set result {}
     foreach line [split $text \n] {
         if {[regexp {^(plan:leakage:\S+)} $line -> key]} {
