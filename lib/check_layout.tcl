@@ -1265,6 +1265,114 @@ proc checklayout::um2 {nm2} {
     return [format %.4f [expr {$nm2 / 1e6}]]
 }
 
+# (i) rail straps joined by a via3 to every shield they cross
+
+# Common area of two rectangles, or an empty list when they share no area.
+proc checklayout::overlap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set x1 [expr {max($ax1, $bx1)}]
+    set y1 [expr {max($ay1, $by1)}]
+    set x2 [expr {min($ax2, $bx2)}]
+    set y2 [expr {min($ay2, $by2)}]
+    if {$x1 < $x2 && $y1 < $y2} {
+        return [list $x1 $y1 $x2 $y2]
+    }
+    return {}
+}
+
+# " over instance ID of MASTER" for the first instance whose outline holds
+# the doubled point, else an empty string.
+proc checklayout::instance_at {instances footprints point} {
+    foreach instance $instances {
+        lassign $instance id master transform
+        if {![dict exists $footprints $master]} {
+            error "no outline of subcell $master"
+        }
+        lassign [dict get $footprints $master] fx1 fy1 fx2 fy2
+        lassign [to_local [twice $transform] $point] u v
+        if {$u >= 2 * $fx1 && $u <= 2 * $fx2 && $v >= 2 * $fy1 && $v <= 2 * $fy2} {
+            return " over instance $id of $master"
+        }
+    }
+    return ""
+}
+
+# met4 rectangles of the read dict mag whose edge-joined group holds no
+# via3 or via4, so that they connect to nothing
+proc checklayout::floating_met4 {mag} {
+    variable met4_types
+    set vias [dict create]
+    foreach rect [rects_of $mag {via3 via4}] {
+        dict set vias $rect {}
+    }
+    set result {}
+    foreach cluster [clusters [rects_of $mag $met4_types]] {
+        set joined 0
+        foreach rect [lindex $cluster 1] {
+            if {[dict exists $vias $rect]} {
+                set joined 1
+                break
+            }
+        }
+        if {!$joined} {
+            lappend result {*}[lindex $cluster 1]
+        }
+    }
+    return $result
+}
+
+# Every edge-joined area where the rail's met3 overlaps the rail's own met4,
+# or met4 that floats, holds a via3. net is the read dict of the rail's net,
+# floating the rectangles from floating_met4, instances and footprints as
+# for check_tiled_straps. The met4 of other nets is left out, because met3
+# crosses it without a via by design.
+proc checklayout::check_shield_vias {rail net floating instances footprints} {
+    variable met3_types
+    variable met4_types
+    set met3 [rects_of $net $met3_types]
+    set vias [rects_of $net via3]
+    set problems {}
+    foreach kind {own floating} met4 [list [rects_of $net $met4_types] $floating] {
+        set common {}
+        foreach a $met3 {
+            foreach b $met4 {
+                set rect [overlap $a $b]
+                if {[llength $rect]} {
+                    lappend common $rect
+                }
+            }
+        }
+        set ordered [lsort -integer -index {0 1} [clusters $common]]
+        foreach cluster [lsort -integer -index {0 0} $ordered] {
+            lassign $cluster box members
+            set joined 0
+            foreach rect $members {
+                foreach via $vias {
+                    if {[llength [overlap $rect $via]]} {
+                        set joined 1
+                        break
+                    }
+                }
+                if {$joined} {
+                    break
+                }
+            }
+            if {$joined} {
+                continue
+            }
+            lassign $box x1 y1 x2 y2
+            set where "([um [expr {($x1 + $x2) / 2.0}]],[um [expr {($y1 + $y2) / 2.0}]])"
+            set over [instance_at $instances $footprints \
+                [list [expr {$x1 + $x2}] [expr {$y1 + $y2}]]]
+            set shield [expr {$kind eq "own" ? "$rail met4" : "floating met4"}]
+            lappend problems "strap: $rail met3 at $where$over crosses a $shield\
+                shield with no via3 in the overlap"
+        }
+    }
+    return $problems
+}
+
 # ------------------------------------------------------------------------------
 # Run inside Magic
 # ------------------------------------------------------------------------------
@@ -1473,6 +1581,7 @@ proc checklayout::check_cell {magpath rundir tlef} {
             dict lappend pins $text $rect
         }
     }
+    set floating [floating_met4 $flat]
     foreach rail {VSS VDDA} ring {p+ n+} types [list $pring_types $nring_types] {
         set net [dict get $nets $rail]
         lappend problems {*}[check_straps $ring $rail [rects_of $net $types] \
@@ -1490,6 +1599,8 @@ proc checklayout::check_cell {magpath rundir tlef} {
             }
         }
         lappend problems {*}[check_tiled_straps $rail $instances $footprints $feet]
+        lappend problems {*}[check_shield_vias $rail $net $floating $instances \
+            $footprints]
     }
 
     # phase connections

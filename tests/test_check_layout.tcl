@@ -144,6 +144,51 @@ proc cltest::strap_cases {} {
     dict set chosen straps 1
 }
 
+# Two shield straps of ltg_ring7 without their lowest via3, in copies under
+# build/: over X7, whose shield stays on VSS through other straps, and over
+# X1, whose shield piece has no other strap and floats. The first copy is
+# also put in a folder without its subcell. Via3 centres are kept in chosen.
+proc cltest::via3_cases {} {
+    variable root
+    variable cases
+    variable chosen
+    dcell_cases
+    if {[dict exists $chosen via3]} {
+        return
+    }
+    set out [file join $cases via3.chosen]
+    set body [list set ::outdir $cases]\n
+    append body [list source [file join $root lib check_layout.tcl]]\n
+    append body [list source [file join $root tests cases check_layout_mutate.tcl]]\n
+    append body [list source [file join $root tests cases check_layout_strap_cut.tcl]]\n
+    append body [list source [file join $root tests cases check_layout_via3_cut.tcl]]\n
+    append body "set fd \[open [list $out] w\]\n"
+    foreach {name k} {ltg_ring7_novia3 1 ltg_ring7_floating 0} {
+        append body "puts \$fd \"$name \[[list cut::shield_via3 \
+            [file join $cases ltg_ring7.mag] $name $k]\]\"\n"
+    }
+    append body "close \$fd\n"
+    magic $cases via3 $body
+    if {![file exists $out]} {
+        error "via3 cuts of ltg_ring7 were not written"
+    }
+    set fd [open $out]
+    foreach line [split [string trim [read $fd]] \n] {
+        dict set chosen via3 [lindex $line 0] [lrange $line 1 2]
+    }
+    close $fd
+    foreach name {ltg_ring7_novia3 ltg_ring7_floating} {
+        if {![dict exists $chosen via3 $name] ||
+            ![file exists [file join $cases $name.mag]]} {
+            error "via3 cut $name was not written"
+        }
+    }
+
+    set alone [file join $cases alone]
+    file mkdir $alone
+    file copy -force [file join $cases ltg_ring7_novia3.mag] $alone
+}
+
 proc cltest::check {name} {
     variable cases
     variable runs
@@ -627,6 +672,78 @@ testlib::test "layout check: phase wiring fails without met3 or with too few pin
     testlib::expect "two pins" [regexp {too few to compare} $problems] 1
 }
 
+# VSS met3 strap column at x 1000..1300 over a met4 shield at y 2000..2300,
+# with the via3 rectangles given.
+proc cltest::crossing {vias} {
+    return [dict create paint [dict create metal3 {{1000 0 1300 5000}} \
+        metal4 {{0 2000 8000 2300}} via3 $vias]]
+}
+
+testlib::test "layout check: shield crossings with a via3 inside, at the edge and 1 nm off" {
+    set outlines {stage {0 0 28060 8160}}
+    set tiles [cltest::tiles]
+    testlib::expect "inside" [checklayout::check_shield_vias VSS \
+        [cltest::crossing {{1050 2050 1250 2250}}] {} $tiles $outlines] {}
+    testlib::expect "sharing an edge" [checklayout::check_shield_vias VSS \
+        [cltest::crossing {{1300 2050 1500 2250}}] {} $tiles $outlines] {}
+    set problems [checklayout::check_shield_vias VSS \
+        [cltest::crossing {{1301 2050 1501 2250}}] {} $tiles $outlines]
+    testlib::expect "1 nm off" $problems [list "strap: VSS met3 at (1.150,2.150) over\
+        instance X1 of stage crosses a VSS met4 shield with no via3 in the overlap"]
+    testlib::expect "corner only" [llength [checklayout::check_shield_vias VSS \
+        [cltest::crossing {{1300 2300 1500 2500}}] {} $tiles $outlines]] 1
+    testlib::expect "no via3" [llength [checklayout::check_shield_vias VSS \
+        [cltest::crossing {}] {} $tiles $outlines]] 1
+    set problems [checklayout::check_shield_vias VSS [cltest::crossing {}] {} {} {}]
+    testlib::expect "no instance" [regexp {^strap: VSS met3 at \(1.150,2.150\) crosses} \
+        [lindex $problems 0]] 1
+
+    # met3 that ends where the shield starts does not overlap it
+    set net [dict create paint [dict create metal3 {{1000 0 1300 2000}} \
+        metal4 {{0 2000 8000 2300}}]]
+    testlib::expect "abutting" [checklayout::check_shield_vias VSS $net {} $tiles $outlines] {}
+
+    # the mirrored second stage named by its own outline
+    set net [dict create paint [dict create metal3 {{53000 0 53300 5000}} \
+        metal4 {{0 2000 80000 2300}}]]
+    testlib::expect "mirrored" [regexp {over instance X2 of stage} \
+        [checklayout::check_shield_vias VSS $net {} $tiles $outlines]] 1
+}
+
+testlib::test "layout check: floating met4 found with a via3 at its edge, a corner and 1 nm off" {
+    set via {2000 2000 2300 2300}
+    foreach {name piece floats} {
+        "via inside"  {0 2000 2000 2300}    0
+        "edge"        {2300 2000 8000 2300} 0
+        "corner only" {2300 2300 8000 2600} 1
+        "1 nm off"    {2301 2000 8000 2300} 1
+    } {
+        set mag [dict create paint [dict create metal4 [list $piece] via3 [list $via]]]
+        set found [checklayout::floating_met4 $mag]
+        testlib::expect $name [expr {$piece in $found}] $floats
+    }
+    set mag [dict create paint [dict create metal4 {{0 2000 8000 2300}} \
+        via4 {{100 2000 400 2300}}]]
+    testlib::expect "via4" [checklayout::floating_met4 $mag] {}
+
+    # a VSS strap over a shield that fell off the net
+    set net [dict create paint [dict create metal3 {{1000 0 1300 5000}}]]
+    set problems [checklayout::check_shield_vias VSS $net {{0 2000 8000 2300}} {} {}]
+    testlib::expect "floating shield" $problems [list "strap: VSS met3 at (1.150,2.150)\
+        crosses a floating met4 shield with no via3 in the overlap"]
+}
+
+testlib::test "layout check: shield crossings refuse garbled rectangles and outlines" {
+    set net [dict create paint [dict create metal3 {{1000 0 13OO 5000}} \
+        metal4 {{0 2000 8000 2300}}]]
+    testlib::expect_error "garbled" {expected|invalid|can't use} {
+        checklayout::check_shield_vias VSS $net {} [cltest::tiles] {stage {0 0 28060 8160}}
+    }
+    testlib::expect_error "no outline" {no outline of subcell stage} {
+        checklayout::check_shield_vias VSS [cltest::crossing {}] {} [cltest::tiles] {}
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Small test cell in Magic
 # ------------------------------------------------------------------------------
@@ -787,6 +904,47 @@ testlib::test "layout check: ltg_ring7 with a shield strap foot erased fails nam
     cltest::strap_cases
     cltest::expect_fail [cltest::check ltg_ring7_nofoot] \
         {^strap: instance X1 of ltg_dcell has VSS rail straps at local x none}
+}
+
+testlib::test "layout check: built ltg_ring passes" {
+    cltest::dcell_cases
+    cltest::expect_pass [cltest::check ltg_ring]
+}
+
+testlib::test "layout check: ltg_ring7 with a shield strap via3 left out fails naming the stage" {
+    cltest::via3_cases
+    lassign [dict get $cltest::chosen via3 ltg_ring7_novia3] x y
+    cltest::expect_fail [cltest::check ltg_ring7_novia3] "^strap: VSS met3 at\
+        \\($x,$y\\) over instance X7 of ltg_dcell crosses a VSS met4 shield with no via3"
+}
+
+testlib::test "layout check: ltg_ring7 with a floating shield piece fails naming the stage" {
+    cltest::via3_cases
+    lassign [dict get $cltest::chosen via3 ltg_ring7_floating] x y
+    cltest::expect_fail [cltest::check ltg_ring7_floating] "^strap: VSS met3 at\
+        \\($x,$y\\) over instance X1 of ltg_dcell crosses a floating met4 shield"
+}
+
+testlib::test "layout check: ltg_ring7 copy without its subcell fails" {
+    cltest::via3_cases
+    set result [checkrun::check [file join $cltest::cases alone ltg_ring7_novia3.mag] \
+        $cltest::runs]
+    cltest::expect_fail $result {^run: subcell ltg_dcell of instance X1 was not read}
+}
+
+testlib::test "layout check: ltg_ring7 copy with a garbled via3 line fails" {
+    cltest::via3_cases
+    set fd [open [file join $cltest::cases ltg_ring7_novia3.mag]]
+    set lines [split [read $fd] \n]
+    close $fd
+    set at [expr {[lsearch -exact $lines "<< via3 >>"] + 1}]
+    if {$at == 0} {
+        error "ltg_ring7_novia3.mag has no via3 section"
+    }
+    set fd [open [file join $cltest::cases ltg_ring7_via3garbled.mag] w]
+    puts -nonewline $fd [join [lreplace $lines $at $at "rect 0 0 1O 20"] \n]
+    close $fd
+    cltest::expect_fail [cltest::check ltg_ring7_via3garbled] {cannot read 'rect 0 0 1O 20'}
 }
 
 # ------------------------------------------------------------------------------

@@ -21,6 +21,8 @@ namespace eval survivors {
             ltg_ring  {^strap: instance X4 of ltg_dcell has VSS rail straps at local x none,}
         dcell_ring_strap_missing
             ltg_dcell {^strap: p\+ ring at .* from its nearest strap to VSS \(between the straps}
+        ring_shield_via3_missing
+            ltg_ring  {^strap: VSS met3 at \([0-9.]+,[0-9.]+\) over instance X4 of ltg_dcell crosses a VSS met4 shield with no via3}
     }
 }
 
