@@ -419,7 +419,7 @@ Building the leakage inventory, the pin check and the cases of the third review'
    * - DR-37
      - Three planted faults of the third review's draw passed every check: a met4 pad of the wrap-around connection P15 cut short (about 1.4 fF less in the extracted netlist), one VSS shield strap of ``ltg_ring`` left out, and one strap from the p+ ring of ``ltg_dcell`` to VSS left out. In each case the net stays joined through the others.
      - moderate
-     - The layout check now holds every point of a ring side that faces its rail within 2.0 um of a strap to that rail (the clean cell's worst point is 1.37 um), the same rail straps over every instance of a tiled subcell, and the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all (clean connections differ by at most 0.07 um2).
+     - The layout check now holds every point of a ring side that faces its rail within 2.0 um of a strap to that rail (the clean cell's worst point is 1.37 um), the same rail straps over every instance of a tiled subcell, the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all (clean connections differ by at most 0.07 um2), and a via3 wherever a rail's met3 crosses that rail's met4 or a floating piece of met4, which also catches a shield strap that keeps its rail via but leaves out one via3.
      - ``tests/test_layout_survivors.tcl`` applies each fault's patch to a copy, builds it and must see the layout check fail naming it. Each rule has its own cases in ``tests/test_check_layout.tcl``.
    * - DR-38
      - ``make -n test``, which should only print, ran the whole sign-off, because the recipe line that called sign-off also held ``$(MAKE)``, and make runs such lines even in a dry run. The flag reached the fault stage's builds as well, so every fault built nothing and all six were reported as uncaught in that run.

@@ -178,7 +178,7 @@ ltg_ring    15      420.90 x 8.16         3,434.5       2,250        1,159.1
 ltg_ring7   7       196.42 x 8.16         1,602.8       1,050        529.0
 =========== ======= ===================== ============= ============ ==============
 
-``make check-layout`` passes on both sizes (the clean run of the fault check in the same sign-off run). Besides rings, pins, grid, dummies, keep-out and fingers, it now holds each pin's LEF direction to the one its schematic gives (a port on drains is an output, one on gates only an input), every point of a ring side that faces its rail within 2.0 um of a strap to that rail, the same rail straps over every stage, and the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all 30 (clean connections differ by at most 0.07 um2). All three cells pass in the ``.ci/run`` of commit 7d03ecf. ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
+``make check-layout`` passes on both sizes (the clean run of the fault check in the same sign-off run). Besides rings, pins, grid, dummies, keep-out and fingers, it now holds each pin's LEF direction to the one its schematic gives (a port on drains is an output, one on gates only an input), every point of a ring side that faces its rail within 2.0 um of a strap to that rail, the same rail straps over every stage, the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all 30 (clean connections differ by at most 0.07 um2), and a via3 wherever a rail's met3 crosses that rail's met4 or a floating piece of met4. All three cells pass in the ``.ci/run`` of commit 7d03ecf. ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
 
 9. Placement
 ============
@@ -210,7 +210,7 @@ Two faults guard the power-down state. Each aims at an own row that holds one ru
 * ``dcell_no_powerdown`` removes the power-down devices from the cell's schematic and its generator's rows. Every node then floats in power-down, and after release the ring runs a harmonic. Over the ten points of ``ring_release_2ua`` it read 2.27 to 3.42 times the hand fundamental (sign-off run of commit 7566fc9 with the fault applied), the most at sf and 125 C, so it aims at ``ring_release_sf_hot`` at that point. That row reads 3.42 under the fault and 1.015 for the healthy ring, against its 0.5 to 1.5.
 * ``dcell_latch_on_rails`` puts the latch back on the virtual rails (design review DR-28). The stage after the wrap-around then conducts in power-down. Over the five corners at 125 C and 3.3 V it drew 17.4 to 24.6 uA, the most at ff, so it aims at ``ring_powerdown_ff_hot``. That row reads 24,579 nA under the fault and 52.1 nA for the healthy ring, against its 200 nA.
 
-The third review's draw left three planted layout faults that every check passed: a met4 pad of the wrap-around connection P15 cut short, one VSS shield strap of the ring left out, and one strap of the delay cell's p+ ring to VSS left out. Each is a patch in ``tests/faults/`` that ``tests/test_layout_survivors.tcl`` applies to a copy, builds and checks, and the layout check now fails each one by name through the rules of Section 8 (design review DR-37). The four power-down devices shortened to L = 0.5 um (``tests/faults/dcell_pd_short.patch``) fail the leakage inventory (``doc/leakage.rst``).
+The third review's draw left three planted layout faults that every check passed: a met4 pad of the wrap-around connection P15 cut short, one VSS shield strap of the ring left out, and one strap of the delay cell's p+ ring to VSS left out. Each is a patch in ``tests/faults/`` that ``tests/test_layout_survivors.tcl`` applies to a copy, builds and checks, and the layout check now fails each one by name through the rules of Section 8 (design review DR-37). A fourth case, a shield strap that keeps its rail via and met3 column but leaves out its via3 at one shield (``tests/faults/ring_shield_via3_missing.patch``), passed the first three rules and is caught by the via3 rule. The four power-down devices shortened to L = 0.5 um (``tests/faults/dcell_pd_short.patch``) fail the leakage inventory (``doc/leakage.rst``).
 
 11. Run Time
 ============
