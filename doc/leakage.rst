@@ -30,7 +30,7 @@ w = 1, l = 2          0.040           0.038
 w = 0.42, l = 2       0.035           0.031
 ===================== =============== ===============
 
-Every PMOS finger of these sizes leaks 3.6 to 5.7 pA at sf. At fs a PMOS finger of w = 1, l = 0.5 um leaks 0.11 nA in the combined models (one run of the same deck at fs, not part of the table). The two model sets differ by a factor of 2.3 at l = 0.5 um and agree within 25% at 0.8 um and longer.
+Every PMOS finger of these sizes leaks 3.6 to 5.7 pA at sf. At fs a PMOS finger of w = 1, l = 0.5 um leaks 0.11 nA in the combined models (one run of the same deck at fs, not part of the table). The two model sets differ by a factor of 2.3 at l = 0.5 um and agree within 25% at 0.8 um and longer. The 5.6 nA per um at minimum length that the plan quotes is the original models' figure, and the combined models give 2.5 nA.
 
 3. Results
 ==========
