@@ -7,7 +7,8 @@
 #
 # Runs the ring bench on the extracted ltg_ring at one corner and temperature
 # once for each reltol, one worker a tolerance, and prints each figure of the
-# bench's own rows with its change against the tightest tolerance.
+# bench's own rows with its change against the tightest tolerance, and the
+# least margin of any row figure to its limit, wavefront counts left out.
 
 namespace eval ringtol {
     variable here [file dirname [file normalize [info script]]]
@@ -175,6 +176,20 @@ proc ringtol::main {argv} {
         }
         puts [format "  %-16s %s" $name [join $cells ""]]
     }
+    set margins {}
+    foreach reltol $reltols {
+        set least Inf
+        dict for {name cell} [dict get $compared $reltol] {
+            set limit [dict get $ringtol::rows $name]
+            if {[dict exists $limit min] && [dict exists $limit max] &&
+                [dict get $limit min] == [dict get $limit max]} {
+                continue
+            }
+            set least [expr {min($least, [lindex $cell 2])}]
+        }
+        lappend margins [format "%-24s" [format "%.3f of its limit" $least]]
+    }
+    puts [format "  %-16s %s" least_margin [join $margins ""]]
     set times {}
     foreach reltol $reltols {
         lappend times [format "%-24s" "[dict get $results $reltol bench_s] s"]

@@ -412,7 +412,7 @@ Building the leakage inventory, the pin check and the cases of the third review'
      - Fix
      - Covered by
    * - DR-36
-     - The leakage inventory fails six devices of ``ltg_dcell`` at L = 0.5 um. In power-down OUTP is held at VDDA and OUTN at VSS, and the inverter whose input is high joins the shared virtual rail to OUTN, so the other inverter's NMOS (three fingers) stands alone across the full supply. It gives 111 of the ring's 117 nA at sf, 125 C and 3.6 V, and in the original models the ring draws 261 nA by hand and 257 nA in an operating point of the extracted ring, over the ring's own 200 nA row. The stage after the crossed wrap-around adds its enable switches, which no bias level in power-down guards, because the latch joins the starving nets to the outputs.
+     - The leakage inventory fails six devices of ``ltg_dcell`` at L = 0.5 um. In power-down OUTP is held at VDDA and OUTN at VSS, and the inverter whose input is high joins the shared virtual rail to OUTN, so the other inverter's NMOS (three fingers) stands alone across the full supply. It gives 111 of the ring's 117 nA at sf, 125 C and 3.6 V, and in the original models the inventory gives 261 nA for the ring and an operating point of the extracted ring 257 nA, over the ring's own 200 nA row. The stage after the crossed wrap-around adds its enable switches, which no bias level in power-down guards, because the latch joins the starving nets to the outputs.
      - moderate
      - Not taken yet. Main inverter devices of L = 0.8 um (about 10 nA a ring) or one long enable switch for each inverter would remove most of the current. Both change the stage's timing, layout and tiles, so they wait for a redesign of the stage.
      - ``make leakage``, which fails until the six rows ``plan:leakage:ltg_dcell:*`` of ``signoff/pending`` are met and removed (``doc/leakage.rst`` Section 5).

@@ -108,7 +108,7 @@ sf     106.9           116.3
 fs     9.1             28.3
 ====== =============== ===============
 
-At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown, and in the sign-off run of commit 7d03ecf. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. The leakage inventory gives 117.4 nA for the sf, 125 C and 3.6 V point by hand and 261 nA in the kit's original models, and it fails the main inverter devices of these paths against the plan's 0.8 um rule (``doc/leakage.rst``, design review DR-36).
+At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown, and in the sign-off run of commit 7d03ecf. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. The leakage inventory's hand equation gives 117.4 nA at sf, 125 C and 3.6 V and 261 nA in the kit's original models, and it fails the main inverter devices of these paths against the plan's 0.8 um rule (``doc/leakage.rst``, design review DR-36).
 
 5. Phase Spacing
 ================
@@ -293,5 +293,5 @@ power-down (nA)    106.89    106.89    106.89    106.89    106.89
 one run (s)        5.7       5.7       5.9       6.7       16.1
 ================== ========= ========= ========= ========= =========
 
-Every point ran one wavefront in all three currents and after release. At tt and 27 C reltol 1e-3 moved the frequencies by 0.02%, 0.03% and -0.75% and the phase spacing by at most 0.011 step against reltol 1e-5 (same command with ``-corner tt -temp 27 -reltols "1e-3 1e-4 1e-5"``). The spread between tolerances is of the same size at 1e-4 as at 1e-2. The bench measures one period of each current with a 4 ns largest step, so its own resolution may set that spread rather than the tolerance, which was not isolated by a run. The largest change of any row figure, 0.017 phase step at 3e-3, is about 7% of the phase limit. The bench now runs at reltol 1e-3. Looser tolerances ran no faster, and every row figure stays at least 30% of its limit away from it at both points. The frequencies of Sections 3 to 7 come from runs at reltol 1e-4 and would move by up to 0.75% at 1e-3.
+Every point ran one wavefront in all three currents and after release. At tt and 27 C reltol 1e-3 moved the frequencies by 0.02%, 0.03% and -0.75% and the phase spacing by at most 0.011 step against reltol 1e-5 (same command with ``-corner tt -temp 27 -reltols "1e-3 1e-4 1e-5"``). The spread between tolerances is of the same size at 1e-4 as at 1e-2. The bench measures one period of each current with a 4 ns largest step, so its own resolution may set that spread rather than the tolerance, which was not isolated by a run. The largest change of any row figure, 0.017 phase step at 3e-3, is about 7% of the phase limit. The bench now runs at reltol 1e-3. Looser tolerances ran no faster, and every row figure stays at least 30% of its limit away from it at both points (the script's least margin at sf, 125 C and reltol 1e-3 is 0.323 of the limit, the release ratio's). The frequencies of Sections 3 to 7 come from runs at reltol 1e-4 and would move by up to 0.75% at 1e-3.
 
