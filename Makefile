@@ -41,9 +41,20 @@ build/gds/%.gds build/mag/%.mag build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*
 	@test -s build/gds/$*.gds || { echo "no GDS written for $*"; tail -40 build/log/$*.layout.log; exit 1; }
 	@test -s build/lef/$*.lef || { echo "no LEF written for $*"; exit 1; }
 
+# The ring's tile is the same stage drawn by the same generator in its
+# second form; it is signed off inside the rings, not alone.
+build/gds/ltg_dcell_tile.gds build/mag/ltg_dcell_tile.mag: \
+    cells/ltg_dcell/ltg_dcell_tile.tcl cells/ltg_dcell/ltg_dcell.tcl cells/ltg_dcell/ltg_dcell.spice \
+    lib/tech.tcl lib/layout.tcl lib/schematic.tcl
+	@mkdir -p build/mag build/gds build/lef build/log
+	cd build/mag && $(MAGIC) ../../cells/ltg_dcell/ltg_dcell_tile.tcl > ../log/ltg_dcell_tile.layout.log 2>&1 </dev/null \
+	  || { tail -40 ../log/ltg_dcell_tile.layout.log; exit 1; }
+	@grep -h '^ltg_dcell_tile:' build/log/ltg_dcell_tile.layout.log
+	@test -s build/gds/ltg_dcell_tile.gds || { echo "no GDS written for ltg_dcell_tile"; exit 1; }
+
 # The rings tile the built stage, and their generator writes the schematic too.
 $(foreach r,$(RINGS),build/gds/$(r).gds build/mag/$(r).mag build/lef/$(r).lef): \
-    build/mag/ltg_dcell.mag build/lef/ltg_dcell.lef cells/ltg_ring/ltg_ring.tcl \
+    build/mag/ltg_dcell_tile.mag cells/ltg_ring/ltg_ring.tcl \
     lib/ring_plan.tcl lib/check_layout.tcl
 
 lef: $(LEFS)

@@ -22,10 +22,10 @@ namespace eval ringbench {
     variable skip  2
     variable count 1
 
-    # Against reltol 1e-5, no figure of this bench's rows moved by more than
-    # 0.011 phase step or 0.75% in frequency at reltol 1e-3 (at sf, 125 C and
-    # tt, 27 C), and a looser tolerance ran no faster.
-    variable options ".option reltol=1e-3 klu"
+    # Against reltol 1e-5, reltol 1e-3 moved the tiled ring's phase spacing
+    # at ff, 125 C and 4 uA by 0.082 step, a third of its limit, and 1e-4 by
+    # 0.017 step and its frequency by 0.3%, at 18% more run time.
+    variable options ".option reltol=1e-4 klu"
 
     # power-down current: second supply of the operating point
     variable vdd_high 3.6

@@ -12,8 +12,9 @@ namespace eval area {
     # replaces the line once the block is laid out, and leaf cells inside it
     # are not added. The DRC-minimum estimates of plan Section 4.5 are scaled
     # by 1.40, the overrun of the laid-out ltg_dcell over its own estimate.
+    # The two temperature rings are measured ltg_ring blocks of tiled stages.
     variable parts {
-        ltg_dcell       30  150   {plan Section 4.5}
+        ltg_ring        2   2250  {plan Section 4.5, 15 stages of 150 um2}
         skewed_stage    30  73    {plan change review PC-2, weak device 0.5/8, no dummies}
         ltg_sarray      2   1820  {plan Section 4.5 x 1.40}
         shifter         10  63    {plan Section 4.5 x 1.40}

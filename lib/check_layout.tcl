@@ -715,8 +715,11 @@ proc checklayout::check_rings {kind devices rail_taps all_taps rail ring} {
     return $problems
 }
 
-# (b) pins on their routing tracks; rails also span the cell width
-proc checklayout::check_pins {labels tech boundary met1_rects} {
+# (b) pins on their routing tracks; rails also span the cell width and
+# reach the bottom or top edge, or lie on a long bar of their own ring over
+# the ring's whole length (a ring block's VSS rail on its p+ bar). bars is a
+# dict rail -> the ring tap rectangles on the rail's net.
+proc checklayout::check_pins {labels tech boundary met1_rects {bars {}}} {
     variable pin_layers
     variable rails
     set problems {}
@@ -757,8 +760,11 @@ proc checklayout::check_pins {labels tech boundary met1_rects} {
                 set ok 1
             }
             if {$a > $by1 && $b < $by2} {
-                lappend problems "pin: rail $text at $where does not reach the\
-                    bottom or top cell edge"
+                set taps [expr {[dict exists $bars $text] ? [dict get $bars $text] : {}}]
+                if {![on_ring_bar $rect $taps $met1_rects]} {
+                    lappend problems "pin: rail $text at $where does not reach the\
+                        bottom or top cell edge, nor lie on a bar of its ring"
+                }
             }
             if {![spans_width $rect $boundary $met1_rects]} {
                 lappend problems "pin: rail $text at $where does not span the\
@@ -785,6 +791,41 @@ proc checklayout::check_pins {labels tech boundary met1_rects} {
         }
     }
     return $problems
+}
+
+# 1 when the met1 along the centre line of a rail label runs over one tap
+# bar from the left to the right end of the ring that the bar belongs to.
+proc checklayout::on_ring_bar {rect taps met1_rects} {
+    # Garbled coordinates are refused here, because Tcl compares them as
+    # strings and may pass a bar.
+    foreach one [concat [list $rect] $taps $met1_rects] {
+        if {[llength $one] != 4 || ![ints $one]} {
+            error "ring bar check: garbled rectangle '$one'"
+        }
+    }
+    lassign $rect x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2}]
+    set x [expr {($x1 + $x2) / 2}]
+    set bar [span_at [cover $taps x $y] $x]
+    if {![llength $bar]} {
+        return 0
+    }
+    lassign $bar a b
+    set metal [span_at [cover $met1_rects x $y] $x]
+    if {![llength $metal] || [lindex $metal 0] > $a || [lindex $metal 1] < $b} {
+        return 0
+    }
+    # the ring whose own taps hold the point, not one that only encloses it
+    foreach cluster [clusters $taps 0] {
+        lassign [lindex $cluster 0] rx1 ry1 rx2 ry2
+        foreach tap [lindex $cluster 1] {
+            lassign $tap tx1 ty1 tx2 ty2
+            if {$tx1 <= $x && $x <= $tx2 && $ty1 <= $y && $y <= $ty2} {
+                return [expr {$a <= $rx1 && $b >= $rx2}]
+            }
+        }
+    }
+    return 0
 }
 
 # Intervals covered by met1 along one line, merged.
@@ -859,6 +900,56 @@ proc checklayout::check_size {boundary tech} {
             the site width [um $site] um"
     }
     return $problems
+}
+
+# (c2) the outline fits the layout at an edge that no rail marks (a ring
+# block's bottom edge, whose VSS rail lies on its p+ bar): the nearest n-well
+# or HVI lies less than one site (left, right) or one row (bottom, top)
+# beyond the keep-out, so that an outline grown by a whole step is caught.
+proc checklayout::check_outline {boundary wells tech margin sides} {
+    lassign $boundary bx1 by1 bx2 by2
+    if {![llength $wells]} {
+        return {}
+    }
+    lassign [bbox $wells] wx1 wy1 wx2 wy2
+    set site [dict get $tech site_w]
+    set row [dict get $tech row_h]
+    set problems {}
+    foreach side {left bottom right top} \
+            gap [list [expr {$wx1 - $bx1}] [expr {$wy1 - $by1}] \
+                      [expr {$bx2 - $wx2}] [expr {$by2 - $wy2}]] \
+            step [list $site $row $site $row] {
+        if {$side in $sides && $gap >= $margin + $step} {
+            lappend problems "outline: the nearest n-well or HVI is [um $gap] um\
+                from the $side edge, a whole [expr {$step == $row ? "row" : "site"}]\
+                or more beyond the [um $margin] um keep-out"
+        }
+    }
+    return $problems
+}
+
+# Bottom and top edges that the met1 of no rail label reaches.
+proc checklayout::unmarked_edges {labels boundary met1_rects} {
+    variable rails
+    lassign $boundary bx1 by1 bx2 by2
+    set bottom 1
+    set top 1
+    foreach label $labels {
+        lassign $label text layer rect port
+        if {!$port || $text ni $rails} {
+            continue
+        }
+        set run [rail_run $rect $met1_rects]
+        if {[llength $run]} {
+            lassign $run a b
+            if {$a <= $by1} { set bottom 0 }
+            if {$b >= $by2} { set top 0 }
+        }
+    }
+    set result {}
+    if {$bottom} { lappend result bottom }
+    if {$top}    { lappend result top }
+    return $result
 }
 
 # (d) dummies at both ends of every row of every matched group. Devices are
@@ -1029,7 +1120,9 @@ proc checklayout::check_straps {ring rail ring_rects rails net limit} {
                 set gap [expr {$b - $y2}]
                 set side top
             } else {
-                continue
+                # a rail that lies on the ring: the side nearer its centre
+                set gap 0
+                set side [expr {$b + $d < $y1 + $y2 ? "bottom" : "top"}]
             }
             if {$best eq "" || $gap < [lindex $best 0]} {
                 set best [list $gap $side $rect]
@@ -1540,6 +1633,13 @@ proc checklayout::check_cell {magpath rundir tlef} {
 
     # checks
     set problems {}
+
+    # Only a block of tiled stages may lay its VSS rail on its p+ bar, so
+    # that two blocks stack about it; every other rail keeps to its edge.
+    set bars {}
+    if {[llength [dict get $top instances]]} {
+        dict set bars VSS [rects_of [dict get $nets VSS] $pring_types]
+    }
     set nmos [rects_of $flat $nmos_types]
     set pmos [rects_of $flat $pmos_types]
     lappend problems {*}[check_rings NMOS $nmos \
@@ -1550,7 +1650,7 @@ proc checklayout::check_cell {magpath rundir tlef} {
         [rects_of $flat $nring_types] VDDA n+]
 
     lappend problems {*}[check_pins [dict get $top labels] $tech $boundary \
-        [rects_of $flat $met1_types]]
+        [rects_of $flat $met1_types] $bars]
     lappend problems {*}[check_size $boundary $tech]
 
     set devices {}
@@ -1569,6 +1669,9 @@ proc checklayout::check_cell {magpath rundir tlef} {
             $boundary $keepout_nm]
     }
     lappend problems {*}[check_keepout HVI $hvi $boundary $keepout_nm]
+    lappend problems {*}[check_outline $boundary [concat [rects_of $flat nwell] $hvi] \
+        $tech $keepout_nm [unmarked_edges [dict get $top labels] $boundary \
+            [rects_of $flat $met1_types]]]
 
     # straps of the rings and of tiled subcells
     set instances [instances_nm $top $subs $lambda_nm]
@@ -1586,11 +1689,17 @@ proc checklayout::check_cell {magpath rundir tlef} {
         set net [dict get $nets $rail]
         lappend problems {*}[check_straps $ring $rail [rects_of $net $types] \
             [dict get $pins $rail] $net $strap_reach_nm]
+        # a foot stands on the rail's met1, which may be wider than its label
         set feet {}
+        set rail_met1 [rects_of $net $met1_types]
         foreach via [rects_of $net via1] {
             lassign $via x1 y1 x2 y2
             foreach rect [dict get $pins $rail] {
                 lassign $rect a b c d
+                set run [rail_run $rect $rail_met1]
+                if {[llength $run]} {
+                    lassign $run b d
+                }
                 if {2 * $a <= $x1 + $x2 && $x1 + $x2 <= 2 * $c &&
                     2 * $b <= $y1 + $y2 && $y1 + $y2 <= 2 * $d} {
                     lappend feet $via

@@ -68,7 +68,10 @@ namespace eval layout {
         m2_width        0.14  \
         m2_space        0.14  \
         hvi_grow        0.185 \
+        hvi_min         0.84  \
         keepout         1.0   \
+        tile_margin     0.15  \
+        tile_m2_margin  0.07  \
     ]
 }
 
@@ -278,6 +281,69 @@ proc layout::guard_ring {kind x1 y1 x2 y2} {
     paint $cont [expr {$x1 + $m}] [expr {$y1 + $inner}] [expr {$x1 + $m + $c}] [expr {$y2 - $inner}]
     paint $cont [expr {$x2 - $m - $c}] [expr {$y1 + $inner}] [expr {$x2 - $m}] [expr {$y2 - $inner}]
     return [list $x1 $y1 $x2 $y2]
+}
+
+# The two horizontal bars of a ring whose outer box is y1 to y2, from x1 to
+# x2, for a tile whose neighbours continue them. The contact strips stop
+# short of both ends, so that the cuts of two abutting tiles keep their
+# spacing. kind n also paints the n-well, past both ends by its enclosure,
+# so that a tile alone passes DRC and its neighbour's well covers the overlap.
+proc layout::ring_bars {kind x1 x2 y1 y2} {
+    switch -- $kind {
+        p { set tap mvpsd; set cont mvpsc }
+        n { set tap mvnsd; set cont mvnsc }
+        default { error "layout::ring_bars: kind '$kind' is neither p nor n" }
+    }
+    set w [r ring_width]
+    set c [r cont]
+    set e [r tap_cont_dir]
+    if {$kind eq "n"} {
+        set g [r well_enclosure]
+        paint nwell [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    }
+    set m [expr {($w - $c) / 2.0}]
+    foreach {lo hi} [list $y1 [expr {$y1 + $w}] [expr {$y2 - $w}] $y2] {
+        paint $tap $x1 $lo $x2 $hi
+        paint locali $x1 $lo $x2 $hi
+        paint $cont [expr {$x1 + $e}] [expr {$lo + $m}] [expr {$x2 - $e}] [expr {$lo + $m + $c}]
+    }
+}
+
+# Closing end of a ring block's ring: the side bar at x_out and the two bar
+# stubs from it to x_in, where the first tile's bars begin. x_out is the
+# ring's outer edge and may lie left or right of x_in.
+proc layout::ring_end {kind x_out x_in y1 y2} {
+    switch -- $kind {
+        p { set tap mvpsd; set cont mvpsc }
+        n { set tap mvnsd; set cont mvnsc }
+        default { error "layout::ring_end: kind '$kind' is neither p nor n" }
+    }
+    set w [r ring_width]
+    set c [r cont]
+    set e [r tap_cont_dir]
+    set s [expr {$x_in > $x_out ? 1 : -1}]
+    if {abs($x_in - $x_out) < 2 * $w} {
+        error "layout::ring_end: end from $x_out to $x_in is too short"
+    }
+    if {$kind eq "n"} {
+        set g [r well_enclosure]
+        paint nwell [expr {$x_out - $s * $g}] [expr {$y1 - $g}] $x_in [expr {$y2 + $g}]
+    }
+    set x_bar [expr {$x_out + $s * $w}]
+    set m [expr {($w - $c) / 2.0}]
+    set inner [expr {$w + $c}]
+    foreach rect [list \
+        [list $x_out $y1 $x_in [expr {$y1 + $w}]] \
+        [list $x_out [expr {$y2 - $w}] $x_in $y2] \
+        [list $x_out $y1 $x_bar $y2]] {
+        paint $tap {*}$rect
+        paint locali {*}$rect
+    }
+    foreach lo [list [expr {$y1 + $m}] [expr {$y2 - $m - $c}]] {
+        paint $cont [expr {$x_out + $s * $e}] $lo [expr {$x_in - $s * $e}] [expr {$lo + $c}]
+    }
+    set xm [expr {$x_out + $s * $m}]
+    paint $cont $xm [expr {$y1 + $inner}] [expr {$xm + $s * $c}] [expr {$y2 - $inner}]
 }
 
 # li1 straps from a ring side to a met1 rail, each ending in one mcon
@@ -542,8 +608,9 @@ proc layout::drop {net lane y_lane x_from y_to xmin xmax {reach 3.0}} {
 # ------------------------------------------------------------------------------
 
 # Fails when n-well or the HVI that Magic grows around thick-oxide
-# diffusion comes closer than the keep-out to any cell edge.
-proc layout::keepout_check {width height} {
+# diffusion comes closer than the keep-out to a cell edge of sides. A tile
+# of a ring block keeps it at its top and bottom only.
+proc layout::keepout_check {width height {sides {left bottom right top}}} {
     set k [r keepout]
     set boxes {}
     if {[set e [extent nwell]] ne ""} {
@@ -559,8 +626,9 @@ proc layout::keepout_check {width height} {
     }
     foreach {what e} $boxes {
         lassign $e a b c d
-        if {$a < $k - 1e-6 || $b < $k - 1e-6 ||
-            $c > $width - $k + 1e-6 || $d > $height - $k + 1e-6} {
+        if {("left" in $sides && $a < $k - 1e-6) || ("bottom" in $sides && $b < $k - 1e-6) ||
+            ("right" in $sides && $c > $width - $k + 1e-6) ||
+            ("top" in $sides && $d > $height - $k + 1e-6)} {
             error "layout::keepout_check: $what $e within $k um of the edge\
                    of the $width x $height cell"
         }
@@ -592,7 +660,7 @@ proc layout::lef_pin_layers {text} {
 
 # Writes Magic's LEF, then adds the keep-out band as OBS on every routing
 # layer that carries no pin, and a first line naming the generator.
-proc layout::write_lef {path width height generator} {
+proc layout::write_lef {path width height generator {sides {left bottom right top}}} {
     variable pins
     variable tech
     lef write $path
@@ -603,11 +671,21 @@ proc layout::write_lef {path width height generator} {
     # Magic writes every connected shape of a port into its PIN
     set used [lef_pin_layers $text]
     set k [r keepout]
-    set band [list \
+    foreach side $sides {
+        if {$side ni {left bottom right top}} {
+            error "layout::write_lef: unknown side '$side'"
+        }
+    }
+    set band {}
+    foreach side {bottom top left right} rect [list \
         [list 0 0 $width $k] \
         [list 0 [expr {$height - $k}] $width $height] \
         [list 0 $k $k [expr {$height - $k}]] \
-        [list [expr {$width - $k}] $k $width [expr {$height - $k}]]]
+        [list [expr {$width - $k}] $k $width [expr {$height - $k}]]] {
+        if {$side in $sides} {
+            lappend band $rect
+        }
+    }
     set extra {}
     foreach layer $tech::routing {
         if {$layer in $used} {
@@ -634,9 +712,11 @@ proc layout::write_lef {path width height generator} {
 # ------------------------------------------------------------------------------
 
 # Fixes the cell's outline, runs Magic's full DRC, prints the summary line
-# and the DRC count, writes the .mag, GDS and LEF under build/ and leaves
+# and the DRC count, writes the .mag, GDS and (unless lef is 0) the LEF
+# under build/ and leaves
 # Magic, with status 1 when DRC found errors.
-proc layout::finish {cell width height root generator started summary} {
+proc layout::finish {cell width height root generator started summary
+                     {sides {left bottom right top}} {lef 1}} {
     box values 0 0 [i $width] [i $height]
     property FIXED_BBOX "0 0 [i $width] [i $height]"
     property LEFclass BLOCK
@@ -662,7 +742,9 @@ proc layout::finish {cell width height root generator started summary} {
     cd [file join $root build mag]
     save $cell
     gds write [file join $root build gds $cell.gds]
-    write_lef [file join $root build lef $cell.lef] $width $height $generator
+    if {$lef} {
+        write_lef [file join $root build lef $cell.lef] $width $height $generator $sides
+    }
     puts [format "%s: Magic time %.1f s" $cell \
               [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]]
     if {$errors > 0} {

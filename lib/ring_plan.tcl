@@ -33,6 +33,9 @@ namespace eval ringplan {
     variable run_gap   1500
     variable keepout   1000
     variable margin    200
+
+    # x of the first stage's left edge: the width of the block's closing end
+    variable start     0
 }
 
 # ------------------------------------------------------------------------------
@@ -312,8 +315,9 @@ proc ringplan::key_less {a b} {
 
 # x of a pin's landing in ring coordinates
 proc ringplan::place_x {chosen pin position mirrored width} {
+    variable start
     set local [lindex [dict get $chosen $pin] 0]
-    set base [expr {$position * $width}]
+    set base [expr {$start + $position * $width}]
     return [expr {$mirrored ? $base + $width - $local : $base + $local}]
 }
 
@@ -346,6 +350,7 @@ proc ringplan::route {stages width landings runs spares ylo yhi} {
     variable keepout
     variable pad4
     variable margin
+    variable start
     check_stages $stages
     set chosen [choose_landings $landings $runs]
     set stage_of {}
@@ -353,7 +358,7 @@ proc ringplan::route {stages width landings runs spares ylo yhi} {
         lassign $entry k position mirrored
         dict set stage_of $k [list $position $mirrored]
     }
-    set ring_w [expr {$stages * $width}]
+    set ring_w [expr {$stages * $width + 2 * $start}]
     set lo_limit [expr {$keepout + $margin}]
     set hi_limit [expr {$ring_w - $keepout - $margin}]
     foreach y2 $spares {
@@ -425,11 +430,11 @@ proc ringplan::route {stages width landings runs spares ylo yhi} {
         set deficit [expr {$length - abs($xb - $xa)}]
         set done [expr {$deficit == 0}]
         if {!$done} {
-            set start [expr {$xa - $dir * $deficit}]
-            set lo [expr {min($start, $xa)}]
-            set hi [expr {max($start, $xa)}]
+            set begin [expr {$xa - $dir * $deficit}]
+            set lo [expr {min($begin, $xa)}]
+            set hi [expr {max($begin, $xa)}]
             if {$lo >= $lo_limit && $hi <= $hi_limit && [run_free $used $y $lo $hi $name]} {
-                lappend segments [list met4 $start $y $xb $y]
+                lappend segments [list met4 $begin $y $xb $y]
                 dict lappend used $y [list $lo $hi $name]
                 set done 1
             }
@@ -509,10 +514,11 @@ proc ringplan::wire_length {segments layer} {
 # the stage. A strap near a jog of any wire is an error.
 proc ringplan::strap_xs {plan stages width local} {
     variable land_gap
+    variable start
     set result {}
     foreach entry [order $stages] {
         lassign $entry k position mirrored
-        set base [expr {$position * $width}]
+        set base [expr {$start + $position * $width}]
         set x [expr {$mirrored ? $base + $width - $local : $base + $local}]
         foreach wire [dict get $plan wires] {
             foreach segment [dict get $wire segments] {

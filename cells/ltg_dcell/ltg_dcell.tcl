@@ -6,15 +6,25 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root lib layout.tcl]
 
-set cell      ltg_dcell
-set generator cells/ltg_dcell/ltg_dcell.tcl
+# The standalone cell keeps its keep-out and closed rings on every side. The
+# tile, drawn by cells/ltg_dcell/ltg_dcell_tile.tcl from the same schematic,
+# is the stage of a ring block: its n-well and ring bars reach both sides,
+# its VSS rail lies on the p+ bar so that two blocks can be stacked mirrored
+# about that bar, and all four buses run under the VDDA rail.
+if {![info exists form]}      { set form cell }
+if {![info exists cell]}      { set cell ltg_dcell }
+if {![info exists generator]} { set generator cells/ltg_dcell/ltg_dcell.tcl }
+if {$form ni {cell tile}} {
+    error "ltg_dcell: form '$form' is neither cell nor tile"
+}
+set stage     ltg_dcell
 set started   [::tcl::clock::milliseconds]
 
 # ------------------------------------------------------------------------------
 # Devices from the schematic
 # ------------------------------------------------------------------------------
 
-set schematic [schematic::devices [file join $here $cell.spice] $cell]
+set schematic [schematic::devices [file join $here $stage.spice] $stage]
 
 set wmax 1.0
 set models {
@@ -68,6 +78,11 @@ set rows {
 }
 set channel {INP INN OUTP OUTN}
 
+# The tile has no bus below the NMOS row, so VBN is a far bus there too.
+if {$form eq "tile"} {
+    dict set rows n near ""
+}
+
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
@@ -105,13 +120,21 @@ foreach kind {n p} {
 }
 
 # bottom: VSS rail, far and near bus tracks, p+ ring, NMOS gate contacts
-set rail_top [expr {2 * $m1off}]
-set k [tech::track_above $tech met1 [expr {$rail_top + [r m1_space] + $vhalf}]]
-set bus(EN)  [tech::track $tech met1 $k]
-set bus(VBN) [tech::track $tech met1 [incr k]]
-
 set ring_n_y1 [expr {[r keepout] + [r hvi_grow]}]
 set inner     [expr {$ring_n_y1 + $ring}]
+if {$form eq "cell"} {
+    set rail_top [expr {2 * $m1off}]
+    set k [tech::track_above $tech met1 [expr {$rail_top + [r m1_space] + $vhalf}]]
+    set bus(EN)  [tech::track $tech met1 $k]
+    set bus(VBN) [tech::track $tech met1 [incr k]]
+} else {
+    # VSS rail on the p+ bar, symmetric about the bar's centre line, with its
+    # pin on the track below that line
+    set vss_y   [expr {$ring_n_y1 + $ring / 2.0}]
+    set vss_pin [tech::track $tech met1 [expr {[tech::track_above $tech met1 $vss_y] - 1}]]
+    set vss_lo  [expr {$vss_pin - $m1half}]
+    set vss_hi  [expr {2 * $vss_y - $vss_lo}]
+}
 set pc_n_lo   [expr {max($inner + [r pc_diff], $inner + [r li_space] + [r li_pc])}]
 set pc_y(n)   [expr {$pc_n_lo + $c / 2.0}]
 set yb(n)     [expr {$pc_n_lo + $c + [r pc_diff]}]
@@ -153,44 +176,104 @@ set well_top [expr {$ring_p_y2 + [r well_enclosure]}]
 # outline from the wider row and the keep-out at both sides. Each ring hugs
 # its own row: a stretch of p+ ring with no device beside it gets a thin HVI
 # that Magic widens to 0.84 um, into the keep-out.
-set ring_x1 [expr {[r keepout] + [r well_enclosure]}]
-set side [expr {max([r ndiff_ptap], [r diff_tap])}]
-set x0 [expr {$ring_x1 + $ring + $side}]
-foreach kind {n p} {
-    set ring_x2($kind) [expr {$x0 + $width($kind) + $side + $ring}]
+if {$form eq "cell"} {
+    set ring_x1 [expr {[r keepout] + [r well_enclosure]}]
+    set side [expr {max([r ndiff_ptap], [r diff_tap])}]
+    set x0 [expr {$ring_x1 + $ring + $side}]
+    foreach kind {n p} {
+        set ring_x2($kind) [expr {$x0 + $width($kind) + $side + $ring}]
+    }
+    set wide [expr {max($ring_x2(n), $ring_x2(p)) + $ring_x1}]
+    set drop_lo [r keepout]
+    set edges {left bottom right top}
+} else {
+    # half the diffusion space to each side, so that abutting tiles keep it
+    set x0 [r tile_margin]
+    set wide [expr {max($width(n), $width(p)) + 2 * $x0}]
+    set drop_lo [r tile_m2_margin]
+    set edges {bottom top}
 }
-lassign [layout::outline [expr {max($ring_x2(n), $ring_x2(p)) + $ring_x1}] \
-             [expr {$well_top + [r keepout]}]] W H sites nrows
+lassign [layout::outline $wide [expr {$well_top + [r keepout]}]] W H sites nrows
+set drop_hi [expr {$W - $drop_lo}]
 
 # top: near and far bus tracks under the VDDA rail
 set top_track [expr {round(($H - $m1off - $m1off) / $m1pitch)}]
-set bus(ENB) [tech::track $tech met1 [expr {$top_track - 2}]]
-set bus(VBP) [tech::track $tech met1 [expr {$top_track - 3}]]
+if {$form eq "cell"} {
+    set bus(ENB) [tech::track $tech met1 [expr {$top_track - 2}]]
+    set bus(VBP) [tech::track $tech met1 [expr {$top_track - 3}]]
+    if {$bus(VBN) + $m1half > $gate_y(n) - $vhalf - [r m1_space]} {
+        error "ltg_dcell: VBN bus track at $bus(VBN) runs into the NMOS gate contacts"
+    }
+} else {
+    # four buses: the VDDA rail narrows to clear the via pads of the top one
+    foreach net {VBP ENB EN VBN} j {4 3 2 1} {
+        set bus($net) [tech::track $tech met1 [expr {$top_track - $j}]]
+    }
+    set vdda_pin [tech::track $tech met1 $top_track]
+    set vdda_lo  [expr {$vdda_pin - $m1half}]
+    if {$bus(VBN) + $vhalf + [r m1_space] > $vdda_lo + 1e-6} {
+        error "ltg_dcell: VBN bus via pads at $bus(VBN) run into the VDDA rail"
+    }
+    if {$vss_hi + [r m1_space] > $gate_y(n) - $vhalf + 1e-6} {
+        error "ltg_dcell: VSS rail on the p+ bar runs into the NMOS gate contacts"
+    }
+}
 if {$bus(VBP) - $m1half < $gate_y(p) + $vhalf + [r m1_space]} {
     error "ltg_dcell: VBP bus track at $bus(VBP) runs into the PMOS gate contacts"
-}
-if {$bus(VBN) + $m1half > $gate_y(n) - $vhalf - [r m1_space]} {
-    error "ltg_dcell: VBN bus track at $bus(VBN) runs into the NMOS gate contacts"
 }
 
 # ------------------------------------------------------------------------------
 # Rails, rings and buses
 # ------------------------------------------------------------------------------
 
-layout::rails $W $H
-layout::guard_ring p $ring_x1 $ring_n_y1 $ring_x2(n) $ring_n_y2
-layout::guard_ring n $ring_x1 $ring_p_y1 $ring_x2(p) $ring_p_y2
-
-# ring to rail straps
-foreach {kind y_ring y_rail} [list n $ring_n_y1 $m1off p $ring_p_y2 [expr {$H - $m1off}]] {
-    set span [expr {$ring_x2($kind) - $ring_x1 - 2 * $ring - 0.4}]
-    set count [expr {max(2, int($span / 2.5))}]
-    set straps {}
+# strap x positions from a to b, at most 2.5 um apart
+proc strap_xs {a b} {
+    set count [expr {max(2, int(ceil(($b - $a) / 2.5)))}]
+    set xs {}
     for {set j 0} {$j <= $count} {incr j} {
-        set x [expr {$ring_x1 + $ring + 0.2 + $j * $span / $count}]
-        lappend straps [expr {round($x * 200) / 200.0}]
+        lappend xs [expr {round(($a + $j * ($b - $a) / $count) * 200) / 200.0}]
     }
-    layout::strap $straps $y_ring $y_rail
+    return $xs
+}
+
+if {$form eq "cell"} {
+    layout::rails $W $H
+    layout::guard_ring p $ring_x1 $ring_n_y1 $ring_x2(n) $ring_n_y2
+    layout::guard_ring n $ring_x1 $ring_p_y1 $ring_x2(p) $ring_p_y2
+
+    # ring to rail straps
+    foreach {kind y_ring y_rail} [list n $ring_n_y1 $m1off p $ring_p_y2 [expr {$H - $m1off}]] {
+        set span [expr {$ring_x2($kind) - $ring_x1 - 2 * $ring - 0.4}]
+        set count [expr {max(2, int($span / 2.5))}]
+        set straps {}
+        for {set j 0} {$j <= $count} {incr j} {
+            set x [expr {$ring_x1 + $ring + 0.2 + $j * $span / $count}]
+            lappend straps [expr {round($x * 200) / 200.0}]
+        }
+        layout::strap $straps $y_ring $y_rail
+    }
+} else {
+    layout::paint metal1 0 $vss_lo $W $vss_hi
+    layout::paint metal1 0 $vdda_lo $W $H
+    layout::ring_bars p 0 $W $ring_n_y1 $ring_n_y2
+    layout::ring_bars n 0 $W $ring_p_y1 $ring_p_y2
+
+    # VSS: contacts on the bar under the rail; VDDA: li straps up to the rail.
+    # Both keep clear of the sides for the contacts of the next tile.
+    set edge [expr {[r mcon] / 2.0 + 0.1}]
+    foreach x [strap_xs $edge [expr {$W - $edge}]] {
+        layout::mcon $x $vss_y 0
+    }
+    layout::strap [strap_xs $edge [expr {$W - $edge}]] $ring_p_y2 [expr {($vdda_lo + $H) / 2.0}]
+
+    # Beyond the NMOS row the bottom bar has no device beside it, and Magic
+    # widens the thin HVI of a lone bar to 0.84 um, into the keep-out. The
+    # bar is thickened there instead, so that its own HVI is that wide.
+    set x_end [expr {$x0 + $width(n) + [r ndiff_ptap]}]
+    if {$x_end < $W} {
+        layout::paint mvpsd $x_end $ring_n_y1 $W \
+            [expr {$ring_n_y1 + [r hvi_min] - 2 * [r hvi_grow]}]
+    }
 }
 
 foreach net {EN VBN ENB VBP} {
@@ -346,7 +429,7 @@ set chan_x {}
 foreach drop $ordered {
     lassign $drop net kind lane x y_to
     set y_lane [expr {$lane eq "G" ? $gate_y($kind) : $lane_y($kind,$lane)}]
-    set xt [layout::drop $net $kind$lane $y_lane $x $y_to [r keepout] [expr {$W - [r keepout]}]]
+    set xt [layout::drop $net $kind$lane $y_lane $x $y_to $drop_lo $drop_hi]
     if {$net in $channel} {
         dict lappend chan_x $net $xt
     }
@@ -367,8 +450,13 @@ foreach net {VBN VBP EN ENB} {
     layout::pin $net metal1 0 [expr {$bus($net) - $m1half}] $W [expr {$bus($net) + $m1half}] \
         input [expr {[string match VB* $net] ? "analog" : "signal"}]
 }
-layout::pin VDDA metal1 0 [expr {$H - 2 * $m1off}] $W $H inout power
-layout::pin VSS  metal1 0 0 $W [expr {2 * $m1off}] inout ground
+if {$form eq "cell"} {
+    layout::pin VDDA metal1 0 [expr {$H - 2 * $m1off}] $W $H inout power
+    layout::pin VSS  metal1 0 0 $W [expr {2 * $m1off}] inout ground
+} else {
+    layout::pin VDDA metal1 0 $vdda_lo $W [expr {$vdda_pin + $m1half}] inout power
+    layout::pin VSS  metal1 0 $vss_lo $W [expr {$vss_pin + $m1half}] inout ground
+}
 
 # ------------------------------------------------------------------------------
 # Checks and output
@@ -377,6 +465,7 @@ layout::pin VSS  metal1 0 0 $W [expr {2 * $m1off}] inout ground
 foreach group $groups {
     layout::group {*}$group
 }
-layout::keepout_check $W $H
+layout::keepout_check $W $H $edges
 layout::finish $cell $W $H $root $generator $started \
-    [format "%.2f x %.2f um, %d rows, %d sites, area %.1f um2" $W $H $nrows $sites [expr {$W * $H}]]
+    [format "%.2f x %.2f um, %d rows, %d sites, area %.1f um2" $W $H $nrows $sites [expr {$W * $H}]] \
+    $edges [expr {$form eq "cell"}]

@@ -11,7 +11,7 @@ source [file join $root lib ring_plan.tcl]
 if {![info exists cell]}      { set cell ltg_ring }
 if {![info exists stages]}    { set stages 15 }
 if {![info exists generator]} { set generator cells/ltg_ring/ltg_ring.tcl }
-set stage   ltg_dcell
+set stage   ltg_dcell_tile
 set started [::tcl::clock::milliseconds]
 ringplan::check_stages $stages
 
@@ -21,17 +21,6 @@ ringplan::check_stages $stages
 
 set tech [layout::init $cell]
 
-proc stage_size {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> w h]} {
-        error "ltg_ring: no SIZE in $path"
-    }
-    return [list $w $h]
-}
-lassign [stage_size [file join $root build lef $stage.lef]] W H
-
 lassign [tech lambda] lnum lden
 set lambda_nm [expr {1000.0 * [cif scale out] * $lden / $lnum}]
 if {abs($lambda_nm - round($lambda_nm)) > 1e-6} {
@@ -39,6 +28,95 @@ if {abs($lambda_nm - round($lambda_nm)) > 1e-6} {
 }
 set mag [checklayout::mag_nm \
     [checklayout::read_mag [file join $root build mag $stage.mag]] [expr {int(round($lambda_nm))}]]
+
+# the tile's outline from its FIXED_BBOX
+if {![dict exists $mag props FIXED_BBOX]} {
+    error "ltg_ring: the stage layout has no FIXED_BBOX"
+}
+set bbox {}
+foreach value [dict get $mag props FIXED_BBOX] {
+    if {![string is integer -strict $value]} {
+        error "ltg_ring: the stage's FIXED_BBOX is garbled"
+    }
+    lappend bbox [expr {$value * [dict get $mag unit_nm]}]
+}
+lassign $bbox bx1 by1 bx2 by2
+if {$bx1 != 0 || $by1 != 0} {
+    error "ltg_ring: the stage's outline does not start at the origin"
+}
+set W [expr {$bx2 / 1000.0}]
+set H [expr {$by2 / 1000.0}]
+
+# y extent in nm of the met1 at the tile's left edge through its port label;
+# contacts split the rail's rectangles further in
+proc rail_span {mag text width} {
+    set cy ""
+    foreach label [dict get $mag labels] {
+        lassign $label name layer rect port
+        if {$name eq $text && $port} {
+            set cy [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
+        }
+    }
+    if {$cy eq ""} {
+        error "ltg_ring: the stage has no pin $text"
+    }
+    set full {}
+    foreach rect [dict get $mag paint metal1] {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 <= 0 && $x2 > 0} {
+            lappend full [list $y1 $y2]
+        }
+    }
+    set span ""
+    foreach piece [lsort -integer -index 0 $full] {
+        lassign $piece y1 y2
+        if {$span eq "" && $y1 <= $cy && $cy <= $y2} {
+            set span $piece
+        }
+    }
+    if {$span eq ""} {
+        error "ltg_ring: no met1 at the stage's left edge under its $text pin"
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach piece $full {
+            lassign $piece y1 y2
+            lassign $span a b
+            if {($y2 == $a || $y1 == $b) && ($y1 < $a || $y2 > $b)} {
+                set span [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
+                set grown 1
+            }
+        }
+    }
+    return $span
+}
+
+# y extent in nm of the tile's ring bars of one tap layer
+proc ring_span {mag layer} {
+    if {![dict exists $mag paint $layer]} {
+        error "ltg_ring: the stage has no $layer ring bars"
+    }
+    lassign [checklayout::bbox [dict get $mag paint $layer]] x1 y1 x2 y2
+    return [list $y1 $y2]
+}
+
+set W_nm    [expr {round($W * 1000)}]
+set vss     [rail_span $mag VSS $W_nm]
+set vdda    [rail_span $mag VDDA $W_nm]
+set pring   [ring_span $mag mvpsubdiff]
+set nring   [ring_span $mag mvnsubdiff]
+set vss_y   [expr {([lindex $vss 0] + [lindex $vss 1]) / 2}]
+
+# Closing ends: each ring's side bar sits as far in as the standalone
+# stage's, and the end is a whole number of sites wide with room for the
+# tap-to-diffusion space before the first tile's devices.
+set site    [dict get $tech site width]
+set ring_x1 [expr {[layout::r keepout] + [layout::r well_enclosure]}]
+set reach   [expr {$ring_x1 + [layout::r ring_width] + max([layout::r ndiff_ptap], [layout::r diff_tap]) \
+                   - [layout::r tile_margin]}]
+set end_w   [expr {int(ceil($reach / $site - 1e-6)) * $site}]
+set ringplan::start [expr {round($end_w * 1000)}]
 
 # met3 tracks clear of the keep-out band
 set pitch3  [dict get $tech layers met3 pitch]
@@ -52,25 +130,34 @@ for {set j 0} {$offset3 + $j * $pitch3 < $H} {incr j} {
     }
 }
 
-# met4 heights on eight equal steps of the band inside the keep-out: the
-# runs of both chains on the odd steps with VSS shields between and outside
-# them, and the pads of the fold and the wrap-around on the outer steps
-set band_lo [expr {$ringplan::keepout + 360}]
-set band_hi [expr {round($H * 1000) - $ringplan::keepout - 360}]
-set step4   [expr {($band_hi - $band_lo) / 8}]
+# met4 heights: a VSS shield on the VSS rail's centre line, where a second
+# ring stacked mirrored about that line puts its own, and nine steps above
+# it. The runs of both chains take the odd steps with VSS shields
+# between and outside them, and the pads of the fold and the wrap-around
+# take the outer steps, so that no phase wire lies on the shared line.
+# A strap climbs to every shield it crosses, so two via3 pads stand one
+# step apart; the step is a pad and a space, and the top steps reach into
+# the keep-out band, which holds no well there.
+set line    $vss_y
+set step4   [expr {$ringplan::pad4 + $ringplan::space}]
+set band_lo $line
+set band_hi [expr {$line + 9 * $step4}]
+if {$band_hi + $ringplan::pad3v_h / 2 > round($H * 1000) - $ringplan::keepout / 2} {
+    error "ltg_ring: the top met4 step at $band_hi nm comes too close to the VDDA rail"
+}
 for {set j 0} {$j <= 8} {incr j} {
-    set height($j) [expr {$band_lo + $j * $step4}]
+    set height($j) [expr {$line + ($j + 1) * $step4}]
 }
 set runs [dict create lower [dict create P $height(1) N $height(7)] \
                       upper [dict create P $height(3) N $height(5)]]
 set spares  [list $height(0) $height(8)]
-set shields [list $height(0) $height(2) $height(4) $height(6) $height(8)]
+set shields [list $line $height(0) $height(2) $height(4) $height(6) $height(8)]
 set strap_x 3000
 
 set landings [ringplan::landings $mag $tracks3]
 set plan [ringplan::route $stages [expr {round($W * 1000)}] $landings $runs $spares \
               $band_lo $band_hi]
-set ring_w [expr {$stages * $W}]
+set ring_w [expr {$stages * $W + 2 * $end_w}]
 set straps [ringplan::strap_xs $plan $stages [expr {round($W * 1000)}] $strap_x]
 set pieces [ringplan::shields $plan $shields [expr {round($ring_w * 1000)}] $straps]
 
@@ -87,7 +174,8 @@ foreach entry [ringplan::order $stages] {
 set lines {}
 for {set k 1} {$k <= $stages} {incr k} {
     lassign [dict get $where $k] position mirrored
-    box values [layout::i [expr {$position * $W}]] 0 [layout::i [expr {$position * $W}]] 0
+    set x [expr {$end_w + $position * $W}]
+    box values [layout::i $x] 0 [layout::i $x] 0
     if {$mirrored} {
         getcell $stage h
     } else {
@@ -115,7 +203,8 @@ foreach label [dict get $mag labels] {
     lassign $rect x1 y1 x2 y2
     set y1 [expr {$y1 / 1000.0}]
     set y2 [expr {$y2 / 1000.0}]
-    layout::paint metal1 0 $y1 $ring_w $y2
+    lassign [rail_span $mag $text $W_nm] r1 r2
+    layout::paint metal1 0 [expr {$r1 / 1000.0}] $ring_w [expr {$r2 / 1000.0}]
     switch -- $text {
         VSS     { set class inout;  set use ground }
         VDDA    { set class inout;  set use power }
@@ -129,10 +218,32 @@ if {[llength $shared]} {
 }
 
 # ------------------------------------------------------------------------------
-# Feedback wiring: met3 jogs to met4 runs
+# Closing ends of both rings
 # ------------------------------------------------------------------------------
 
 proc um {value} { return [expr {$value / 1000.0}] }
+
+set ends [list [list $ring_x1 $end_w] [list [expr {$ring_w - $ring_x1}] [expr {$ring_w - $end_w}]]]
+foreach end $ends {
+    lassign $end x_out x_in
+    layout::ring_end p $x_out $x_in [um [lindex $pring 0]] [um [lindex $pring 1]]
+    layout::ring_end n $x_out $x_in [um [lindex $nring 0]] [um [lindex $nring 1]]
+
+    # the p+ stub thickened as the tile's bar beyond its NMOS row
+    set w [layout::r ring_width]
+    set y1 [um [lindex $pring 0]]
+    set thick [expr {[layout::r hvi_min] - 2 * [layout::r hvi_grow]}]
+    layout::paint mvpsd [expr {$x_out + ($x_in > $x_out ? $w : -$w)}] $y1 $x_in [expr {$y1 + $thick}]
+
+    # the p+ stub under the VSS rail, the n+ stub up to the VDDA rail
+    set x [expr {round(($x_out + $x_in) * 100) / 200.0}]
+    layout::mcon $x [um $vss_y] 0
+    layout::strap [list $x] [um [lindex $nring 1]] [um [expr {([lindex $vdda 0] + [lindex $vdda 1]) / 2}]]
+}
+
+# ------------------------------------------------------------------------------
+# Feedback wiring: met3 jogs to met4 runs
+# ------------------------------------------------------------------------------
 set half [expr {$ringplan::wire / 2000.0}]
 
 proc landing {x y} {
@@ -166,6 +277,13 @@ foreach wire [dict get $plan wires] {
         lassign [dict get $wire $end] x yl
         landing $x $yl
         climb $x $y
+
+        # a landing and a climb closer than the met3 space are joined pad-wide
+        set gap [expr {abs($yl - $y) - ($ringplan::pad3 + $ringplan::pad3v_h) / 2}]
+        if {$gap > 0 && $gap < $ringplan::space} {
+            layout::paint metal3 [um [expr {$x - $ringplan::pad3 / 2}]] [um [expr {min($yl, $y)}]] \
+                                 [um [expr {$x + $ringplan::pad3 / 2}]] [um [expr {max($yl, $y)}]]
+        }
     }
 
     # phase pin on the driving stage's landing
@@ -185,8 +303,10 @@ foreach piece $pieces {
     layout::paint metal4 [um $a] [expr {[um $y] - $half}] [um $b] [expr {[um $y] + $half}]
 }
 
-# each strap: met1 rail, via1, met2, via2, a met3 column, via3 at each shield
-set rail_y [dict get $tech layers met1 offset]
+# Each strap: met1 rail, via1, met2, via2, a met3 column, via3 at each
+# shield. The column reaches down to the rail's centre line, where a ring
+# stacked mirrored about that line meets it with its own.
+set rail_y [um $vss_y]
 foreach x_nm $straps {
     set heights {}
     foreach piece $pieces {
@@ -205,7 +325,11 @@ foreach x_nm $straps {
     layout::paint metal2 [expr {$x - 0.14}] [expr {$rail_y - 0.16}] [expr {$x + 0.14}] [expr {$y2 + 0.185}]
     layout::paint_at via2   $x $y2 [um $ringplan::pad2_w] [um $ringplan::pad2_w]
     layout::paint_at metal3 $x $y2 [um $ringplan::pad3] [um $ringplan::pad3]
-    layout::paint metal3 [expr {$x - $half}] [expr {$y2 - 0.17}] [expr {$x + $half}] [expr {$top + 0.2}]
+    layout::paint metal3 [expr {$x - $half}] [expr {$rail_y - $half}] [expr {$x + $half}] [expr {$top + 0.2}]
+
+    # pad-wide below the via2, so that the mirrored copy leaves no notch
+    set pad [expr {[um $ringplan::pad3] / 2.0}]
+    layout::paint metal3 [expr {$x - $pad}] [expr {$rail_y - $pad}] [expr {$x + $pad}] $y2
     foreach y $heights {
         climb $x_nm $y
     }
@@ -214,6 +338,12 @@ foreach x_nm $straps {
 # ------------------------------------------------------------------------------
 # Checks and output
 # ------------------------------------------------------------------------------
+
+# The bottom keep-out band holds nothing, so that a ring stacked mirrored
+# below can share the p+ bar; a label on the comment layer marks the
+# block's outline there.
+layout::box_um 0 0 $ring_w $H
+label outline c comment
 
 layout::finish $cell $ring_w $H $root $generator $started \
     [format "%d stages, %.2f x %.2f um, area %.1f um2, a phase %.2f um met4 and %.2f um met3" \
