@@ -129,6 +129,8 @@ wiring          53.4 fF (figure ``ltg_dcell.wiring_fF``)
 
 The cell is 53% over its plan line, because the keep-out and both rings leave room for 1.0 um fingers only, and the starving groups with their dummies take 7.6 um of the NMOS row and 9.4 um of the PMOS row. The power-down devices and their loads added 2.30 um (5 sites, 18.8 um2) and 6.8 fF of wiring to the cell of commit 1a7b11e (25.76 um, 210.2 um2, 46.6 fF). The estimate was redrawn with a running total in ``doc/plan_changes.rst``, and its review is in ``doc/design_review.rst``.
 
+The rings do not place this cell. The same generator draws a second form of it, the tile (``cells/ltg_dcell/ltg_dcell_tile.tcl``), from the same schematic and with the same device rows. The tile is 24.38 um wide (53 sites, 198.9 um2). Its n-well and its ring bars reach both side edges, its VSS rail lies on its bottom p+ bar, and its four buses run under the VDDA rail, so that the stages of a ring block abut and two blocks can stack about their VSS bars (``doc/ring.rst`` Sections 8 and 14). The tile has no LEF and is never placed alone. The standalone cell above keeps its keep-out and closed rings on every side, and its committed LEF is unchanged.
+
 7. Placement
 ============
 

@@ -235,7 +235,7 @@ Measuring the first laid-out cell against the plan, and a later review of the pl
      - A ``sky130_fd_sc_hd`` tap or inverter placed against the side of ``ltg_dcell`` with its 1.0 um keep-out gives nwell.8 and nwell.2a errors in Magic's full DRC. The cell's own sign-off cannot show this, so the error would first appear in a chip.
      - serious
      - Plan Section 6.2 gives two placement rules. A primitive is placed only among library cells in a VDDA region, and a cell that a chip places next to 1.8 V logic keeps 2.2 um on every side. Each datasheet states the rule of its cell.
-     - ``tests/test_placement.tcl`` (run by ``make test``) places the built ``ltg_dcell`` beside, above and below kit tap and inverter cells read from the kit at run time, in both row orientations, runs Magic's full DRC and extracts the arrangement. It must be clean at each side's stated gap (top 1.15 um, bottom 0.38 um, left 1.19 um, right 1.11 um, stated in ``doc/dcell.rst`` with the hand figure) and fail 0.5 um closer. ``ltg_ring`` has the same test at the same gaps, stated in ``doc/ring.rst`` Section 9 with the hand figure, and the chip-level cells get it at build step 6 (``plan:case:chip_cell_rails``).
+     - ``tests/test_placement.tcl`` (run by ``make test``) places the built ``ltg_dcell`` beside, above and below kit tap and inverter cells read from the kit at run time, in both row orientations, runs Magic's full DRC and extracts the arrangement. It must be clean at each side's stated gap (top 1.15 um, bottom 0.38 um, left 1.19 um, right 1.11 um, stated in ``doc/dcell.rst`` with the hand figure) and fail 0.5 um closer. ``ltg_ring`` has the same test at its own gaps, stated in ``doc/ring.rst`` Section 9 with the hand figure, and the chip-level cells get it at build step 6 (``plan:case:chip_cell_rails``).
    * - DR-18
      - A 15-stage ring of the laid-out ``ltg_dcell`` costs about 7 s per simulated us at reltol 1e-4, so the 45 accuracy runs come to about 85 core-minutes against 25 planned. The error of reltol 1e-4 changes sign over temperature and survives the trim (0.41 C at sf against 0.48 C at reltol 1e-5).
      - moderate
@@ -427,3 +427,70 @@ Building the leakage inventory, the pin check and the cases of the third review'
      - The ``test`` recipe calls the layout check and the leakage inventory by their commands, not through ``$(MAKE)``.
      - Own test ``make: a dry run of make test runs nothing``.
 
+
+10. Findings of the Tiled Ring Blocks
+=====================================
+
+Drawing the ring's stages as tiles and the ring's bottom edge for a stacked pair (design review DR-30 and R3-1) gave the findings below. DR-39 to DR-43 were shown by runs of the build, the layout check and the stacked pair. TR-1 to TR-5 come from a review of the change by a reviewer who had only the plan, the plan's review and a description of the change, and who worked concrete cases without running any tool. None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-39
+     - The first tiled ring broke the keep-out at its bottom edge. Beyond the tile's NMOS row, which is about 2.6 um shorter than its PMOS row, and in the closing ends, the bottom p+ bar has no device beside it, and Magic widens the HVI of such a lone bar to 0.84 um about its centre line. The HVI reached 0.880 um from the bottom edge, where the keep-out asks 1.0 um.
+     - moderate
+     - The bar is thickened upward to 0.47 um there, 0.37 um from the last NMOS diffusion, so that its own HVI is 0.84 um wide and starts at 1.0 um. Its contacts and li1 stay centred on the bar's centre line.
+     - The layout check's keep-out rule, which reads the HVI that Magic's GDS rules generate, on ``ltg_ring`` and ``ltg_ring7``.
+   * - DR-40
+     - The first stacked pair joined the phases P8 and P15 of one ring to the same phases of the other (P4 and P7 in ``ltg_ring7``) and gave 16 met3 spacing errors in Magic's full DRC. The lowest met4 height lay on the mirror line and carried the padding of the fold and the wrap-around, which the mirrored ring puts on the same place. The via2 pads of the strap columns (0.34 um) stood above the 0.30 um column, so that each pad and its mirror image left 0.02 um notches.
+     - serious
+     - Only a VSS shield lies on the mirror line. The runs, pads and other shields take nine steps of 0.64 um above it (a via3 pad and the met4 space), so that the fold's and wrap-around's padding lies 0.64 um above the line. Each strap column is pad-wide from the line up to its via2.
+     - ``tests/test_ring_stack.tcl``, which stacks each ring with a mirrored copy of itself and must find 0 errors in Magic's full DRC and in the kit's KLayout deck, and VSS as the only net that joins the two, while the pair shifted 0.34 um from its place (2.26 um of overlap) and a pair whose copy is not flipped must fail.
+   * - DR-41
+     - The check of equal rail straps over tiled instances went blind. It took as a strap's foot only a via1 inside the rail's pin label, and the tile's label covers 1.12 to 1.26 um of a rail from 1.12 to 1.48 um. No stage then had a foot, all were equal, and the planted fault with one shield strap left out passed the layout check.
+     - moderate
+     - A foot is a via1 on the met1 run under the rail's label.
+     - ``tests/test_layout_survivors.tcl`` with ``ring_shield_strap_missing.patch``, which fails again naming instance X4 of ``ltg_dcell_tile``.
+   * - DR-42
+     - On the first tiled layout the ring bench at reltol 1e-3 read 0.220 step of phase departure at ff, 125 C and 4 uA, against 0.138 step at reltol 1e-5, an error of a third of the 0.25 step row. The bench's tolerance had been shown adequate at sf, 125 C and tt, 27 C on the ring of standalone stages.
+     - moderate
+     - The bench runs at reltol 1e-4, which read 0.155 step there, at about 15% more run time.
+     - ``benches/ring_tolerance.tcl`` at ff and sf, 125 C and tt, 27 C on the final layout (``doc/ring.rst`` Section 13).
+   * - DR-43
+     - The first form of the rail-on-bar rule measured the bar against the first ring whose bounding box held the rail's centre. With a second ring inside the first and listed after it, a rail on the inner ring's bar failed.
+     - minor
+     - The rule takes the ring whose own tap rectangles hold the point.
+     - The unit test ``rail on an inner ring's bar, the rings in both orders``.
+   * - TR-1
+     - Two rings stacked about their shared bar take 13.72 um, 0.12 um over five rows of 2.72 um. If the pair stood alone in ``ltg_tcore``'s rows, the outline would need six rows, the height of two rings that share nothing, and the saving of about 960 um2 would be lost. Raising the mirror line to 1.36 um would make five rows, but it moves the NMOS row up by at least 0.11 um against 0.04 um of slack under the top keep-out, so each ring would need a fourth row.
+     - serious
+     - Not taken in the ring. ``ltg_tcore`` places the bias core in the same outline, so that the pair's last 2.60 um of row height is shared with the bias block, and the running total takes the pair's saving only once ``ltg_tcore`` is measured.
+     - ``ltg_tcore``'s outline and the running total (build step 3b). Listed in ``plan:budget:area_total``.
+   * - TR-2
+     - A bar thickened about its centre line would keep the widened HVI in the keep-out, and a contact row centred in a bar thickened upward would lie 0.24 um from its mirror image in the stacked pair, under the 0.17 um licon space.
+     - does not fail
+     - The bar is thickened upward only and carries neither cut nor li1 in the added part, so every cut, li1 strip and metal shape of the bar stays centred on the mirror line. The reviewer asked for a check on the written GDS, which the kit's KLayout deck on the stacked pair's GDS gives.
+     - ``tests/test_ring_stack.tcl``, the kit's KLayout deck on the pair's GDS (0 errors) and on the pair shifted 0.34 um (errors in ct.2 and others).
+   * - TR-3
+     - The comment-layer label that marks the ring block's outline turns the check that the FIXED_BBOX lies within the drawn layout into a comparison of the outline with itself. An outline one row lower at the bottom would pass, because the VSS rail no longer marks the bottom edge.
+     - moderate
+     - At a bottom or top edge that no rail's met1 reaches, the nearest n-well or HVI must lie less than one row beyond the keep-out. An outline one site too wide passes for every cell, because the generators paint their rails to the same width as the outline, and the label does not change that.
+     - The planted fault ``ring_outline_low.patch`` in ``tests/test_layout_survivors.tcl`` and unit tests of the rule. The case of an outline one site too wide is not covered.
+   * - TR-4
+     - The rail exception would let any cell move a rail off its edge onto a bar, which breaks row abutment for the cells that rely on it. The reviewer also took the strap rule to accept a rail that has no contacts to its bar.
+     - moderate
+     - The exception holds only for a VSS rail in a block of tiled instances. The strap rule does count the contacts under such a rail, and a gap in them over the 2.0 um reach fails, so that part does not fail.
+     - Unit tests of the rule for a primitive with its VSS rail on its bar, a VDDA rail on an n+ bar, and contacts 4.01 um apart (``tests/test_check_layout.tcl``).
+   * - TR-5
+     - The plan describes no tile form, no closing end, no rail off the edge, and no empty band under a ring block, and its Section 9 has no step for them.
+     - moderate
+     - The departures are written down in ``doc/plan_changes.rst`` Section 4, with the ring bench, the layout check and the stacked pair run again on the tiled blocks.
+     - The sign-off run of commit f8b568b and the own tests named there.
+
+The reviewer worked three more cases that do not fail. The shared VSS rail, fed only at a block's ends, drops about 0.48 mV at the two rings' current lines, which tilts the reference current by at most about 2e-5 per kelvin, an upper bound that the straps lower. The rings of a stacked pair share that rail and run at nearly the same frequency near 27 C, so a test of the extracted pair with the reference current offset by a few parts in 10^4 each way must show D following the offset (``plan:case:ring_pair_locking``). Two tiles abut right edge to left edge nowhere in the folded order, so that pairing has not been built or checked.

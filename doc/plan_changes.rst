@@ -59,3 +59,31 @@ The falling reference also changes the PTAT-mix fault of plan Section 7.6. A til
 ===============================
 
 The power-down devices of ``ltg_dcell`` and their matching off loads (design review DR-20, ``doc/dcell.rst`` Section 2) widen the cell from 25.76 to 28.06 um (56 to 61 sites), or from 210.2 to 229.0 um2, and ``ltg_ring`` from 3,153.0 to 3,434.5 um2 (``signoff run signoff/lovtherm.toml``, commit b4f8dfc). The running total of Section 1 takes the measured cell and rises from 20,330 to 21,036 um2 (``tclsh hand/area.tcl build/signoff/lovtherm/report.json`` on that run), 3,036 um2 over the redraw threshold and 1,036 um2 over the area limit. ``plan:budget:area_total`` stays in ``signoff/pending`` with the new figure. The levers of Section 1 are unchanged. The four devices are of the least width (0.42 um) at the 0.8 um length that power-down leakage asks (plan Section 4.3), and they share one diffusion with the latch in each row, so the cell gives no smaller form of them.
+
+4. Ring Blocks of Tiles
+=======================
+
+Inside ``ltg_ring`` and ``ltg_ring7`` every stage is now a tile (plan Sections 4.5, 6.2 and 6.3, design review DR-30). The tile is the second form of ``ltg_dcell`` that the cell's generator draws from the same schematic subcircuit. It is 24.38 um wide (53 sites), against 28.06 um (61 sites) for the standalone cell, which keeps its keep-out, rings and committed LEF. The tile has no LEF and is never placed alone. The ring closes both guard rings in a closing end 1.84 um (4 sites) wide at each of its ends. The sizes are given below (``signoff run signoff/lovtherm.toml``, commit 29c05bf before and commit f8b568b after).
+
+=========== ======================= ============= ======================= =============
+Cell        Size before (um)        Area (um2)    Size after (um)         Area (um2)
+=========== ======================= ============= ======================= =============
+ltg_ring    420.90 x 8.16           3,434.5       369.38 x 8.16           3,014.1
+ltg_ring7   196.42 x 8.16           1,602.8       174.34 x 8.16           1,422.6
+=========== ======================= ============= ======================= =============
+
+The running total now takes the two temperature rings as measured ``ltg_ring`` blocks in place of 30 measured stages, and falls from 21,036 to 19,985 um2 (``tclsh hand/area.tcl build/signoff/lovtherm/report.json`` on the run of commit f8b568b). It is under the 20,000 um2 area limit by 15 um2 and still 1,985 um2 over the 18,000 um2 redraw threshold, so ``plan:budget:area_total`` stays in ``signoff/pending``.
+
+The next lever is the stacked pair of ``ltg_tcore`` (plan Section 4.5, review finding R3-1). The ring's bottom edge is drawn for it, and two rings stacked mirrored about their shared p+ bar take 13.72 um instead of 16.32 um, which gives back 2.60 um x 369.38 um, or 960 um2, and about 1,200 um2 with the routing share. That would bring the total to about 18,785 um2, still over the threshold. The pair is 0.12 um over five rows, so the saving holds only if ``ltg_tcore`` shares the pair's last row with the bias core (finding TR-1). It enters the total when ``ltg_tcore`` is measured. After it come the tiled skewed rings of ``ltg_pmon`` and a denser stage (lever 2 of Section 1).
+
+The ring blocks depart from the plan as follows.
+
+* Plan Section 6.1 puts the VSS and VDDA rails at the bottom and top edges so that cells of one row abut. In a ring block the VSS rail lies on the bottom p+ bar (met1 from 1.12 to 1.48 um above the bottom edge, symmetric about the bar's centre line at 1.30 um, with contacts to the bar at most 2.5 um apart and its pin on the met1 track at 1.19 um), and the 1.0 um band below the bar holds nothing, so that a second ring stacked mirrored about that line shares the bar. A ring block therefore joins no neighbour's VSS by abutment, and the block that places it straps VSS itself. The layout check accepts such a rail only for VSS in a block of tiled instances (finding TR-4).
+* All four buses of the tile run under the VDDA rail (VBP, ENB, EN and VBN from the lowest up), and the VDDA rail is met1 from 7.92 um to the top edge, 0.24 um wide, so that the via pads on the top bus keep the met1 space.
+* Plan Section 6.2 excepts the tiles of a ring block from the side keep-out. The tile also draws its n-well 0.33 um past each side edge, so that a tile alone passes DRC and the neighbour's well or the closing end covers the overlap. The ring block keeps 1.0 um at all four edges.
+* Plan Section 6.3 closes each ring around the whole row. The closing end carries each ring's side bar at 1.33 um from the block's end, the bar stubs to the first tile, and one contact or strap to each rail. The bottom p+ bar is thickened to 0.47 um where no NMOS lies beside it (finding DR-39).
+* The feedback wiring keeps a VSS shield alone on the mirror line and takes nine steps of 0.64 um above it (finding DR-40). The top step's via3 pads reach 0.1 um into the top keep-out band, which holds no n-well there.
+* Plan Section 6.4 gains two rules: a VSS rail that lies on its ring's long bar over the ring's whole length stands for a rail at the edge, and at an edge that no rail reaches the nearest n-well or HVI lies less than one row beyond the keep-out (finding TR-3).
+* The ring bench runs at reltol 1e-4 instead of 1e-3 (finding DR-42).
+
+The ring bench, the layout check, the placement test of the ring and the stacked pair were run again on the tiled blocks, and every ring row is met at every corner and current (``doc/ring.rst``).

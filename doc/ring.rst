@@ -11,15 +11,17 @@ Each stage is non-inverting from (INP, INN) to (OUTP, OUTN), so stage k drives P
 
 In power-down (EN low, ENB high) every stage holds OUTP high and OUTN low (``doc/dcell.rst`` Section 2). Every stage agrees with the stage before it, except stage 1, which sees the crossed outputs of stage N. On release exactly one wavefront therefore starts, at the crossed wrap-around, whatever state the ring was in before power-down (Section 4).
 
-The stages stand in one row of ``unithd`` rows, folded back on itself. Stages 1 to (N + 1)/2 take the even positions from left to right, and the rest come back on the odd positions, mirrored. Every connection then spans two stage widths and runs in the same sense through its stages, except the connection at the fold and the wrap-around, which span one. The rails and the EN, VBN, ENB and VBP buses of the stages abut, and the ring labels them over the full width.
+The stages stand in one row of ``unithd`` rows, folded back on itself. Stages 1 to (N + 1)/2 take the even positions from left to right, and the rest come back on the odd positions, mirrored. Every connection then spans two stage widths and runs in the same sense through its stages, except the connection at the fold and the wrap-around, which span one.
+
+Each stage is a tile, the second form of ``ltg_dcell`` that the cell's generator draws from the same schematic (``cells/ltg_dcell/ltg_dcell_tile.tcl``). A tile's n-well and its p+ and n+ ring bars reach both of its side edges, so that the stages abut on one VDDA n-well and their bars run as continuous bars along the row. The ring closes both guard rings at its two ends in a closing end four sites (1.84 um) wide, which keeps the 1.0 um keep-out there. The standalone ``ltg_dcell`` keeps its own keep-out and closed rings on every side and is unchanged. The rails and the EN, VBN, ENB and VBP buses of the tiles abut, and the ring labels them over the full width. The tile's VSS rail lies on the bottom p+ bar and its four buses run under the VDDA rail, so that two rings can be stacked mirrored about that bar (Section 14).
 
 The feedback wiring is drawn so that every stage drives the same metal:
 
 * Each connection lands on its net's own met2 in the driving and the driven stage through a via2, climbs by a met3 jog to a met4 run, and the four runs (each chain with its two polarities) have heights of their own.
-* Every jog is padded to the same met3 length (2.38 um), and every run to the same met4 length (46.46 um). The connection at the fold and the wrap-around are padded by a fold onto the outer heights.
-* VSS shield lines on met4 run between and outside the four runs and are strapped to the VSS rail in every stage, so that no run lies beside a run of another phase.
+* Every jog is padded to the same met3 length (2.00 um), and every run to the same met4 length (45.08 um). The connection at the fold and the wrap-around are padded by a fold onto the outer heights.
+* VSS shield lines on met4 run between and outside the four runs and are strapped to the VSS rail in every stage, so that no run lies beside a run of another phase. One more shield runs on the VSS rail's centre line, below the lowest pads.
 
-A first layout without shields ran the connections on met3, with the two polarities of the upper chain on neighbouring tracks and the runs of the two chains side by side. Its extracted ring placed the stages' rising edges up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA (the layout of commit 60b35d3 with the bench of commit c238b66, ``signoff sim signoff/lovtherm.toml ring --corner tt``). Each connection coupled to a connection of the other chain whose phase changes along the ring, and the two chains coupled their own polarities unequally. With the shields the worst departure is 0.15 step (Section 5).
+A first layout without shields ran the connections on met3, with the two polarities of the upper chain on neighbouring tracks and the runs of the two chains side by side. Its extracted ring placed the stages' rising edges up to 0.61 of a phase step from their even places at tt, 27 C and 2 uA (the layout of commit 60b35d3 with the bench of commit c238b66, ``signoff sim signoff/lovtherm.toml ring --corner tt``). Each connection coupled to a connection of the other chain whose phase changes along the ring, and the two chains coupled their own polarities unequally. With the shields the worst departure is 0.145 step (Section 5).
 
 2. Pins
 =======
@@ -42,30 +44,30 @@ VSS           ground    met1 rail along the bottom edge, and the shields
 
 The ring bench (``benches/ring.tcl``) is a command bench of ``signoff``. It runs the extracted ``ltg_ring`` at every corner and at -40, 27 and 125 C, once each, with the starving current set by an ideal source into a diode pair built from the stage's starving fingers. Each diode has as many fingers of the same W and L as the device it feeds, so the PMOS diode is two fingers of W = 1 um and L = 2 um, and the NMOS diode is one such finger. At each of 1, 2 and 4 uA it starts a transient with every node of the ring and of the bias at 0 V, the supplies on and the ring in power-down, and releases power-down after 50 ns. It measures the frequency over the period after the second rise of stage 1 after the release, the mean VDDA current of the ring over that period (the bias diodes run from their own supply), the number of wavefronts running round the ring, and the largest departure of a stage's rising edge from its place among the 2N even phases. A ring that does not oscillate prints a frequency of 0 and 0 wavefronts. The same run gives the VDDA current in power-down from two operating points, and a second transient releases the ring from power-down after a three-wavefront start (Section 4).
 
-Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least 0.5, 1 and 2 MHz, about 60% of the tt figures at 27 C) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5, and the rows of Section 4 hold the power-down state, current and release. Every row is met. The frequency and ring current are given below (run ``signoff run signoff/lovtherm.toml``, commit 29c05bf).
+Own rows in ``signoff/lovtherm.toml`` hold the ring to oscillating at every point (``ring_oscillates_1ua`` to ``_4ua``, at least 0.5, 1 and 2 MHz, about 60% of the tt figures at 27 C) and to one wavefront (``ring_fundamental_1ua`` to ``_4ua``). Own rows ``ring_phase_spacing_1ua`` to ``_4ua`` hold the phase spacing of Section 5, and the rows of Section 4 hold the power-down state, current and release. Every row is met. The frequency and ring current are given below (run ``signoff run signoff/lovtherm.toml``, commit f8b568b).
 
 ====== ====== ========== ======== ========== ======== ========== ========
 Corner Temp   f at 1 uA  I ring   f at 2 uA  I ring   f at 4 uA  I ring
 (C)           (MHz)      (uA)     (MHz)      (uA)     (MHz)      (uA)
 ====== ====== ========== ======== ========== ======== ========== ========
-tt     -40    0.812      4.17     1.571      7.97     2.998      15.03
-tt     27     0.883      4.62     1.684      8.70     3.182      16.20
-tt     125    1.011      5.48     1.893      10.06    3.491      18.22
-ss     -40    0.765      3.87     1.483      7.42     2.837      14.03
-ss     27     0.827      4.27     1.584      8.08     2.991      15.04
-ss     125    0.940      5.00     1.765      9.24     3.268      16.80
-ff     -40    0.866      4.50     1.668      8.58     3.188      16.19
-ff     27     0.946      5.02     1.801      9.44     3.388      17.50
-ff     125    1.095      6.05     2.042      11.04    3.757      19.91
-sf     -40    0.876      4.54     1.693      8.62     3.217      16.09
-sf     27     0.952      5.04     1.820      9.45     3.405      17.33
-sf     125    1.096      6.09     2.059      11.05    3.750      19.62
-fs     -40    0.752      3.95     1.460      7.57     2.812      14.39
-fs     27     0.829      4.42     1.587      8.36     3.017      15.65
-fs     125    0.970      5.32     1.818      9.80     3.379      17.85
+tt     -40    0.835      4.19     1.615      8.02     3.079      15.12
+tt     27     0.907      4.65     1.732      8.77     3.269      16.31
+tt     125    1.040      5.51     1.947      10.13    3.589      18.35
+ss     -40    0.787      3.90     1.525      7.47     2.918      14.12
+ss     27     0.851      4.30     1.628      8.13     3.077      15.14
+ss     125    0.967      5.04     1.815      9.30     3.360      16.92
+ff     -40    0.890      4.53     1.713      8.63     3.278      16.30
+ff     27     0.972      5.06     1.851      9.50     3.483      17.62
+ff     125    1.126      6.09     2.099      11.12    3.862      20.05
+sf     -40    0.900      4.56     1.737      8.66     3.306      16.19
+sf     27     0.978      5.07     1.869      9.50     3.492      17.42
+sf     125    1.127      6.13     2.103      11.08    3.858      19.77
+fs     -40    0.773      3.97     1.502      7.62     2.890      14.48
+fs     27     0.853      4.45     1.632      8.42     3.108      15.77
+fs     125    0.997      5.36     1.869      9.87     3.468      17.96
 ====== ====== ========== ======== ========== ======== ========== ========
 
-Until commit 29c05bf the bench's PMOS diode was one finger of W = 2 um, while the stage's starving PMOS is drawn as two fingers of 1 um. Against the sign-off run of commit b4f8dfc, which had that diode, the ring of commit 29c05bf runs 10.6% slower at tt, 27 C and 2 uA (1.684 against 1.883 MHz), and between 13.7% slower and 1.7% faster over the 45 points. In the sign-off runs of commits b4f8dfc and b06eaf0, both with the one-finger diode, the power-down devices and their matching loads (``doc/dcell.rst`` Section 2) slowed the ring by 3 to 5% against the ring without them (1.883 MHz at commit b4f8dfc against 1.971 MHz at commit b06eaf0, at tt, 27 C and 2 uA), through their drains and the 2.3 um wider stage. At constant starving current the extracted ring runs 15 to 29% faster at 125 C than at -40 C, and the schematic ring shows the same sense (Section 6). The frequency goes as about I^0.93 at tt and 27 C between 1 and 4 uA.
+The ring of tiles runs 2.1 to 3.0% faster than the ring of standalone stages at commit 29c05bf over the 45 points (1.732 against 1.684 MHz at tt, 27 C and 2 uA) and draws 0.2 to 0.8% more current, because its stages stand 3.68 um closer and its feedback runs are 45.08 um long instead of 52.44 um. Until commit 29c05bf the bench's PMOS diode was one finger of W = 2 um, while the stage's starving PMOS is drawn as two fingers of 1 um. Against the sign-off run of commit b4f8dfc, which had that diode, the ring of commit 29c05bf runs 10.6% slower at tt, 27 C and 2 uA (1.684 against 1.883 MHz), and between 13.7% slower and 1.7% faster over the 45 points. In the sign-off runs of commits b4f8dfc and b06eaf0, both with the one-finger diode, the power-down devices and their matching loads (``doc/dcell.rst`` Section 2) slowed the ring by 3 to 5% against the ring without them (1.883 MHz at commit b4f8dfc against 1.971 MHz at commit b06eaf0, at tt, 27 C and 2 uA), through their drains and the 2.3 um wider stage. At constant starving current the extracted ring runs 15 to 29% faster at 125 C than at -40 C, and the schematic ring shows the same sense (Section 6). The frequency goes as about I^0.93 at tt and 27 C between 1 and 4 uA. Since commit f8b568b the bench runs at reltol 1e-4 (Section 13).
 
 4. Start-Up, Power-Down and Release
 ===================================
@@ -74,27 +76,27 @@ Each of the 45 points of Section 3 is a start from all nodes at 0 V with the sup
 
 The balanced schematic ring now starts as well. Before the power-down devices, a schematic ring started from 0 V stayed balanced within numerical noise and needed a differential kick (design review DR-27). From the power-down state the crossed wrap-around gives stage 1 the one imbalance, so ``benches/ring_schematic.tcl`` and the f(I, T) sweep start without a kick.
 
-**Release after a three-wavefront start.** A differential ring of odd N can run stably with three wavefronts at about three times its frequency (design review DR-20). The bench's second transient starts the ring enabled from three wavefronts (stages 1 to 5 with OUTP high, 6 to 10 low, 11 to 15 high) at 2 uA, lets it run for 2.5 of its own periods at the guessed frequency, holds power-down for 50 ns, and releases it. It reads every output just before the release, and measures stage 1's frequency before the power-down and, over one period after the first rise, after the release, with the wavefront count of Section 3. Both frequencies are divided by the hand fundamental at 2 uA, 2.03 MHz at every corner and temperature. It comes from ``hand/ring.tcl`` with the cell's own load from its schematic's connections (the power-down device and its matching load included) and the extracted wiring that touches the 30 output nodes, read from the netlist that the bench simulates (design review DR-29). The results are given below (run as in Section 3).
+**Release after a three-wavefront start.** A differential ring of odd N can run stably with three wavefronts at about three times its frequency (design review DR-20). The bench's second transient starts the ring enabled from three wavefronts (stages 1 to 5 with OUTP high, 6 to 10 low, 11 to 15 high) at 2 uA, lets it run for 2.5 of its own periods at the guessed frequency, holds power-down for 50 ns, and releases it. It reads every output just before the release, and measures stage 1's frequency before the power-down and, over one period after the first rise, after the release, with the wavefront count of Section 3. Both frequencies are divided by the hand fundamental at 2 uA, 2.08 MHz at every corner and temperature. It comes from ``hand/ring.tcl`` with the cell's own load from its schematic's connections (the power-down device and its matching load included) and the extracted wiring that touches the 30 output nodes, read from the netlist that the bench simulates (design review DR-29). The results are given below (run as in Section 3).
 
 ====== ====== =============== ============== ============= =========== =============
 Corner Temp   Before power-   Ratio to hand  After release Ratio to    Wavefronts
 (C)           down (MHz)                     (MHz)         hand        after release
 ====== ====== =============== ============== ============= =========== =============
-tt     -40    4.691           2.31           1.571         0.774       1
-tt     125    5.679           2.80           1.892         0.933       1
-ss     -40    4.430           2.18           1.483         0.731       1
-ss     125    5.293           2.61           1.764         0.870       1
-ff     -40    4.983           2.46           1.668         0.822       1
-ff     125    6.120           3.02           2.042         1.006       1
-sf     -40    5.050           2.49           1.693         0.834       1
-sf     125    6.144           3.03           2.053         1.012       1
-fs     -40    4.359           2.15           1.460         0.719       1
-fs     125    5.455           2.69           1.818         0.896       1
+tt     -40    4.842           2.33           1.616         0.777       1
+tt     125    5.860           2.82           1.946         0.936       1
+ss     -40    4.575           2.20           1.525         0.733       1
+ss     125    5.460           2.62           1.815         0.872       1
+ff     -40    5.141           2.47           1.711         0.823       1
+ff     125    6.315           3.04           2.100         1.010       1
+sf     -40    5.217           2.51           1.737         0.835       1
+sf     125    6.344           3.05           2.111         1.015       1
+fs     -40    4.498           2.16           1.502         0.722       1
+fs     125    5.631           2.71           1.870         0.899       1
 ====== ====== =============== ============== ============= =========== =============
 
-Before power-down every point ran at 2.15 to 3.03 times the hand fundamental and at 2.98 to 3.00 times its own frequency after release, so the three-wavefront mode was running. After release every point ran in its fundamental, within 0.3% of the frequency of Section 3 at 2 uA. The own row ``ring_release_2ua`` holds the ratio after release between 0.5 and 1.5 at every corner at -40 and 125 C (a ring left in three wavefronts reads about 2 to 3, as before power-down above, and a stalled one 0), and ``ring_release_fundamental`` holds one wavefront. The runs at 27 C give 0.78 to 0.90 and one wavefront too.
+Before power-down every point ran at 2.16 to 3.05 times the hand fundamental and at 3.00 to 3.01 times its own frequency after release, so the three-wavefront mode was running. After release every point ran in its fundamental, within 0.4% of the frequency of Section 3 at 2 uA. The own row ``ring_release_2ua`` holds the ratio after release between 0.5 and 1.5 at every corner at -40 and 125 C (a ring left in three wavefronts reads about 2 to 3, as before power-down above, and a stalled one 0), and ``ring_release_fundamental`` holds one wavefront. The runs at 27 C give 0.78 to 0.90 and one wavefront too.
 
-**The power-down state.** Just before the release, after 50 ns of power-down, no output stood more than 0.51 mV from its level (OUTP at VDDA, OUTN at 0 V) at any corner and temperature, 0.24 mV at best (run as in Section 3). The own row ``ring_powerdown_state`` holds that departure to at most 0.1 V at every corner and at -40, 27 and 125 C.
+**The power-down state.** Just before the release, after 50 ns of power-down, no output stood more than 0.61 mV from its level (OUTP at VDDA, OUTN at 0 V) at any corner and temperature, 0.17 mV at best (run as in Section 3). The own row ``ring_powerdown_state`` holds that departure to at most 0.1 V at every corner and at -40, 27 and 125 C.
 
 **Power-down current.** The VDDA current of the ring in power-down, from the operating point with EN low and ENB high and the starving bias still on, is given below at 125 C (run as in Section 3). It is the leakage of the off devices, mainly the main inverters' devices of L = 0.5 um, which see the full supply between an output held at a rail and a virtual rail that the other output holds at the opposite rail.
 
@@ -108,7 +110,7 @@ sf     106.9           116.3
 fs     9.1             28.3
 ====== =============== ===============
 
-At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown, and in the sign-off run of commit 7d03ecf. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. The leakage inventory's hand equation gives 117.4 nA at sf, 125 C and 3.6 V and 261 nA in the kit's original models, and it fails the main inverter devices of these paths against the plan's 0.8 um rule (``doc/leakage.rst``, design review DR-36).
+At -40 and 27 C it is at most 2.5 nA. The currents are the same as at commit b4f8dfc to the digits shown, and in the sign-off runs of commit 7d03ecf and of commit f8b568b, whose stages are tiles. The own rows ``ring_powerdown_current`` and ``ring_powerdown_current_high`` hold it to at most 200 nA at 125 C, a fifth of the macro's 1 uA power-down limit for each of its two temperature rings. The leakage inventory's hand equation gives 117.4 nA at sf, 125 C and 3.6 V and 261 nA in the kit's original models, and it fails the main inverter devices of these paths against the plan's 0.8 um rule (``doc/leakage.rst``, design review DR-36).
 
 5. Phase Spacing
 ================
@@ -118,38 +120,40 @@ A sampler reads the ring's phase to 1/(2N) of a period, so the rising edges of t
 ======= ======================= =========================
 Current Worst departure (step)  Where
 ======= ======================= =========================
-1 uA    0.133                   fs, 125 C
-2 uA    0.138                   fs, 27 C
-4 uA    0.148                   ss, 125 C
+1 uA    0.116                   ff, 125 C
+2 uA    0.140                   sf, 125 C
+4 uA    0.145                   sf, 125 C
 ======= ======================= =========================
 
-Before the power-down devices the worst departure was 0.178 step, at sf, 125 C and 4 uA (commit c238b66). There the stages of the upper chain each ran about 0.03 step late, and the stages driven by the fold and the wrap-around ran 0.04 and 0.09 step early, because the padding of those two connections lies on the outer heights beside one shield instead of two. The wiring is unchanged. The per-stage departures were not broken down again, either for the cell with the power-down devices or for the finger diodes of commit 29c05bf. A departure of 0.15 step moves the phase read at one window edge by 0.15/30 of a period, which in a 90 us window of a 2 MHz ring is about 3e-5 of D, or about 0.01 C.
+The end tiles stand beside a closing end where the inner ones stand beside a tile, so the rows were run again at every corner, temperature and current after the change. At the worst point (sf, 125 C and 4 uA) the stages of the upper chain (2 to 7) each ran 0.02 to 0.03 step later than their even places, to 0.145 step at stage 7, and the stages driven by the wrap-around and the fold ran early. The end tiles (stages 1 and 8) stood at -0.111 and +0.099 step, within the spread of the inner ones (per-stage rises of the same run). The stage ring before the tiles gave 0.148 step at worst (ss, 125 C and 4 uA, commit 29c05bf), and before the power-down devices 0.178 step (commit c238b66) with the same pattern, which comes from the padding of the fold and wrap-around connections on the outer heights beside one shield instead of two.
+
+A first tiled layout, whose lowest met4 height lay on the VSS rail's centre line with the fold's padding on it, read 0.220 step at ff, 125 C and 4 uA with the bench at reltol 1e-3, but 0.138 step at reltol 1e-5. That was the bench's tolerance, and the bench now runs at reltol 1e-4 (Section 13). A departure of 0.15 step moves the phase read at one window edge by 0.15/30 of a period, which in a 90 us window of a 2 MHz ring is about 3e-5 of D, or about 0.01 C.
 
 6. Schematic and Extracted Ring
 ===============================
 
-The extracted ring runs at 36 to 38% of the schematic ring's frequency at the same starving current. The schematic ring below is the same 15-stage ring of the ``ltg_dcell`` schematic with no wiring, biased by the same finger diodes and started from the power-down state (run ``tclsh benches/ring_schematic.tcl tt``, commit 29c05bf), and the extracted figures are those of Section 3.
+The extracted ring runs at 37 to 39% of the schematic ring's frequency at the same starving current. The schematic ring below is the same 15-stage ring of the ``ltg_dcell`` schematic with no wiring, biased by the same finger diodes and started from the power-down state (run ``tclsh benches/ring_schematic.tcl tt``, commit 29c05bf), and the extracted figures are those of Section 3.
 
 ====== ======= ============= ============= ======== ============= =============
 Temp   Current f schematic   f extracted   Ratio    I schematic   I extracted
 (C)    (uA)    (MHz)         (MHz)                  (uA)          (uA)
 ====== ======= ============= ============= ======== ============= =============
--40    1       2.220         0.812         0.37     4.99          4.17
--40    2       4.327         1.571         0.36     9.63          7.97
--40    4       8.105         2.998         0.37     17.95         15.03
-27     1       2.413         0.883         0.37     5.56          4.62
-27     2       4.526         1.684         0.37     10.38         8.70
-27     4       8.451         3.182         0.38     19.26         16.20
-125    1       2.712         1.011         0.37     6.54          5.48
-125    2       5.032         1.893         0.38     11.99         10.06
-125    4       9.115         3.491         0.38     21.54         18.22
+-40    1       2.220         0.835         0.38     4.99          4.19
+-40    2       4.327         1.615         0.37     9.63          8.02
+-40    4       8.105         3.079         0.38     17.95         15.12
+27     1       2.413         0.907         0.38     5.56          4.65
+27     2       4.526         1.732         0.38     10.38         8.77
+27     4       8.451         3.269         0.39     19.26         16.31
+125    1       2.712         1.040         0.38     6.54          5.51
+125    2       5.032         1.947         0.39     11.99         10.13
+125    4       9.115         3.589         0.39     21.54         18.35
 ====== ======= ============= ============= ======== ============= =============
 
-The extracted ring draws 83 to 85% of the schematic ring's current, so it moves 2.2 to 2.3 times the schematic ring's charge in each period (I/f). A ring draws about 2N C VDDA f, so the wiring raises the switched capacitance by about that factor. The extracted wiring of ``ltg_ring`` is 1,159 fF (figure ``ltg_ring.wiring_fF`` of the run of Section 3). Of it, 801 fF lies inside the 15 stages (53.4 fF each, figure ``ltg_dcell.wiring_fF``) and 358 fF in the ring's own wiring and shields. The capacitors that touch the 30 output nodes of that run's netlist sum to 692 fF (each counted at each output it touches), 23.1 fF a node against about 20.7 fF of device capacitance from the hand equation. The wiring figures and the device capacitance are the same as at commit b4f8dfc. The stage's own wiring is the larger part of the slowdown.
+The extracted ring draws 83 to 85% of the schematic ring's current, so it moves 2.16 to 2.24 times the schematic ring's charge in each period (I/f). A ring draws about 2N C VDDA f, so the wiring raises the switched capacitance by about that factor. The extracted wiring of ``ltg_ring`` is 1,118 fF (figure ``ltg_ring.wiring_fF`` of the run of Section 3), against 1,159 fF for the ring of standalone stages at commit 29c05bf. The standalone ``ltg_dcell`` holds 53.4 fF of its own (figure ``ltg_dcell.wiring_fF``), and the tile was not extracted alone. The capacitors that touch the 30 output nodes of that run's netlist sum to 660 fF (each counted at each output it touches), 22.0 fF a node against about 20.7 fF of device capacitance from the hand equation, where the ring of standalone stages gave 692 fF. The stage's own wiring is the larger part of the slowdown.
 
-The hand equation of ``hand/ring.tcl`` (f = I / (2 N C V) with the node capacitance from the cell's connections, a swing of one thick-oxide threshold, and the extracted wiring of the output nodes shared among them) gives 2.03 MHz at 2 uA, 1.21 times the 1.684 MHz of the extracted ring at tt and 27 C. Over the corners at -40 and 125 C the extracted ring runs at 1.460 to 2.059 MHz at 2 uA (Section 3). The test ``hand ring frequency with wiring against the extracted ring`` reads the extracted figure and the netlist of the sign-off run that ``make test`` has just made, and fails when the two differ by more than a factor of 1.5. Before the repair the hand equation shared the wiring of the whole ring, inner nodes and buses included, among the outputs, and gave 1.63 MHz against 1.97 MHz (design review DR-29).
+The hand equation of ``hand/ring.tcl`` (f = I / (2 N C V) with the node capacitance from the cell's connections, a swing of one thick-oxide threshold, and the extracted wiring of the output nodes shared among them) gives 2.08 MHz at 2 uA, 1.20 times the 1.732 MHz of the extracted ring at tt and 27 C. Over the corners at -40 and 125 C the extracted ring runs at 1.502 to 2.103 MHz at 2 uA (Section 3). The test ``hand ring frequency with wiring against the extracted ring`` reads the extracted figure and the netlist of the sign-off run that ``make test`` has just made, and fails when the two differ by more than a factor of 1.5. Before the repair the hand equation shared the wiring of the whole ring, inner nodes and buses included, among the outputs, and gave 1.63 MHz against 1.97 MHz (design review DR-29).
 
-The plan keeps the lower frequency of the extracted ring (design review DR-24, decided). Plan Section 4.1 now targets 2 to 4 MHz for the extracted sensing ring at 27 C, about 2.3 MHz at the nominal 2.5 uA at tt. At tt and 27 C the extracted ring runs at 1.684 MHz at 2 uA and 3.182 MHz at 4 uA (Section 3). The bench does not run 2.5 uA. An estimate with the exponent between 2 and 4 uA (f as I^0.92) gives about 2.07 MHz at 2.5 uA, about 10% under the plan's 2.3 MHz and inside its 2 to 4 MHz. The same estimate gives 1.94 to 2.23 MHz over the corners at 27 C, so by this estimate the ss and fs corners fall just under 2 MHz.
+The plan keeps the lower frequency of the extracted ring (design review DR-24, decided). Plan Section 4.1 now targets 2 to 4 MHz for the extracted sensing ring at 27 C, about 2.3 MHz at the nominal 2.5 uA at tt. At tt and 27 C the extracted ring runs at 1.732 MHz at 2 uA and 3.269 MHz at 4 uA (Section 3). The bench does not run 2.5 uA. An estimate with the exponent between 2 and 4 uA (f as I^0.92) gives about 2.13 MHz at 2.5 uA, about 8% under the plan's 2.3 MHz and inside its 2 to 4 MHz. The same estimate gives 2.00 to 2.29 MHz over the corners at 27 C, with ss at 1.999 MHz, just under 2 MHz, and fs at 2.008 MHz.
 
 7. Supply Current
 =================
@@ -159,44 +163,47 @@ The ring draws the following VDDA current for each uA of starving current (Secti
 =========== ======================= ======================================
 Current     tt, 27 C (uA per uA)    Least and greatest over corners and T
 =========== ======================= ======================================
-1 uA        4.62                    3.87 (ss, -40 C) to 6.09 (sf, 125 C)
-2 uA        4.35                    3.71 (ss, -40 C) to 5.53 (sf, 125 C)
-4 uA        4.05                    3.51 (ss, -40 C) to 4.98 (ff, 125 C)
+1 uA        4.65                    3.90 (ss, -40 C) to 6.13 (sf, 125 C)
+2 uA        4.38                    3.74 (ss, -40 C) to 5.56 (ff, 125 C)
+4 uA        4.08                    3.53 (ss, -40 C) to 5.01 (ff, 125 C)
 =========== ======================= ======================================
 
-Both outputs of every stage swing, so the differential ring draws more than the single-ended figure, 1.4 to 1.6 times it at tt and 27 C. At ff, 125 C and 4 uA the ring draws 19.9 uA at 3.3 V, the most of any point. A ring's current goes as C VDDA f, so about 9% more is expected at 3.6 V. That gives about 21.7 uA at 4 uA of starving current, under the plan's 25 uA for the sensing ring at ff, 125 C and 3.6 V (plan Section 4.3). The bench does not run the oscillating ring at 3.6 V (only its power-down operating point), and the supply bench of the finished macro takes that point.
+Both outputs of every stage swing, so the differential ring draws more than the single-ended figure, 1.4 to 1.6 times it at tt and 27 C. At ff, 125 C and 4 uA the ring draws 20.1 uA at 3.3 V, the most of any point. A ring's current goes as C VDDA f, so about 9% more is expected at 3.6 V. That gives about 21.9 uA at 4 uA of starving current, under the plan's 25 uA for the sensing ring at ff, 125 C and 3.6 V (plan Section 4.3). The bench does not run the oscillating ring at 3.6 V (only its power-down operating point), and the supply bench of the finished macro takes that point.
 
 8. Layout and Area
 ==================
 
-Both sizes are three ``unithd`` rows high, and the ring adds no area to its stages, because its wiring runs over them. The plan's line is 150 um2 a stage (plan Section 4.5), and the ring is 53% over it, as its stage is. The power-down devices and their loads widened the stage by 2.30 um (5 sites), from 25.76 to 28.06 um, and the ring by 8.9%. The figures below come from the sign-off run of Section 3 (commit 29c05bf) and are the same as at commit b4f8dfc.
+Both sizes are three ``unithd`` rows high, and the ring adds to its tiles only its two closing ends, because its wiring runs over them. A tile is 24.38 um wide (53 sites) against 28.06 um (61 sites) for the standalone ``ltg_dcell``, because it carries no side keep-out and no side ring segments. The plan's line is 150 um2 a stage (plan Section 4.5), and the ring is 34% over it, 201 um2 a stage with the closing ends, against 53% for the ring of standalone stages. The figures below come from the sign-off run of Section 3 (commit f8b568b), and those before the tiles from commit 29c05bf.
 
-=========== ======= ===================== ============= ============ ==============
-Cell        Stages  Size (um)             Area (um2)    Plan (um2)   Wiring (fF)
-=========== ======= ===================== ============= ============ ==============
-ltg_ring    15      420.90 x 8.16         3,434.5       2,250        1,159.1
-ltg_ring7   7       196.42 x 8.16         1,602.8       1,050        529.0
-=========== ======= ===================== ============= ============ ==============
+=========== ======= ===================== ============= ===================== ============= ============ ==============
+Cell        Stages  Size before (um)      Area before   Size (um)             Area (um2)    Plan (um2)   Wiring (fF)
+                                          (um2)
+=========== ======= ===================== ============= ===================== ============= ============ ==============
+ltg_ring    15      420.90 x 8.16         3,434.5       369.38 x 8.16         3,014.1       2,250        1,117.9
+ltg_ring7   7       196.42 x 8.16         1,602.8       174.34 x 8.16         1,422.6       1,050        514.6
+=========== ======= ===================== ============= ===================== ============= ============ ==============
 
-``make check-layout`` passes on both sizes (the clean run of the fault check in the same sign-off run). Besides rings, pins, grid, dummies, keep-out and fingers, it now holds each pin's LEF direction to the one its schematic gives (a port on drains is an output, one on gates only an input), every point of a ring side that faces its rail within 2.0 um of a strap to that rail, the same rail straps over every stage, the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all 30 (clean connections differ by at most 0.07 um2), and a via3 wherever a rail's met3 crosses that rail's met4 or a floating piece of met4. All three cells pass in the ``.ci/run`` of commit 7d03ecf. ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on met5, the one routing layer without pins.
+The tile keeps the standalone cell's device rows, and differs from it at its edges. Its devices start 0.15 um inside each side edge, half the diffusion space, and its met2 drops keep 0.07 um. Its n-well is drawn 0.33 um past each side edge, so that a tile alone passes DRC, and the contact strips of its bars stop 0.12 um short of each side edge, so that the cuts of two abutting tiles keep their spacing. The VSS rail lies on the bottom p+ bar, met1 from 1.12 to 1.48 um above the bottom edge with contacts to the bar at most 2.5 um apart and its pin on the met1 track at 1.19 um, and the band below the bar is empty. The four buses run on the four met1 tracks under the VDDA rail (VBP, ENB, EN and VBN from the lowest up), and the VDDA rail is met1 from 7.92 um to the top edge, 0.24 um wide, so that the via pads on the top bus keep the met1 space. VBN and EN reach the NMOS gates by met2 wires across the stage. Where no NMOS lies beside the bottom p+ bar, beyond the NMOS row and in the closing ends, the bar is 0.47 um thick, because Magic widens the HVI of a lone 0.23 um bar to 0.84 um about its centre line and so into the keep-out (design review DR-39). A label on the comment layer marks the block's outline at the empty bottom edge.
+
+``make check-layout`` passes on both sizes. Besides rings, pins, grid, dummies, keep-out and fingers, it holds each pin's LEF direction to the one its schematic gives (a port on drains is an output, one on gates only an input), every point of a ring side that faces its rail within 2.0 um of a strap to that rail, the same rail straps over every stage, the met3 and met4 area of every phase connection within 0.15 um2 of the middle value of all 30 (clean connections differ by at most 0.07 um2), and a via3 wherever a rail's met3 crosses that rail's met4 or a floating piece of met4. For the ring blocks it now accepts a VSS rail that lies on a long bar of its own ring over the ring's whole length in place of a rail at the edge, in a block of tiled instances only, counts the contacts under that rail as its straps, and at an edge that no rail reaches holds the nearest n-well or HVI to less than one row beyond the keep-out (design review TR-3 and TR-4). ``signoff run signoff/lovtherm.toml`` passes drc, lvs, pex and lef for both sizes at commit f8b568b, and the committed LEF and schematic of each equal the ones just built. The LEF carries the keep-out as OBS on every routing layer without pins.
 
 9. Placement
 ============
 
-``ltg_ring`` is a block of the temperature core, so like its stage it is placed only among cells of this library in the VDDA region (the first placement rule of plan Section 6.2). Its stages keep their n-well 1.04 um inside the top edge, 4.07 um inside the bottom edge, 1.00 um inside the left edge and 1.22 um inside the right edge, as ``ltg_dcell`` does, because both end stages stand unmirrored.
+``ltg_ring`` is a block of the temperature core, so like its stage it is placed only among cells of this library in the VDDA region (the first placement rule of plan Section 6.2). Its closing ends keep their n-well 1.00 um inside the left and right edges, and its tiles keep theirs 1.04 um inside the top edge and 4.07 um inside the bottom edge.
 
-The least gaps at which ``sky130_fd_sc_hd`` tap and inverter cells, in both row orientations, are clean in Magic's full DRC and join none of the ring's nets are given below (run ``make placement-search CELL=ltg_ring``, commit b4f8dfc, 568 s on two Magic jobs beside the f(I, T) sweep). The right gap fell from 1.11 to 0.97 um when the power-down devices widened the stage and moved its n-well 0.14 um further from its right edge. Each equals the hand figure of ``hand/placement.tcl``, which now reads the n-well of the ring's stages through its subcells.
+The least gaps at which ``sky130_fd_sc_hd`` tap and inverter cells, in both row orientations, are clean in Magic's full DRC and join none of the ring's nets are given below (run ``make placement-search CELL=ltg_ring``, commit f8b568b, 349 s wall on two Magic jobs beside other runs). Each equals the hand figure of ``hand/placement.tcl``.
 
-====== ========= ======================== ====================
-Side   Least gap Set by                   Ring's n-well margin
-====== ========= ======================== ====================
-top    1.15 um   nwell.8                  1.04 um
-bottom 0.38 um   met1.2 to the kit's rail 4.07 um
-left   1.19 um   nwell.8                  1.00 um
-right  0.97 um   nwell.8                  1.22 um
-====== ========= ======================== ====================
+====== ========= ============================== ====================
+Side   Least gap Set by                         Ring's n-well margin
+====== ========= ============================== ====================
+top    1.15 um   nwell.8                        1.04 um
+bottom 0.085 um  the kit inverter's p-well      4.07 um
+left   1.19 um   nwell.8                        1.00 um
+right  1.19 um   nwell.8                        1.00 um
+====== ========= ============================== ====================
 
-The gaps are those of ``ltg_dcell``, because the ring's n-well and rails at its edges are its stages'. ``tests/test_placement.tcl`` holds the ring to them (``cells/ltg_ring/ltg_ring.place``). Each side must be clean at its gap, and 0.5 um closer the top and both sides must report the HV-to-LV n-well spacing and the bottom a joined net. ``ltg_ring7`` has no placement test of its own, since its edges are the same stages'.
+The right gap rose from 0.97 to 1.19 um, because the closing end's n-well stands 1.00 um from the block's end, where the last standalone stage's stood 1.22 um. The bottom gap fell from 0.38 um, which the kit's rails set against the ring's VSS rail at the edge. The ring's VSS met1 now starts 1.12 um above its bottom edge, 0.88 um from a kit rail that reaches 0.24 um past its own edge, and Magic's full DRC is clean at 0 um in both orientations. What remains is the kit inverter's p-well, which reaches 0.085 um past its edge. The placement run isolates the ring's outline as a substrate of its own, so a kit p-well inside it joins the kit's VNB to the ring's VSS in the extraction. Both lie on the same p-substrate in silicon, so the join belongs to the run and not to the wiring, and the hand equation takes the kit p-well's reach as a term. ``tests/test_placement.tcl`` holds the ring to these gaps (``cells/ltg_ring/ltg_ring.place``, written by ``lib/placement_search.tcl``). Each side must be clean at its gap, and 0.5 um closer (0 um at the bottom) the top and both sides must report the HV-to-LV n-well spacing and the bottom a joined net. ``ltg_ring7`` has no placement test of its own, since its edges are those of the same tiles and closing ends.
 
 10. Faults
 ==========
@@ -211,6 +218,8 @@ Two faults guard the power-down state. Each aims at an own row that holds one ru
 * ``dcell_latch_on_rails`` puts the latch back on the virtual rails (design review DR-28). The stage after the wrap-around then conducts in power-down. Over the five corners at 125 C and 3.3 V it drew 17.4 to 24.6 uA, the most at ff, so it aims at ``ring_powerdown_ff_hot``. That row reads 24,579 nA under the fault and 52.1 nA for the healthy ring, against its 200 nA.
 
 The third review's draw left three planted layout faults that every check passed: a met4 pad of the wrap-around connection P15 cut short, one VSS shield strap of the ring left out, and one strap of the delay cell's p+ ring to VSS left out. Each is a patch in ``tests/faults/`` that ``tests/test_layout_survivors.tcl`` applies to a copy, builds and checks, and the layout check now fails each one by name through the rules of Section 8 (design review DR-37). A fourth case, a shield strap that keeps its rail via and met3 column but leaves out its via3 at one shield (``tests/faults/ring_shield_via3_missing.patch``), passed the first three rules and is caught by the via3 rule. The four power-down devices shortened to L = 0.5 um (``tests/faults/dcell_pd_short.patch``) fail the leakage inventory (``doc/leakage.rst``).
+
+Three more planted faults guard the ring block of tiles. ``tile_bar_gap.patch`` cuts a 1.00 um gap in the tile's upper p+ bar, ``ring_end_missing.patch`` leaves out the n+ side bar of the right closing end, and ``ring_outline_low.patch`` gives the block an outline one row lower at its bottom edge. ``tests/test_layout_survivors.tcl`` builds each in a copy, and the layout check fails each by name: every NMOS outside a closed p+ ring, every PMOS outside a closed n+ ring, and the nearest HVI 3.720 um from the bottom edge. The last is caught with no slack, because the HVI sits exactly at the keep-out and one row lower gives exactly the keep-out plus a row. In the sign-off run of commit f8b568b the fault check catches five of its six faults, as before, and ``dcell_short_ring`` keeps its 'tool:' reason.
 
 11. Run Time
 ============
@@ -276,22 +285,41 @@ At 2 and 4 uA the hand figure stays within 0.025 of the simulated ratio. At 1 uA
 13. Integration Tolerance
 =========================
 
-No row of the ring bench is an accuracy figure. Its rows hold the frequency above about 60% of its tt value, one wavefront, the phase spacing under 0.25 step, the ratio after release between 0.5 and 1.5, the power-down state within 0.1 V and the power-down current under 200 nA. The bench therefore runs at the loosest tolerance that it shows to be adequate at one point. ``benches/ring_tolerance.tcl`` runs the whole bench on the extracted ring once for each reltol and prints every row figure with its change against reltol 1e-5. The results at sf and 125 C, where the phase spacing and the release ratio stand closest to their limits, are given below (run ``tclsh benches/ring_tolerance.tcl -reltols "1e-2 3e-3 1e-3 1e-4 1e-5" -jobs 1`` on one core, commit 7d03ecf, on the extracted netlist of the sign-off run of commit 7566fc9, whose layout is unchanged). A frequency change is relative, the others absolute.
+No row of the ring bench is an accuracy figure. Its rows hold the frequency above about 60% of its tt value, one wavefront, the phase spacing under 0.25 step, the ratio after release between 0.5 and 1.5, the power-down state within 0.1 V and the power-down current under 200 nA. The bench therefore runs at the loosest tolerance that it shows to be adequate at one point. ``benches/ring_tolerance.tcl`` runs the whole bench on the extracted ring once for each reltol and prints every row figure with its change against reltol 1e-5. The results on the tiled ring at ff and sf, 125 C, where the phase spacing and the release ratio stand closest to their limits, are given below (run ``tclsh benches/ring_tolerance.tcl -corner C -temp 125 -reltols "1e-3 1e-4 1e-5" -netlist NETLIST -jobs 2`` on two cores, commit f8b568b, on the extracted netlist of that commit's sign-off run). A frequency change is relative, the others absolute.
 
-================== ========= ========= ========= ========= =========
-Figure             1e-2      3e-3      1e-3      1e-4      1e-5
-================== ========= ========= ========= ========= =========
-f at 1 uA (MHz)    1.0964    1.0961    1.0963    1.0965    1.0958
-f at 2 uA (MHz)    2.0583    2.0532    2.0593    2.0588    2.0532
-f at 4 uA (MHz)    3.7549    3.7561    3.7552    3.7502    3.7710
-phase, 1 uA        0.1266    0.1280    0.1278    0.1279    0.1274
-phase, 2 uA        0.1278    0.1161    0.1307    0.1291    0.1327
-phase, 4 uA        0.1279    0.1283    0.1414    0.1477    0.1370
-release ratio      1.0150    1.0151    1.0151    1.0115    1.0116
-state (mV)         0.63      0.51      1.02      0.47      0.48
-power-down (nA)    106.89    106.89    106.89    106.89    106.89
-one run (s)        5.7       5.7       5.9       6.7       16.1
-================== ========= ========= ========= ========= =========
+================== ========= ========= ========= ========= ========= =========
+Figure             ff 1e-3   ff 1e-4   ff 1e-5   sf 1e-3   sf 1e-4   sf 1e-5
+================== ========= ========= ========= ========= ========= =========
+f at 1 uA (MHz)    1.1257    1.1257    1.1255    1.1264    1.1266    1.1258
+f at 2 uA (MHz)    2.0987    2.0991    2.1031    2.1032    2.1031    2.1099
+f at 4 uA (MHz)    3.8778    3.8615    3.8766    3.8697    3.8580    3.8743
+phase, 1 uA        0.1164    0.1158    0.1159    0.1162    0.1156    0.1166
+phase, 2 uA        0.1191    0.1200    0.1199    0.1398    0.1395    0.1202
+phase, 4 uA        0.1081    0.1268    0.1241    0.1016    0.1450    0.1232
+release ratio      1.0098    1.0095    1.0112    1.0121    1.0147    1.0144
+state (mV)         1.13      0.44      0.45      0.62      0.61      0.61
+power-down (nA)    52.15     52.15     52.15     106.89    106.89    106.89
+one run (s)        6.2       7.1       19.2      6.3       7.4       18.3
+================== ========= ========= ========= ========= ========= =========
 
-Every point ran one wavefront in all three currents and after release. At tt and 27 C reltol 1e-3 moved the frequencies by 0.02%, 0.03% and -0.75% and the phase spacing by at most 0.011 step against reltol 1e-5 (same command with ``-corner tt -temp 27 -reltols "1e-3 1e-4 1e-5"``). The spread between tolerances is of the same size at 1e-4 as at 1e-2. The bench measures one period of each current with a 4 ns largest step, so its own resolution may set that spread rather than the tolerance, which was not isolated by a run. The largest change of any row figure, 0.017 phase step at 3e-3, is about 7% of the phase limit. The bench now runs at reltol 1e-3. Looser tolerances ran no faster, and every row figure stays at least 30% of its limit away from it at both points (the script's least margin at sf, 125 C and reltol 1e-3 is 0.323 of the limit, the release ratio's). The frequencies of Sections 3 to 7 come from runs at reltol 1e-4 and would move by up to 0.75% at 1e-3.
+Every point ran one wavefront in all three currents and after release. At tt and 27 C reltol 1e-3 and 1e-4 moved the frequencies by at most 0.09% and the phase spacing by at most 0.010 step against reltol 1e-5 (same command with ``-corner tt -temp 27``). On this layout 1e-3 and 1e-4 stand about equally far from 1e-5, up to 0.022 step in phase and 0.4% in frequency. The spread is of the same size at both tolerances, so the bench's own resolution (one measured period of each current with a 4 ns largest step) may set it rather than the tolerance, which was not isolated by a run. On the first tiled layout, however, reltol 1e-3 read 0.220 step at ff, 125 C and 4 uA against 0.138 step at 1e-5 and 0.155 step at 1e-4 (design review DR-42), so the bench now runs at reltol 1e-4, at 15 to 25% more run time than 1e-3. Every row figure stays at least 32% of its limit away from it at these points (the script's least margin at sf, 125 C and reltol 1e-4 is 0.324 of the limit, the release ratio's). The ring of standalone stages was judged the same way at reltol 1e-2 to 1e-5 (commit 7d03ecf), and its largest change at 1e-3 was 0.011 step.
 
+14. Stacked Pair
+================
+
+``ltg_tcore`` will stack its two rings mirrored about one shared VSS bar, with no keep-out between them (plan Section 4.5). The ring's bottom edge is drawn for it. The band from the bottom edge to the p+ bar holds nothing, and every shape of the bar that the second ring meets is centred on the bar's centre line, 1.30 um above the bottom edge: the bar's contacts and li1, the VSS rail, the shield on that line with its via3, and the strap columns, which are pad-wide from the line up to their via2. A ring flipped about that line therefore puts its own shapes on the first ring's, and the pair overlaps by 2.60 um. ``lib/ring_stack.tcl`` reads the offset from a ring's layout and places the pair in Magic, and the ``ltg_tcore`` generator will use it.
+
+``tests/test_ring_stack.tcl`` stacks each size with a flipped copy of itself, runs Magic's full DRC on the pair and the kit's KLayout deck on its GDS, and extracts it to find the nets of one ring that join nets of the other. A pair shifted 0.34 um from its place and a pair whose copy is not flipped must fail. The results are given below (run ``taskset -c 2-7 tclsh tests/run.tcl test_ring_stack.tcl`` on the layout of commit f8b568b, 12 s wall).
+
+=========== ============================ ============= =============== ==========================
+Ring        Arrangement                  Magic errors  KLayout items   Nets joined
+=========== ============================ ============= =============== ==========================
+ltg_ring    flipped, 2.60 um overlap     0             0               VSS only
+ltg_ring    flipped, 2.26 um overlap     1,414         61              VSS only
+ltg_ring    not flipped, 2.60 um overlap 3,569         not run         64 nets with 8 nets
+ltg_ring7   flipped, 2.60 um overlap     0             0               VSS only
+ltg_ring7   flipped, 2.26 um overlap     694           37              VSS only
+ltg_ring7   not flipped, 2.60 um overlap 1,681         not run         32 nets with 8 nets
+=========== ============================ ============= =============== ==========================
+
+Two rings of 8.16 um take 13.72 um together instead of 16.32 um, which is 960 um2 less for two ``ltg_ring``. The pair is 0.12 um over five rows of 2.72 um, so ``ltg_tcore`` keeps the saving only if it shares the pair's last row with the bias core (design review TR-1). Raising the line to 1.36 um would give five rows, but it moves the NMOS row up by at least 0.11 um against 0.04 um of slack under the top keep-out, so each ring would need a fourth row. The first pair joined the phases of the fold and the wrap-around of the two rings through the met4 padding that lay on the line (design review DR-40), which is why only a VSS shield lies there now.

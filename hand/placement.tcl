@@ -108,12 +108,20 @@ proc hand_place::facing {side} {
 
 # Least gap on one side: the library cell's HV n-well must keep 2.0 um from
 # the kit's LV n-well, and its metal 0.14 um from the kit's met1. lib and kit
-# are dicts of margins per layer (nwell, metal1) as margins returns them; a
-# layer that a cell does not have is left out.
+# are dicts of margins per layer (nwell, metal1, pwell) as margins returns
+# them; a layer that a cell does not have is left out. The placement run
+# isolates the library cell's outline as a substrate of its own, so a kit
+# p-well that reaches past the kit's edge into that outline joins the cell's
+# substrate net there: the gap is at least that reach.
 proc hand_place::gap {side lib kit} {
     variable hv_lv_space
     variable m1_space
     set terms {0.0}
+    if {[dict exists $kit pwell]} {
+        foreach edge [facing $side] {
+            lappend terms [expr {-[dict get $kit pwell $edge]}]
+        }
+    }
     foreach {layer space} [list nwell $hv_lv_space metal1 $m1_space] {
         if {![dict exists $lib $layer] || ![dict exists $kit $layer]} {
             continue
@@ -130,7 +138,7 @@ proc hand_place::gap {side lib kit} {
 # Margins of the layers of a .mag file against an outline (its own
 # FIXED_BBOX when outline is empty).
 proc hand_place::layer_margins {path {outline {}}} {
-    set ext [read_mag $path {nwell metal1}]
+    set ext [read_mag $path {nwell metal1 pwell}]
     if {$outline eq ""} {
         if {![dict exists $ext bbox]} {
             error "hand placement: $path has no FIXED_BBOX"
@@ -138,7 +146,7 @@ proc hand_place::layer_margins {path {outline {}}} {
         set outline [dict get $ext bbox]
     }
     set result {}
-    foreach layer {nwell metal1} {
+    foreach layer {nwell metal1 pwell} {
         if {[dict exists $ext $layer]} {
             dict set result $layer [margins [dict get $ext $layer] $outline]
         }

@@ -931,6 +931,11 @@ proc checklayout::check_outline {boundary wells tech margin sides} {
 # Bottom and top edges that the met1 of no rail label reaches.
 proc checklayout::unmarked_edges {labels boundary met1_rects} {
     variable rails
+    foreach one [concat [list $boundary] $met1_rects] {
+        if {[llength $one] != 4 || ![ints $one]} {
+            error "outline check: garbled rectangle '$one'"
+        }
+    }
     lassign $boundary bx1 by1 bx2 by2
     set bottom 1
     set top 1

@@ -97,5 +97,54 @@ dict for {kind path} $sources {
         set status 1
     }
 }
+
+# ------------------------------------------------------------------------------
+# Side table
+# ------------------------------------------------------------------------------
+
+# The table is written only after a search of all sides whose inputs did
+# not change during it. Each side's arrangement 0.5 um closer is run once
+# more, and what it reports becomes what the test holds it to.
+set table [file join $folder $cell.place]
+file delete -force $table
+if {$status} {
+    puts "$cell: no side table written"
+} elseif {[lsort $sides] ne [lsort $placement::sides]} {
+    puts "$cell: no side table written for a search of [join $sides {, }] only"
+} else {
+    set runs {}
+    foreach side $sides {
+        set gap [placement::closer [lindex [dict get $found $side] 1]]
+        lappend runs [list $cell $side $gap -dir [file join $folder [format %s_%.3f_closer $side $gap]] \
+            -gds [dict get $copies gds] -lef [dict get $copies lef]]
+    }
+    set rows {}
+    foreach side $sides run $runs outcome [placement::run_all $runs $jobs] {
+        set gap [lindex $run 2]
+        lassign $outcome ok value
+        if {!$ok} {
+            puts [format "  %-6s %.3f um  not judged: %s" $side $gap $value]
+            set status 1
+            continue
+        }
+        set verdict [placement::judge $value]
+        puts [format "  %-6s %.3f um  %s" $side $gap [placement::describe $verdict]]
+        if {[dict get $verdict clean]} {
+            puts "$cell $side: clean at $gap um too, so no closer case fails"
+            set status 1
+            continue
+        }
+        dict set rows $side [dict create gap [lindex [dict get $found $side] 1] \
+            expect [placement::expect_words $verdict]]
+    }
+    if {$status} {
+        puts "$cell: no side table written"
+    } else {
+        set fd [open $table w]
+        puts -nonewline $fd [placement::side_table $cell $rows lib/placement_search.tcl]
+        close $fd
+        puts "$cell: side table $table"
+    }
+}
 puts "$cell: search time [expr {[clock seconds] - $started}] s"
 exit $status

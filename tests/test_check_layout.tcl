@@ -146,8 +146,9 @@ proc cltest::strap_cases {} {
 
 # Two shield straps of ltg_ring7 without their lowest via3, in copies under
 # build/: over X7, whose shield stays on VSS through other straps, and over
-# X1, whose shield piece has no other strap and floats. The first copy is
-# also put in a folder without its subcell. Via3 centres are kept in chosen.
+# X1, whose shield is also cut either side of the strap so that the piece
+# under it floats. The first copy is also put in a folder without its
+# subcell. Via3 centres are kept in chosen.
 proc cltest::via3_cases {} {
     variable root
     variable cases
@@ -163,8 +164,8 @@ proc cltest::via3_cases {} {
     append body [list source [file join $root tests cases check_layout_strap_cut.tcl]]\n
     append body [list source [file join $root tests cases check_layout_via3_cut.tcl]]\n
     append body "set fd \[open [list $out] w\]\n"
-    foreach {name k} {ltg_ring7_novia3 1 ltg_ring7_floating 0} {
-        append body "puts \$fd \"$name \[[list cut::shield_via3 \
+    foreach {name cut k} {ltg_ring7_novia3 shield_via3 1 ltg_ring7_floating shield_island 0} {
+        append body "puts \$fd \"$name \[[list cut::$cut \
             [file join $cases ltg_ring7.mag] $name $k]\]\"\n"
     }
     append body "close \$fd\n"
@@ -187,6 +188,36 @@ proc cltest::via3_cases {} {
     set alone [file join $cases alone]
     file mkdir $alone
     file copy -force [file join $cases ltg_ring7_novia3.mag] $alone
+}
+
+# The small block with both rails on ring bars, a flat copy of it, and a
+# flat copy of ltg_ring7, in copies under build/. The flat copies have the
+# same geometry but no subcell instance.
+proc cltest::bar_cases {} {
+    variable root
+    variable cases
+    variable chosen
+    dcell_cases
+    if {[dict exists $chosen bars]} {
+        return
+    }
+    magic $cases bars [list set ::outdir $cases]\n[list source \
+        [file join $root tests cases check_layout_bars.tcl]]
+    set body [list set ::outdir $cases]\n
+    append body [list source [file join $root lib check_layout.tcl]]\n
+    append body [list source [file join $root tests cases check_layout_mutate.tcl]]\n
+    foreach {src name} {cl_bars cl_bars_flat ltg_ring7 ltg_ring7_flat} {
+        append body "lassign \[[list mutate::start [file join $cases $src.mag] $name]\]\
+            mag fixed lambda_nm\n"
+        append body "[list mutate::finish $name] \$fixed \$lambda_nm\n"
+    }
+    magic $cases flat $body
+    foreach name {cl_bars cl_bars_flat ltg_ring7_flat} {
+        if {![file exists [file join $cases $name.mag]]} {
+            error "bar case $name was not written"
+        }
+    }
+    dict set chosen bars 1
 }
 
 proc cltest::check {name} {
@@ -474,6 +505,319 @@ testlib::test "layout check: pins on and off tracks, rails at the edges" {
 }
 
 # ------------------------------------------------------------------------------
+# Rails on ring bars
+# ------------------------------------------------------------------------------
+
+# p+ ring of a ring block whose bottom bar runs from 1000 to 9000 under a VSS
+# rail. Its top and side bars run from left to right, and the side bars
+# stand on the bottom bar, so that the ring may reach past that bar's ends.
+proc cltest::bar_ring {left right} {
+    return [list \
+        {1000 1185 9000 1415} \
+        [list $left 2770 $right 3000] \
+        [list $left 1415 [expr {$left + 230}] 3000] \
+        [list [expr {$right - 230}] 1415 $right 3000]]
+}
+
+# ring block pins, VSS on the p+ bar
+proc cltest::bar_pins {} {
+    return [dict create \
+        tech   {met1 {direction horizontal pitch 340 offset 170}
+                met2 {direction vertical pitch 460 offset 230}} \
+        cell   {0 0 10000 5440} \
+        met1   {{0 1120 10000 1480} {0 5100 10000 5440}} \
+        labels {{VSS metal1 {0 1120 10000 1260} 1} {VDDA metal1 {0 5100 10000 5440} 2}}]
+}
+
+testlib::test "layout check: rail on a ring bar at and 5 nm short of the ring's ends" {
+    set pins  [cltest::bar_pins]
+    set rail  {0 1120 10000 1260}
+    set met1  [dict get $pins met1]
+    set whole [cltest::bar_ring 1000 9000]
+    testlib::expect "whole length" [checklayout::on_ring_bar $rail $whole $met1] 1
+    testlib::expect "right end"    [checklayout::on_ring_bar $rail [cltest::bar_ring 1000 9005] $met1] 0
+    testlib::expect "left end"     [checklayout::on_ring_bar $rail [cltest::bar_ring 995 9000] $met1] 0
+
+    # met1 at and 5 nm short of the ends
+    testlib::expect "met1 at the ends" [checklayout::on_ring_bar $rail $whole {{1000 1120 9000 1480}}] 1
+    testlib::expect "met1 short right" [checklayout::on_ring_bar $rail $whole {{1000 1120 8995 1480}}] 0
+    testlib::expect "met1 short left"  [checklayout::on_ring_bar $rail $whole {{1005 1120 9000 1480}}] 0
+
+    dict with pins {
+        testlib::expect "pins clean" [checklayout::check_pins $labels $tech $cell $met1 \
+            [dict create VSS $whole]] {}
+        set problems [checklayout::check_pins $labels $tech $cell $met1 \
+            [dict create VSS [cltest::bar_ring 1000 9005]]]
+    }
+    testlib::expect "pins short bar" $problems [list "pin: rail VSS at (5.000,1.190) does not\
+        reach the bottom or top cell edge, nor lie on a bar of its ring"]
+}
+
+testlib::test "layout check: rail over a ring's inside, or with no bars given, fails" {
+    set pins [cltest::bar_pins]
+    set ring [cltest::bar_ring 1000 9000]
+    dict with pins {
+        set inside [lreplace $labels 0 0 {VSS metal1 {0 2140 10000 2280} 1}]
+        set problems [checklayout::check_pins $inside $tech $cell \
+            [concat $met1 {{0 2140 10000 2280}}] [dict create VSS $ring]]
+        testlib::expect "inside" $problems [list "pin: rail VSS at (5.000,2.210) does not\
+            reach the bottom or top cell edge, nor lie on a bar of its ring"]
+
+        set problems [checklayout::check_pins $labels $tech $cell $met1]
+        testlib::expect "no bars" $problems [list "pin: rail VSS at (5.000,1.190) does not\
+            reach the bottom or top cell edge, nor lie on a bar of its ring"]
+        set problems [checklayout::check_pins $labels $tech $cell $met1 [dict create VDDA $ring]]
+        testlib::expect "other rail's bars" [llength $problems] 1
+    }
+}
+
+testlib::test "layout check: rail on an inner ring's bar, the rings in both orders" {
+    set inner [cltest::ring 1000 1185 9000 3000 230]
+    set outer [cltest::ring 500 500 9500 3500 230]
+    set rail  {0 1120 10000 1260}
+    set met1  {{0 1120 10000 1480}}
+    testlib::expect "inner first" [checklayout::on_ring_bar $rail [concat $inner $outer] $met1] 1
+    testlib::expect "outer first" [checklayout::on_ring_bar $rail [concat $outer $inner] $met1] 1
+}
+
+testlib::test "layout check: rail on a ring bar refuses garbled rectangles" {
+    set pins [cltest::bar_pins]
+    set ring [cltest::bar_ring 1000 9000]
+    dict with pins {
+        foreach {name bar} {
+            "bar top"   {1000 1185 9000 14l5}
+            "bar right" {1000 1185 9OOO 1415}
+            "bar short" {1000 1185 9000}
+        } {
+            testlib::expect_error $name {garbled rectangle} {
+                checklayout::check_pins $labels $tech $cell $met1 \
+                    [dict create VSS [lreplace $ring 0 0 $bar]]
+            }
+        }
+        set garbled [lreplace $met1 0 0 {0 1120 1OOOO 1480}]
+        testlib::expect_error "met1 right" {garbled rectangle} {
+            checklayout::on_ring_bar {0 1120 10000 1260} $ring $garbled
+        }
+        testlib::expect "met1 right in the pins" [checklayout::check_pins $labels $tech \
+            $cell $garbled [dict create VSS $ring]] \
+            {{pin: rail VSS at (5.000,1.190) has no met1 under its label}}
+    }
+}
+
+# Net of a VSS rail on the bottom bar of a ring around 1000..9000,
+# 1185..3000, with mcons on the bar at xs and the bars as its li1.
+proc cltest::bar_net {xs} {
+    set ring [cltest::ring 1000 1185 9000 3000 230]
+    set contacts {}
+    foreach x $xs {
+        lappend contacts [list [expr {$x - 85}] 1215 [expr {$x + 85}] 1385]
+    }
+    return [dict create paint [dict create metal1 {{0 1120 10000 1480}} \
+        locali $ring viali $contacts mvpsubdiff $ring]]
+}
+
+testlib::test "layout check: rail on its ring strapped along the bar at and 5 nm past the reach" {
+    set ring  [cltest::ring 1000 1185 9000 3000 230]
+    set rails {{0 1120 10000 1260}}
+    testlib::expect "every 2 um" [checklayout::check_straps p+ VSS $ring $rails \
+        [cltest::bar_net {1200 3200 5200 7200 8800}] 2000] {}
+    testlib::expect "4.00 um apart" [checklayout::check_straps p+ VSS $ring $rails \
+        [cltest::bar_net {1200 5200 9000}] 2000] {}
+    set problems [checklayout::check_straps p+ VSS $ring $rails \
+        [cltest::bar_net {1200 5210 9000}] 2000]
+    testlib::expect "4.01 um apart" $problems [list "strap: p+ ring at (1.000,1.185) has a\
+        point of its bottom side 2.005 um from its nearest strap to VSS (between the\
+        straps at x 1.200 and 5.210 um), over the 2.000 um limit"]
+
+    # second rail below, without straps
+    set net [cltest::bar_net {1200 5200 9000}]
+    set both [list {0 0 10000 340} {0 1120 10000 1260}]
+    testlib::expect "rail below first" [checklayout::check_straps p+ VSS $ring $both $net 2000] {}
+    testlib::expect "rail below last" [checklayout::check_straps p+ VSS $ring \
+        [lreverse $both] $net 2000] {}
+
+    # side named by the rail's half
+    set bare [cltest::bar_net {}]
+    testlib::expect "bottom side" [regexp {of its bottom side 8.000 um} \
+        [checklayout::check_straps p+ VSS $ring $rails $bare 2000]] 1
+    testlib::expect "top side" [regexp {of its top side 8.000 um} \
+        [checklayout::check_straps p+ VSS $ring {{0 2800 10000 2940}} $bare 2000]] 1
+}
+
+testlib::test "layout check: rail on its ring missing or garbled fails" {
+    set ring [cltest::ring 1000 1185 9000 3000 230]
+    set net  [cltest::bar_net {1200 5200 9000}]
+    set problems [checklayout::check_straps p+ VSS $ring {} $net 2000]
+    testlib::expect "no rail" $problems [list "strap: p+ ring at (1.000,1.185) has no VSS\
+        rail pin below or above it"]
+    testlib::expect_error "garbled rail" {non-numeric|expected} {
+        checklayout::check_straps p+ VSS $ring {{0 1120 10000 12B0}} $net 2000
+    }
+}
+
+testlib::test "layout check: a rail on a bar of the other rail's ring fails" {
+    set pins [cltest::bar_pins]
+    set ring [cltest::bar_ring 1000 9000]
+    dict with pins {
+        # VDDA moved onto the bar, with the bars that a block gives VSS only
+        set moved [list {VSS metal1 {0 0 10000 340} 1} {VDDA metal1 {0 1120 10000 1260} 2}]
+        set problems [checklayout::check_pins $moved $tech $cell \
+            {{0 0 10000 340} {0 1120 10000 1480}} [dict create VSS $ring]]
+    }
+    testlib::expect "VDDA on the bar" $problems [list "pin: rail VDDA at (5.000,1.190)\
+        does not reach the bottom or top cell edge, nor lie on a bar of its ring"]
+}
+
+# ------------------------------------------------------------------------------
+# Outline at edges that no rail marks
+# ------------------------------------------------------------------------------
+
+namespace eval cltest {
+    variable grid {site_w 460 row_h 2720}
+}
+
+# outline problem for one gap, as check_outline words it
+proc cltest::outline {gap side step} {
+    return "outline: the nearest n-well or HVI is $gap um from the $side edge,\
+        a whole $step or more beyond the 1.000 um keep-out"
+}
+
+testlib::test "layout check: outline gap at and 5 nm under the keep-out plus a step" {
+    set cell {0 0 20000 16320}
+    foreach {side at under step gap} {
+        bottom {2000 3720 18000 12000}  {2000 3715 18000 12000}  row   3.720
+        top    {2000 4000 18000 12600}  {2000 4000 18000 12605}  row   3.720
+        left   {1460 4000 18000 12000}  {1455 4000 18000 12000}  site  1.460
+        right  {2000 4000 18540 12000}  {2000 4000 18545 12000}  site  1.460
+    } {
+        testlib::expect "$side at" [checklayout::check_outline $cell [list $at] \
+            $cltest::grid 1000 $side] [list [cltest::outline $gap $side $step]]
+        testlib::expect "$side under" [checklayout::check_outline $cell [list $under] \
+            $cltest::grid 1000 $side] {}
+    }
+}
+
+testlib::test "layout check: outline judges only the listed sides, and no wells at all" {
+    set cell  {0 0 20000 16320}
+    set wells {{5000 5000 15000 11000}}
+    testlib::expect "none listed" [checklayout::check_outline $cell $wells \
+        $cltest::grid 1000 {}] {}
+    testlib::expect "bottom only" [checklayout::check_outline $cell $wells \
+        $cltest::grid 1000 bottom] [list [cltest::outline 5.000 bottom row]]
+    testlib::expect "sides only" [checklayout::check_outline $cell $wells \
+        $cltest::grid 1000 {left right}] \
+        [list [cltest::outline 5.000 left site] [cltest::outline 5.000 right site]]
+    testlib::expect "no wells" [checklayout::check_outline $cell {} \
+        $cltest::grid 1000 {left bottom right top}] {}
+}
+
+testlib::test "layout check: outline gaps unequal at bottom and top, the wells in both orders" {
+    set cell {0 0 20000 16320}
+
+    # bottom 3.720 um, top 3.715 um, then the other way round
+    set low  {2000 3720 8000 6000}
+    set high {9000 8000 15000 12605}
+    foreach wells [list [list $low $high] [list $high $low]] {
+        testlib::expect "bottom far" [checklayout::check_outline $cell $wells \
+            $cltest::grid 1000 {bottom top}] [list [cltest::outline 3.720 bottom row]]
+    }
+    set low  {2000 3715 8000 6000}
+    set high {9000 8000 15000 12600}
+    foreach wells [list [list $low $high] [list $high $low]] {
+        testlib::expect "top far" [checklayout::check_outline $cell $wells \
+            $cltest::grid 1000 {bottom top}] [list [cltest::outline 3.720 top row]]
+    }
+
+    # the nearer of two wells at the bottom counts
+    set far  {2000 3720 8000 6000}
+    set near {9000 3715 15000 6000}
+    foreach wells [list [list $far $near] [list $near $far]] {
+        testlib::expect "nearer well" [checklayout::check_outline $cell $wells \
+            $cltest::grid 1000 bottom] {}
+    }
+}
+
+testlib::test "layout check: outline refuses garbled wells, outline and grid" {
+    set cell {0 0 20000 16320}
+    testlib::expect_error "garbled well" {non-numeric} {
+        checklayout::check_outline $cell {{2000 37z0 18000 12000}} $cltest::grid 1000 bottom
+    }
+    testlib::expect_error "garbled outline" {non-numeric} {
+        checklayout::check_outline {0 O 20000 16320} {{2000 3720 18000 12000}} \
+            $cltest::grid 1000 bottom
+    }
+    testlib::expect_error "no row height" {row_h} {
+        checklayout::check_outline $cell {{2000 3720 18000 12000}} {site_w 460} 1000 bottom
+    }
+}
+
+# ring block labels: VSS and VDDA rails at ys, each {y1 y2 met1_y1 met1_y2}
+proc cltest::edge_labels {vss vdda} {
+    set labels {}
+    set met1 {}
+    foreach text {VSS VDDA} spans [list $vss $vdda] {
+        if {![llength $spans]} {
+            continue
+        }
+        lassign $spans y1 y2 m1 m2
+        lappend labels [list $text metal1 [list 0 $y1 10000 $y2] 1]
+        lappend met1 [list 0 $m1 10000 $m2]
+    }
+    return [list $labels $met1]
+}
+
+testlib::test "layout check: unmarked edges with rails at the edges and on a bar" {
+    set cell {0 0 10000 5440}
+    foreach {name vss vdda want} {
+        "both at edges"     {0 340 0 340}        {5100 5440 5100 5440} {}
+        "VSS on a bar"      {1120 1260 1120 1480} {5100 5440 5100 5440} bottom
+        "met1 to the edge"  {1120 1260 0 1480}    {5100 5440 5100 5440} {}
+        "met1 5 nm short"   {1120 1260 5 1480}    {5100 5440 5100 5440} bottom
+        "top 5 nm short"    {0 340 0 340}         {5100 5300 5100 5435} top
+        "no VDDA"           {0 340 0 340}         {}                    top
+        "no rails"          {}                    {}                    {bottom top}
+    } {
+        lassign [cltest::edge_labels $vss $vdda] labels met1
+        testlib::expect $name [checklayout::unmarked_edges $labels $cell $met1] $want
+    }
+
+    # an outline one row below the rail's met1
+    lassign [cltest::edge_labels {0 340 0 340} {5100 5440 5100 5440}] labels met1
+    testlib::expect "outline below" [checklayout::unmarked_edges $labels \
+        {0 -2720 10000 5440} $met1] bottom
+}
+
+testlib::test "layout check: unmarked edges count only rail pins" {
+    set cell {0 0 10000 5440}
+    set met1 {{0 0 10000 340} {0 5100 10000 5440}}
+    set labels [list {VSS metal1 {0 0 10000 340} 1} {IN metal1 {0 5100 10000 5440} 2}]
+    testlib::expect "signal at the top" [checklayout::unmarked_edges $labels $cell $met1] top
+    set labels [list {VSS metal1 {0 0 10000 340} 1} {VDDA metal1 {0 5100 10000 5440} 0}]
+    testlib::expect "VDDA not a port" [checklayout::unmarked_edges $labels $cell $met1] top
+}
+
+testlib::test "layout check: unmarked edges with garbled labels or met1" {
+    set cell {0 0 10000 5440}
+    testlib::expect_error "label" {non-numeric} {
+        checklayout::unmarked_edges {{VSS metal1 {0 0 1OOOO 340} 1}} $cell {{0 0 10000 340}}
+    }
+    testlib::expect_error "met1 top" {garbled rectangle} {
+        checklayout::unmarked_edges {{VSS metal1 {0 0 10000 340} 1}} $cell {{0 0 10000 34O}}
+    }
+    testlib::expect_error "met1 right" {garbled rectangle} {
+        checklayout::unmarked_edges {{VSS metal1 {0 0 10000 340} 1}} $cell {{0 0 1OOOO 340}}
+    }
+}
+
+# A garbled edge is compared as a string, which may take it as marked.
+testlib::test "layout check: unmarked edges refuse a garbled outline" {
+    testlib::expect_error "outline bottom" {non-numeric|expected|garbled} {
+        checklayout::unmarked_edges {{VSS metal1 {0 0 10000 340} 1}} {0 O 10000 5440} \
+            {{0 0 10000 340}}
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Ring straps, tiled straps and phase wiring
 # ------------------------------------------------------------------------------
 
@@ -545,9 +889,11 @@ testlib::test "layout check: strap reach at and 5 nm past the limit" {
         $rails $net 2000]] 1
     set problems [checklayout::check_straps p+ VSS $ring {} $net 2000]
     testlib::expect "no rail pin" [regexp {has no VSS rail pin below or above it} $problems] 1
+
+    # a rail across the ring is taken as lying on it, with no strap to it
     set problems [checklayout::check_straps p+ VSS $ring {{0 1500 10000 1840}} $net 2000]
-    testlib::expect "rail across the ring" [regexp {has no VSS rail pin below or above it} \
-        $problems] 1
+    testlib::expect "rail across the ring" [regexp {bottom side 8.000 um from its nearest\
+        strap to VSS \(with no strap on that side\)} $problems] 1
 }
 
 # three stages of 28.06 um, the middle one mirrored, with a strap foot at
@@ -903,7 +1249,7 @@ testlib::test "layout check: ltg_dcell with one p+ ring strap cut fails" {
 testlib::test "layout check: ltg_ring7 with a shield strap foot erased fails naming the stage" {
     cltest::strap_cases
     cltest::expect_fail [cltest::check ltg_ring7_nofoot] \
-        {^strap: instance X1 of ltg_dcell has VSS rail straps at local x none}
+        {^strap: instance X1 of ltg_dcell_tile has VSS rail straps at local x none}
 }
 
 testlib::test "layout check: built ltg_ring passes" {
@@ -915,21 +1261,21 @@ testlib::test "layout check: ltg_ring7 with a shield strap via3 left out fails n
     cltest::via3_cases
     lassign [dict get $cltest::chosen via3 ltg_ring7_novia3] x y
     cltest::expect_fail [cltest::check ltg_ring7_novia3] "^strap: VSS met3 at\
-        \\($x,$y\\) over instance X7 of ltg_dcell crosses a VSS met4 shield with no via3"
+        \\($x,$y\\) over instance X7 of ltg_dcell_tile crosses a VSS met4 shield with no via3"
 }
 
 testlib::test "layout check: ltg_ring7 with a floating shield piece fails naming the stage" {
     cltest::via3_cases
     lassign [dict get $cltest::chosen via3 ltg_ring7_floating] x y
     cltest::expect_fail [cltest::check ltg_ring7_floating] "^strap: VSS met3 at\
-        \\($x,$y\\) over instance X1 of ltg_dcell crosses a floating met4 shield"
+        \\($x,$y\\) over instance X1 of ltg_dcell_tile crosses a floating met4 shield"
 }
 
 testlib::test "layout check: ltg_ring7 copy without its subcell fails" {
     cltest::via3_cases
     set result [checkrun::check [file join $cltest::cases alone ltg_ring7_novia3.mag] \
         $cltest::runs]
-    cltest::expect_fail $result {^run: subcell ltg_dcell of instance X1 was not read}
+    cltest::expect_fail $result {^run: subcell ltg_dcell_tile of instance X1 was not read}
 }
 
 testlib::test "layout check: ltg_ring7 copy with a garbled via3 line fails" {
@@ -945,6 +1291,38 @@ testlib::test "layout check: ltg_ring7 copy with a garbled via3 line fails" {
     puts -nonewline $fd [join [lreplace $lines $at $at "rect 0 0 1O 20"] \n]
     close $fd
     cltest::expect_fail [cltest::check ltg_ring7_via3garbled] {cannot read 'rect 0 0 1O 20'}
+}
+
+# ------------------------------------------------------------------------------
+# Rails on ring bars in Magic
+# ------------------------------------------------------------------------------
+
+# reason of a rail that reaches no edge and is not taken as on its bar
+proc cltest::off_edge {rail where} {
+    return "pin: rail $rail at $where does not reach the bottom or top cell edge,\
+        nor lie on a bar of its ring"
+}
+
+testlib::test "layout check: block with VDDA on its n+ bar fails for VDDA only" {
+    cltest::bar_cases
+    lassign [cltest::check cl_bars] verdict reasons
+    testlib::expect "verdict" $verdict fail
+    testlib::expect "reasons" [join $reasons \n] [cltest::off_edge VDDA (6.900,6.630)]
+}
+
+testlib::test "layout check: flat copy of the block fails for both rails" {
+    cltest::bar_cases
+    lassign [cltest::check cl_bars_flat] verdict reasons
+    testlib::expect "verdict" $verdict fail
+    testlib::expect "reasons" [join $reasons \n] [join [list \
+        [cltest::off_edge VSS (6.900,1.190)] [cltest::off_edge VDDA (6.900,6.630)]] \n]
+}
+
+testlib::test "layout check: flat copy of ltg_ring7 fails for its VSS rail on the p+ bar" {
+    cltest::bar_cases
+    lassign [cltest::check ltg_ring7_flat] verdict reasons
+    testlib::expect "verdict" $verdict fail
+    testlib::expect "reasons" [join $reasons \n] [cltest::off_edge VSS (87.170,1.190)]
 }
 
 # ------------------------------------------------------------------------------

@@ -18,11 +18,17 @@ namespace eval survivors {
         ring_p15_pad_short
             ltg_ring  {^phase: P15 carries [0-9.]+ um2 of met4,}
         ring_shield_strap_missing
-            ltg_ring  {^strap: instance X4 of ltg_dcell has VSS rail straps at local x none,}
+            ltg_ring  {^strap: instance X4 of ltg_dcell_tile has VSS rail straps at local x none,}
         dcell_ring_strap_missing
             ltg_dcell {^strap: p\+ ring at .* from its nearest strap to VSS \(between the straps}
         ring_shield_via3_missing
-            ltg_ring  {^strap: VSS met3 at \([0-9.]+,[0-9.]+\) over instance X4 of ltg_dcell crosses a VSS met4 shield with no via3}
+            ltg_ring  {^strap: VSS met3 at \([0-9.]+,[0-9.]+\) over instance X4 of ltg_dcell_tile crosses a VSS met4 shield with no via3}
+        tile_bar_gap
+            ltg_ring  {^ring: NMOS device at \([0-9.]+,[0-9.]+\) not inside a closed p\+ ring tied to VSS$}
+        ring_end_missing
+            ltg_ring  {^ring: PMOS device at \([0-9.]+,[0-9.]+\) not inside a closed n\+ ring tied to VDDA$}
+        ring_outline_low
+            ltg_ring  {^outline: the nearest n-well or HVI is [0-9.]+ um from the bottom edge, a whole row or more beyond the [0-9.]+ um keep-out$}
     }
 }
 

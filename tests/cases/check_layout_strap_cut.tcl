@@ -7,8 +7,10 @@
 
 namespace eval cut {}
 
-# VSS pin rectangle of a read cell and the rectangles of one layer centred
-# inside it, sorted by x: {rail rects}.
+# VSS rail of a read cell and the rectangles of one layer centred on it,
+# sorted by x: {rail rects}. The rail is the pin label widened to the met1
+# run under it, as the check finds strap feet, since a ring block's label
+# covers only part of its rail's met1.
 proc cut::on_rail {mag layer} {
     set rail {}
     foreach label [dict get $mag labels] {
@@ -21,6 +23,12 @@ proc cut::on_rail {mag layer} {
         error "cut: no VSS pin"
     }
     lassign $rail a b c d
+    set run [checklayout::rail_run $rail \
+        [checklayout::rects_of $mag $checklayout::met1_types]]
+    if {![llength $run]} {
+        error "cut: no met1 under the VSS pin"
+    }
+    lassign $run b d
     set result {}
     foreach rect [checklayout::rects_of $mag $layer] {
         lassign $rect x1 y1 x2 y2
@@ -29,7 +37,7 @@ proc cut::on_rail {mag layer} {
             lappend result $rect
         }
     }
-    return [list $rail [lsort -integer -index 0 $result]]
+    return [list [list $a $b $c $d] [lsort -integer -index 0 $result]]
 }
 
 # li1 strap above the mcon number k (from 0, left to right) on the VSS rail

@@ -27,7 +27,7 @@ The following tools are needed. They are on the `chip` machine kind of this proj
 | Magic 8.3 | layout generators, LEF writing, the layout check |
 | Netgen | LVS, through `signoff` |
 | ngspice 45 | benches, sweeps and the hand-equation comparisons |
-| KLayout | the kit's DRC deck, through `signoff` |
+| KLayout | the kit's DRC deck, through `signoff` and in the stacked ring pair test |
 | tclsh 8.6 and tcllib | scripts, benches and the own tests |
 | GNU make, patch | build and fault patches |
 
@@ -37,7 +37,7 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` ins
 
 | Path | Contents |
 |------|----------|
-| `cells/NAME/` | generator (Magic Tcl), schematic, committed LEF of each cell |
+| `cells/NAME/` | generator (Magic Tcl), schematic, committed LEF of each cell; `cells/ltg_dcell/ltg_dcell_tile.tcl` draws the stage as a tile of the ring blocks, with no LEF of its own |
 | `lib/` | Tcl packages for layout, technology reading, ngspice runs and the layout check |
 | `hand/` | hand equations |
 | `benches/` | sweeps and sign-off benches |
