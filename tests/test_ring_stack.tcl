@@ -52,6 +52,24 @@ proc ringstack_test::rail_case {name pieces labels} {
     return [write $name.mag [join $lines \n]\n]
 }
 
+# The extraction cases are kept as NAME.ext.txt, because .ext files are
+# build output that git leaves out; they are read as NAME.ext in work.
+proc ringstack_test::ext_cases {} {
+    variable cases
+    variable work
+    set folder [file join $work ext_cases]
+    file mkdir $folder
+    set found 0
+    foreach path [glob -nocomplain -directory $cases *.ext.txt] {
+        file copy -force $path [file join $folder [file rootname [file tail $path]]]
+        incr found
+    }
+    if {!$found} {
+        error "ring stack: no extraction cases in $cases"
+    }
+    return $folder
+}
+
 # text file under work
 proc ringstack_test::write {name text} {
     variable work
@@ -245,7 +263,7 @@ testlib::test "ring stack joins: rings that share VSS, or more, through subcell 
         stack_short  {{{P1 VSS} VSS}}
         stack_inner  {{VSS VSS} {X1/a_5_5# X2/a_5_5#}}
     } {
-        testlib::expect $top [ringstack::joins $ringstack_test::cases $top $ports] $want
+        testlib::expect $top [ringstack::joins [ringstack_test::ext_cases] $top $ports] $want
     }
 }
 
@@ -262,11 +280,11 @@ testlib::test "ring stack joins: a garbled or incomplete extraction fails" {
         stack_nosuch    {extraction file missing: .*stack_nosuch.ext}
     } {
         testlib::expect_error $top $pattern {
-            ringstack::joins $ringstack_test::cases $top $ports
+            ringstack::joins [ringstack_test::ext_cases] $top $ports
         }
     }
     testlib::expect_error "extra port" {missing '', extra 'N1'} {
-        ringstack::joins $ringstack_test::cases stack_good {P1 VSS}
+        ringstack::joins [ringstack_test::ext_cases] stack_good {P1 VSS}
     }
     testlib::expect "ports" [ringstack::ring_ports 2] {P1 N1 P2 N2 VBN VBP EN ENB VDDA VSS}
     testlib::expect_error "stages" {'0' is not a number of stages} {
