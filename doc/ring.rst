@@ -224,20 +224,20 @@ Three more planted faults guard the ring block of tiles. ``tile_bar_gap.patch`` 
 11. Run Time
 ============
 
-The whole ``.ci/run`` and its parts are measured on two cores in ``doc/run_time.rst``. In the ``.ci/run`` of commit 7d03ecf the ring bench made its 15 runs in 5.4 to 6.0 s each, 1.44 core-minutes against the 5 of plan Section 7.5, and the fault stage took 22 s of wall time. Before this repair (commit 7566fc9) the runs took 6.6 to 8.0 s, 1.74 core-minutes, and the fault stage 81 s, because the two power-down faults re-ran the ten and five points of their rows.
+The whole ``.ci/run`` and its parts are measured on two cores in ``doc/run_time.rst``. In the ``.ci/run`` of commit b185449, with the bench at reltol 1e-4, the ring bench took 2.30 core-minutes for its 15 runs against the 5 of plan Section 7.5, and the fault stage about 1.0 core-minute. In the ``.ci/run`` of commit 7d03ecf, at reltol 1e-3, the 15 runs took 5.4 to 6.0 s each and 1.44 core-minutes, and before the one-run fault rows (commit 7566fc9) 1.74 core-minutes.
 
 The times of the runs outside CI are given below.
 
 ============================================== =============== ==========================================
 Run                                            Time            Notes
 ============================================== =============== ==========================================
-``make placement-search CELL=ltg_ring``        568 s wall      commit b4f8dfc, two Magic jobs beside
-                                                               the f(I, T) sweep
+``make placement-search CELL=ltg_ring``        349 s wall      commit f8b568b, two Magic jobs beside
+                                                               other runs
 ``tclsh benches/ring_schematic.tcl tt``        about 100 s     commit 29c05bf, one core beside other
                                                                jobs
 ``tclsh benches/diode_finger.tcl``             18 s            commit a66403a, two runs of one core
-``tclsh benches/ring_tolerance.tcl``           about 40 s      commit 7d03ecf, five runs on one core
-                                                               (Section 13)
+``tclsh benches/ring_tolerance.tcl``           about 33 s      commit f8b568b, three runs on two
+                                                               cores at ff, 125 C (Section 13)
 ============================================== =============== ==========================================
 
 Two ways shorten the bench further if the budget review after the accuracy bench needs it: measuring the three currents in one transient after one start, which saves the second and third settling period, and running the release only at -40 and 125 C, where its rows judge it.
