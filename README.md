@@ -37,7 +37,7 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` ins
 
 | Path | Contents |
 |------|----------|
-| `cells/NAME/` | generator (Magic Tcl), schematic, committed LEF of each cell; `cells/ltg_dcell/ltg_dcell_tile.tcl` draws the stage as a tile of the ring blocks, with no LEF of its own |
+| `cells/NAME/` | generator (Magic Tcl), schematic, committed LEF of each cell, and for `ltg_dcell` also `ltg_dcell_tile.tcl`, which draws the stage as a tile of the ring blocks with no LEF of its own |
 | `lib/` | Tcl packages for layout, technology reading, ngspice runs and the layout check |
 | `hand/` | hand equations |
 | `benches/` | sweeps and sign-off benches |
