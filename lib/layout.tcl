@@ -242,15 +242,20 @@ proc layout::group {name x1 y1 x2 y2} {
 # Guard rings
 # ------------------------------------------------------------------------------
 
-# Closed ring of tap diffusion with contacts and li1 all round. kind p draws
-# mvpsubdiff (around NMOS, tied to VSS), kind n draws mvnsubdiff inside an
-# n-well (around PMOS, tied to VDDA). The box is the ring's outer edge.
-proc layout::guard_ring {kind x1 y1 x2 y2} {
+# Tap and contact layers of a ring: p around NMOS (tied to VSS), n around
+# PMOS in an n-well (tied to VDDA).
+proc layout::tap_layers {kind who} {
     switch -- $kind {
-        p { set tap mvpsd; set cont mvpsc }
-        n { set tap mvnsd; set cont mvnsc }
-        default { error "layout::guard_ring: kind '$kind' is neither p nor n" }
+        p       { return {mvpsd mvpsc} }
+        n       { return {mvnsd mvnsc} }
+        default { error "$who: kind '$kind' is neither p nor n" }
     }
+}
+
+# Closed ring of tap diffusion with contacts and li1 all round, with its
+# n-well for kind n. The box is the ring's outer edge.
+proc layout::guard_ring {kind x1 y1 x2 y2} {
+    lassign [tap_layers $kind layout::guard_ring] tap cont
     set w [r ring_width]
     set c [r cont]
     set e [r tap_cont_dir]
@@ -289,11 +294,7 @@ proc layout::guard_ring {kind x1 y1 x2 y2} {
 # spacing. kind n also paints the n-well, past both ends by its enclosure,
 # so that a tile alone passes DRC and its neighbour's well covers the overlap.
 proc layout::ring_bars {kind x1 x2 y1 y2} {
-    switch -- $kind {
-        p { set tap mvpsd; set cont mvpsc }
-        n { set tap mvnsd; set cont mvnsc }
-        default { error "layout::ring_bars: kind '$kind' is neither p nor n" }
-    }
+    lassign [tap_layers $kind layout::ring_bars] tap cont
     set w [r ring_width]
     set c [r cont]
     set e [r tap_cont_dir]
@@ -313,11 +314,7 @@ proc layout::ring_bars {kind x1 x2 y1 y2} {
 # stubs from it to x_in, where the first tile's bars begin. x_out is the
 # ring's outer edge and may lie left or right of x_in.
 proc layout::ring_end {kind x_out x_in y1 y2} {
-    switch -- $kind {
-        p { set tap mvpsd; set cont mvpsc }
-        n { set tap mvnsd; set cont mvnsc }
-        default { error "layout::ring_end: kind '$kind' is neither p nor n" }
-    }
+    lassign [tap_layers $kind layout::ring_end] tap cont
     set w [r ring_width]
     set c [r cont]
     set e [r tap_cont_dir]

@@ -35,32 +35,9 @@ proc ringstack::rail_span {mag} {
         error "ringstack: the $rail port label is on $layer, not on met1"
     }
     lassign $rect lx1 ly1 lx2 ly2
-    set column [expr {$lx1 + $lx2}]
-
-    # met1 across the pin's column
-    set pieces {}
-    foreach piece [checklayout::rects_of $mag $checklayout::met1_types] {
-        lassign $piece x1 y1 x2 y2
-        if {2 * $x1 <= $column && $column < 2 * $x2} {
-            lappend pieces [list $y1 $y2]
-        }
-    }
-
-    # touching pieces joined into runs
-    set runs {}
-    foreach piece [lsort -integer -index 0 $pieces] {
-        lassign $piece y1 y2
-        if {[llength $runs] && $y1 <= [lindex $runs end 1]} {
-            lset runs end 1 [expr {max([lindex $runs end 1], $y2)}]
-        } else {
-            lappend runs [list $y1 $y2]
-        }
-    }
-    foreach run $runs {
-        lassign $run y1 y2
-        if {$y1 <= $ly1 && $ly2 <= $y2} {
-            return $run
-        }
+    set run [checklayout::rail_run $rect [checklayout::rects_of $mag $checklayout::met1_types]]
+    if {[llength $run] && [lindex $run 0] <= $ly1 && $ly2 <= [lindex $run 1]} {
+        return $run
     }
     error "ringstack: no met1 rail holds the $rail port label at\
         [checklayout::um $ly1] to [checklayout::um $ly2] um"

@@ -47,49 +47,26 @@ if {$bx1 != 0 || $by1 != 0} {
 set W [expr {$bx2 / 1000.0}]
 set H [expr {$by2 / 1000.0}]
 
-# y extent in nm of the met1 at the tile's left edge through its port label;
-# contacts split the rail's rectangles further in
-proc rail_span {mag text width} {
-    set cy ""
+# y extent in nm of the met1 rail or bus under the tile's port label, taken
+# at the tile's left edge, which no contact or via pad reaches
+proc rail_span {mag text} {
+    set rect ""
     foreach label [dict get $mag labels] {
-        lassign $label name layer rect port
+        lassign $label name layer box port
         if {$name eq $text && $port} {
-            set cy [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
+            set rect $box
         }
     }
-    if {$cy eq ""} {
+    if {$rect eq ""} {
         error "ltg_ring: the stage has no pin $text"
     }
-    set full {}
-    foreach rect [dict get $mag paint metal1] {
-        lassign $rect x1 y1 x2 y2
-        if {$x1 <= 0 && $x2 > 0} {
-            lappend full [list $y1 $y2]
-        }
-    }
-    set span ""
-    foreach piece [lsort -integer -index 0 $full] {
-        lassign $piece y1 y2
-        if {$span eq "" && $y1 <= $cy && $cy <= $y2} {
-            set span $piece
-        }
-    }
-    if {$span eq ""} {
+    lassign $rect x1 y1 x2 y2
+    set run [checklayout::rail_run [list 0 $y1 0 $y2] \
+                 [checklayout::rects_of $mag $checklayout::met1_types]]
+    if {![llength $run]} {
         error "ltg_ring: no met1 at the stage's left edge under its $text pin"
     }
-    set grown 1
-    while {$grown} {
-        set grown 0
-        foreach piece $full {
-            lassign $piece y1 y2
-            lassign $span a b
-            if {($y2 == $a || $y1 == $b) && ($y1 < $a || $y2 > $b)} {
-                set span [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
-                set grown 1
-            }
-        }
-    }
-    return $span
+    return $run
 }
 
 # y extent in nm of the tile's ring bars of one tap layer
@@ -101,9 +78,8 @@ proc ring_span {mag layer} {
     return [list $y1 $y2]
 }
 
-set W_nm    [expr {round($W * 1000)}]
-set vss     [rail_span $mag VSS $W_nm]
-set vdda    [rail_span $mag VDDA $W_nm]
+set vss     [rail_span $mag VSS]
+set vdda    [rail_span $mag VDDA]
 set pring   [ring_span $mag mvpsubdiff]
 set nring   [ring_span $mag mvnsubdiff]
 set vss_y   [expr {([lindex $vss 0] + [lindex $vss 1]) / 2}]
@@ -203,7 +179,7 @@ foreach label [dict get $mag labels] {
     lassign $rect x1 y1 x2 y2
     set y1 [expr {$y1 / 1000.0}]
     set y2 [expr {$y2 / 1000.0}]
-    lassign [rail_span $mag $text $W_nm] r1 r2
+    lassign [rail_span $mag $text] r1 r2
     layout::paint metal1 0 [expr {$r1 / 1000.0}] $ring_w [expr {$r2 / 1000.0}]
     switch -- $text {
         VSS     { set class inout;  set use ground }
