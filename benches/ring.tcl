@@ -155,7 +155,10 @@ proc ringbench::stage_rises {tag n} {
 # Every node starts at 0 V with the supplies on (uic) and the enables in
 # power-down, which is released at ring::release, so each point is also a
 # start-up from that state. The operating point in power-down gives the
-# VDDA current at the bench's supply and at vdd_high.
+# VDDA current at the bench's supply and at vdd_high. At vdd_high the bias
+# supply and ENB rise with VDDA, as the lifted enable does in the macro: an
+# ENB left 0.3 V under VDDA opens the PMOS enable switches and reads about
+# four times the power-down current at fs.
 proc ringbench::deck {header netlist cell ports vdd temp} {
     variable currents
     variable fguess
@@ -185,12 +188,16 @@ proc ringbench::deck {header netlist cell ports vdd temp} {
     lappend lines "  let ipd = -vdda#branch"
     lappend lines "  echo \"raw pd ipd \$&ipd\""
     lappend lines "  destroy all"
-    lappend lines "  alter vdda dc=$vdd_high"
+    foreach source {vdda vddb venb} {
+        lappend lines "  alter $source dc=$vdd_high"
+    }
     lappend lines "  op"
     lappend lines "  let ipd = -vdda#branch"
     lappend lines "  echo \"raw pd ipd_high \$&ipd\""
     lappend lines "  destroy all"
-    lappend lines "  alter vdda dc=$vdd"
+    foreach source {vdda vddb venb} {
+        lappend lines "  alter $source dc=$vdd"
+    }
     foreach ua $currents {
         set tstop [expr {$release + ($skip + $count) / ($fguess * $ua)}]
         set tag "${ua}ua"

@@ -494,3 +494,93 @@ Drawing the ring's stages as tiles and the ring's bottom edge for a stacked pair
      - The sign-off run of commit f8b568b and the own tests named there.
 
 The reviewer worked three more cases that do not fail. The shared VSS rail, fed only at a block's ends, drops about 0.48 mV at the two rings' current lines, which tilts the reference current by at most about 2e-5 per kelvin, an upper bound that the straps lower. The rings of a stacked pair share that rail and run at nearly the same frequency near 27 C, so a test of the extracted pair with the reference current offset by a few parts in 10^4 each way must show D following the offset (``plan:case:ring_pair_locking``). Two tiles abut right edge to left edge nowhere in the folded order, so that pairing has not been built or checked.
+
+11. Findings of the Fourth Review
+=================================
+
+The tiled ring blocks were measured by a clean clone's ``.ci/run``, the running area total and decks of the extracted tiled ring, and the change of the plan that followed (a window counted in reference-ring periods, with samplers on the sensing ring only) was worked through in the fourth design review from the plan's numbers and the kit's library files (R5). The table also holds the curvature correction that the plan took up after the third review, and the findings of the design review of that correction (R4). The plan's review numbers the curvature finding DR-36, which this table already gives to the leakage finding of Section 9, so it enters here as CR-1. None eased a limit. Where the covering part belongs to a later build step, the row of ``signoff/pending`` that waits for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The extracted ring with finger-matched bias diodes, a PTAT sensing current through ``res_xhigh_po`` with the model card's temperature coefficient and a reference tilted by -4e-4 to -6e-4 per kelvin left 0.38 to 0.91 C at tt, 0.71 to 1.36 C at sf and 0.47 to 1.05 C at fs after the two-point trim at 0 and 100 C (0.32, 0.54 and 0.46 C at each corner's best tilt), against the ring line of 0.3 C. The error has nearly the same shape at every corner.
+     - serious
+     - The trimmed reading x = TRIM_A x D + TRIM_B is corrected to x + x (x - 100) (c0 + c1 x), which leaves 0 and 100 C untouched. The constants c0 and c1 belong to the design, not to the trim registers, and are fitted once at tt with nominal devices from a sweep of ``ltg_tcore`` over at least 12 temperatures, never from the accuracy bench's six points. On the runs above the correction left 0.02 C at tt, 0.46 C at sf and 0.18 C at fs. From build step 4 the constants are fitted once more on ``ltg_tsense`` (R5-6).
+     - Not built yet. The accuracy bench applies the correction with the constants of the separate sweep (build step 3b), the Verilog computes TCODE with the same correction (build step 4), and the datasheet shows the tt error at temperatures between the bench's points. Listed as ``lovtherm:spec:inaccuracy_trim2_corners``, ``plan:budget:ring_nonlinearity`` and ``plan:case:curvature_constants``.
+   * - R4-1
+     - A fault's build remakes what its patch touches, so a make rule that fitted c0 and c1 from the netlist would refit them on the faulty core. A part at a tilt of -4e-4 per kelvin left 0.03 C at tt with constants fitted at that tilt, against 0.55 C with the constants of -5e-4. In a model of the runs, one unit of four in the PTAT mirror (a tilt error near +4.2e-4 per kelvin) left 0.53 C with refitted constants against 2.55 C with fixed ones, so the PTAT-mix fault would pass the 2.0 C row.
+     - serious
+     - The constants are committed source with their generator, and no build rule regenerates them, fault builds included. A test shows that a fault's copy reads the committed constants.
+     - Not built yet: ``plan:case:curvature_constants`` (build step 3b).
+   * - R4-2
+     - With fixed constants the fault's error moves with the correction and with the sign of the patch. A tilt error of +2.1e-4 per kelvin goes from 1.69 to 1.36 C and one of -4.2e-4 from 2.17 to 2.32 C (worst of tt, sf and fs, modelled), so the fault's earlier figures of 2.3 C and 1.2 C no longer hold.
+     - moderate
+     - The fault's hand equation includes the correction and the sign of the patch. With the healthy design's constants a model of the runs gives about 2.55 C for a tilt error of +4.2e-4 per kelvin and 2.32 C for -4.2e-4.
+     - Not built yet. The fault's hand equation is compared with the accuracy bench under the fault (build step 3b), listed as ``plan:fault:ptat_mix``.
+   * - R4-3
+     - With constants fitted at -5e-4 per kelvin, a core at -6e-4 went from 0.38 to 0.54 C at tt and from 0.47 to 0.63 C at fs. The plan's earlier wording had the correction take up a systematic tilt error, which holds only for constants fitted at that tilt.
+     - moderate
+     - The claim is dropped. Each 1e-4 per kelvin of tilt difference between a part and the fit leaves about 0.54 C, and the mismatch hand equation carries that term.
+     - Not built yet. The mismatch hand equation against the accuracy bench's 40 samples (build step 3b), listed as ``lovtherm:spec:inaccuracy_trim2`` and ``plan:case:ptat_mirror_matching``.
+   * - R4-4
+     - The 80 settle cycles, a window of 900 cycles and 20 divider cycles already filled the 100 us from START to DONE, with no cycle for the trim product or the three products of the correction. No word length was given, while c0 = 6.7e-5 and c1 = 9.9e-7 each move the reading by up to 0.37 C.
+     - moderate
+     - The trim and the correction take at most 16 cycles after the divider. x is saturated to the code range before the correction, and c0 and c1 are signed fixed-point values with 18 and 24 fractional bits, so that each term stays within 1/32 C. The default window is now 112 reference periods and must close by cycle 960 (R5-2), and a logic test holds DONE to cycle 1,000 after the START sample.
+     - Not built yet. The logic tests and the test that holds the Tcl arithmetic and the Verilog to the same codes (build step 4), listed as ``plan:case:reference_floor_timeout`` and ``plan:fault:trim_sign``.
+   * - R4-5
+     - The corrected reading's slope reaches 1.031 at 125 C, so noise and supply-sensitivity figures converted through the trim slope alone read 3.1% low there. A one-point trim that sets the uncorrected reading to 27 C is off by 0.18 C at tt.
+     - minor
+     - The noise and supply-sensitivity benches convert D through the corrected slope. The one-point trim adjusts TRIM_B so that the corrected reading is 27 C at 27 C and keeps the tt-nominal TRIM_A.
+     - Not built yet. The one-point trim of the accuracy bench (build step 3b, ``plan:stretch:inaccuracy_trim1`` and ``plan:stretch:inaccuracy_trim1_corners``), the psr bench (``plan:stretch:supply_sensitivity``) and the noise bench (build step 4, ``lovtherm:spec:resolution``).
+   * - R5-1
+     - ``tclsh hand/area.tcl`` on the sign-off run of commit f8b568b gives 19,985 um2 against the 20,000 um2 limit, with both temperature rings measured as tiled blocks and two ``ltg_sarray`` lines of 1,820 um2 each (the plan's line times the measured overrun of 1.40). The stacked rings of ``ltg_tcore`` take about 1,200 um2 off and still leave about 18,800 um2, over the 18,000 um2 redraw threshold.
+     - serious
+     - The reference ring sets the window, M of its own periods (WIN, 112 by default), so N_ref = M carries no quantization. Only the sensing ring carries samplers, strobed by the reference ring's edge at the window's first and last edges, and quantization stays near 0.04 C. The reference ring carries the load form of ``ltg_sarray`` (R5-6).
+     - ``hand/area.tcl``, which counts one ``ltg_sarray`` on the sensing ring and its load form on the reference ring, with the running total in ``plan:budget:area_total``. The area row on ``ltg_top`` (build step 6, ``lovtherm:spec:area``). The quantization of the new window is judged by the noise bench (build step 4, ``lovtherm:spec:resolution``).
+   * - R5-2
+     - With a timeout at cycle 900 and a reference ring of 1.6 MHz (6.25 cycles a period), the window opens three to four periods after the settle, at cycle 99 to 105, closes 800 cycles later and reaches the sequencer at cycle 900 to 907, so nearly every conversion ends with OVF. The locked ss corner loads the high sheet resistance of ``res_xhigh_po`` (about 15% more), which lowers the reference ring by about 13% and leaves D unchanged. At ss and -40 C the reference ring then runs near 1.62 MHz (1.53 MHz with the other sign of the tilt), and near 1.41 MHz with the lengthened main NMOS of R5-8.
+     - serious
+     - The default window is 112 reference periods and must close by cycle 960, so a conversion ends by cycle 1,000 with a reference ring down to 1.32 MHz. The reference ring is designed for 1.5 MHz or more at every locked corner and temperature, ss with its high sheet resistance included, which sets the reference current near 2.7 uA at 27 C.
+     - Not built yet. An own row on the accuracy bench's least reference frequency (build step 3b) and a logic test at 1.32 MHz with the worst arm phase that must give a code by cycle 1,000 (build step 4), listed as ``plan:case:reference_floor_timeout``. The reference current that the floor needs is computed from the ring bench's ss points on the lengthened stage (``doc/ring.rst``, the section on the reference ring's floor).
+   * - R5-3
+     - With the timeout at a fixed cycle, the largest WIN that gives a code is about 167 at tt and 27 C and about 126 at 1.6 MHz. WIN = 160 then gives a code on a typical part and OVF on every ss part and at -40 C, and WIN = 65,535, for which the counters are sized, can only end in OVF.
+     - moderate
+     - The timeout is cycle 960 + ceil(7.6 (WIN - 112)) after START, and the timeout counter is sized for WIN of 65,535.
+     - Not built yet. Logic tests at WIN of 112, 160 and 65,535 with a running reference ring at 1.32 MHz (build step 4) and the accuracy bench's least reference frequency (build step 3b), listed as ``plan:case:window_timeout``. The reference current for the floor comes from the ring bench's ss points (``doc/ring.rst``, the section on the reference ring's floor).
+   * - R5-4
+     - PD asserted at cycle 500 of a conversion at tt leaves the window counter near 85 and the arm set. At the next START the count resumes and closes the window about 43 periods later, so the window spans the power-down, the settle and the restart of both rings. The phase of each ring then jumps by up to one period (about 2 to 4 C) with no OVF.
+     - serious
+     - Every register clocked by the reference ring is cleared asynchronously while the temperature rings are disabled, and released before they are enabled.
+     - Not built yet. Logic tests of PD asserted mid-window and of a timeout, each followed by a normal conversion that must give the right code (build step 4), listed as ``plan:case:reference_clear``.
+   * - R5-5
+     - WIN written from 128 to 120 while the reference count is near 43 closes the window at 120 periods while the divider uses 128, so D reads 6.25% low (about -16 C at 27 C) with no OVF. A word sampled while it changes can also close the window early.
+     - moderate
+     - WIN is copied into one register at the START sample, and the window compare and the divider read only that copy.
+     - Not built yet. A logic test that writes WIN mid-window (build step 4), listed as ``plan:case:win_copy``.
+   * - R5-6
+     - Each of the sensing ring's 30 phase nodes (about 69 fF) gains a thick-oxide input gate of about 2 fF, whose capacitance moves with the node voltage and with the threshold over temperature, while the reference ring has none. A tenth of that load changing from -40 to 125 C tilts D by about 2e-5 per kelvin, about 0.1 C against the ring line of 0.3 C. The accuracy bench on ``ltg_tcore`` holds no samplers and would not see it.
+     - moderate
+     - The reference ring carries the same input devices, never strobed, in a load form of ``ltg_sarray``. From build step 4 the accuracy bench runs on ``ltg_tsense`` with the samplers idle, and the correction constants are fitted once more on it.
+     - Not built yet. The shift in D with and without the load form at tt and -40, 27 and 125 C, shown once, and the accuracy rows on ``ltg_tsense`` (build step 4), listed as ``plan:case:sampler_load`` and ``plan:cell:ltg_sarray_load``.
+   * - R5-7
+     - The shortest conversion with running rings was 9.6 us (the 8 us settle and 16 CLK cycles). With a window of 16 reference periods after three to four periods of arming it becomes about 17.5 us of two extracted rings at about 14 s a microsecond or more, at least 4 core-minutes and about 9 with the logic, against a shared line of 5.
+     - moderate
+     - The run-time table carries the conversion bench at 3 units of the ring bench's core time (R5-9), and the bench runs at the loosest tolerance that gives the same codes.
+     - Not built yet. The two-core ``.ci/run`` recorded by the issue that adds the conversion bench (build step 6), listed as ``plan:budget:ci_time``.
+   * - R5-8
+     - In power-down the main NMOS of ``ltg_dcell`` gated by the low input (finger w = 1, l = 0.5 um, m = 3) stands alone between OUTP at VDDA and the virtual rail, which the other inverter's on NMOS joins to OUTN at VSS (the leakage finding DR-36 of Section 9). At sf, 125 C and 3.6 V this path carries about 111 of the ring's 117 nA in the combined models and 16.8 nA a stage in the original ones, where the ring draws 257 nA and four such rings alone exceed the macro's 1 uA (``tclsh hand/leakage.tcl``, commit 7775459). On a schematic ring, main NMOS devices of L = 0.8 um gave 16.4 nA in the combined and 17.4 nA in the original models for 13% less frequency at 2 to 4 uA. One enable switch for each inverter gave 6.6 to 12.7 nA but 0.63 to 0.76 C at sf.
+     - moderate
+     - XMN1 and XMN2 are 0.8 um long, and the reference current is set for the 1.5 MHz floor of the reference ring (R5-2).
+     - The repair of the stage, which draws XMN1, XMN2 and the NMOS enable switch XMNE of ``ltg_dcell`` at L = 0.8 um. The leakage inventory (``make leakage``, ``hand/leakage.tcl``) at sf, ff and fs, 125 C and 3.6 V in both model sets, with a ceiling of 25 nA on ``ltg_ring`` (FIGURES). The ring bench's power-down rows ``ring_powerdown_current``, ``ring_powerdown_current_high`` and ``ring_powerdown_ff_hot``, tightened and bounded below by 0 (FIGURES). The f(I, T) sweep run again on the new stage (``doc/dcell_sweep.rst``, FIGURES) and the ring bench run again (``doc/ring.rst``, FIGURES).
+   * - R5-9
+     - A clean clone's ``.ci/run`` of commit 7775459 took 926 s and 24.0 core-minutes on two cores (``taskset -c 0,1``) of one machine, and the ring bench alone 8.65 core-minutes, where ``doc/run_time.rst`` records 220 s, 5.6 and 2.30 core-minutes for the same benches at commit b185449 on another. At that speed the plan's 103 core-minutes would take about 440 core-minutes, 3.7 hours on two cores. The ratio of the whole run to the ring bench stayed within 2.4 to 2.8 on both machines.
+     - serious
+     - The budget is counted in units of the ring bench's core time, measured in the same session on the same cores. The whole ``.ci/run`` is held to 36 units, about 42 minutes on two cores of the faster machine and about 52 minutes on eight cores of the slower one, and the accuracy line is 13 units, about 40 core-seconds a run on the faster machine.
+     - The two-core record of ``.ci/run`` with the ring bench measured beside it in the same session (``doc/run_time.rst``), renewed by every issue that adds a bench, listed as ``plan:budget:ci_time``.

@@ -13,10 +13,13 @@ namespace eval area {
     # are not added. The DRC-minimum estimates of plan Section 4.5 are scaled
     # by 1.40, the overrun of the laid-out ltg_dcell over its own estimate.
     # The two temperature rings are measured ltg_ring blocks of tiled stages.
+    # Only the sensing ring carries samplers; the reference ring carries the
+    # load form of the same input devices.
     variable parts {
         ltg_ring        2   2250  {plan Section 4.5, 15 stages of 150 um2}
         skewed_stage    30  73    {plan change review PC-2, weak device 0.5/8, no dummies}
-        ltg_sarray      2   1820  {plan Section 4.5 x 1.40}
+        ltg_sarray      1   1820  {plan Section 4.5 x 1.40}
+        ltg_sarray_load 1   560   {plan Section 4.5 x 1.40}
         shifter         10  63    {plan Section 4.5 x 1.40}
         ltg_bias        1   3500  {plan Section 4.5 x 1.40}
     }
@@ -86,13 +89,13 @@ proc area::total {measured {parts ""}} {
 
 proc area::report {result} {
     set lines {}
-    lappend lines [format "%-14s %6s %9s %10s  %s" part count each_um2 total_um2 source]
+    lappend lines [format "%-16s %6s %9s %10s  %s" part count each_um2 total_um2 source]
     foreach row [dict get $result rows] {
         lassign $row part count each line source
-        lappend lines [format "%-14s %6d %9.1f %10.1f  %s" $part $count $each $line $source]
+        lappend lines [format "%-16s %6d %9.1f %10.1f  %s" $part $count $each $line $source]
     }
-    lappend lines [format "%-14s %6s %9s %10.1f" parts "" "" [dict get $result parts]]
-    lappend lines [format "%-14s %6s %9s %10.1f  with the routing share" total "" "" [dict get $result total]]
+    lappend lines [format "%-16s %6s %9s %10.1f" parts "" "" [dict get $result parts]]
+    lappend lines [format "%-16s %6s %9s %10.1f  with the routing share" total "" "" [dict get $result total]]
     lappend lines [format "redraw threshold %.0f um2, area limit %.0f um2: %s" \
         [dict get $result threshold] [dict get $result limit] \
         [expr {[dict get $result over] ? "OVER the threshold, the plan is redrawn" : "under the threshold"}]]

@@ -84,8 +84,11 @@ testlib::test "ring bench deck starts every current from 0 V in power-down" {
     testlib::expect "power-down start" [regexp "\nven +en +0 +pwl\\(0 0 $r 0 " $deck] 1
     testlib::expect "rises after release" [regexp -all "meas tran t\[ab\] when vd1=0 rise=\\d+ td=$r\n" $deck] 12
     testlib::expect "power-down operating points" [regexp -all {\n  op\n} $deck] 2
-    testlib::expect "second supply" [regexp "alter vdda dc=$ringbench::vdd_high\n  op\n" $deck] 1
-    testlib::expect "supply restored" [regexp {alter vdda dc=3.3\n} $deck] 1
+    set high $ringbench::vdd_high
+    testlib::expect "second supply" \
+        [regexp "alter vdda dc=$high\n  alter vddb dc=$high\n  alter venb dc=$high\n  op\n" $deck] 1
+    testlib::expect "supply restored" \
+        [regexp {alter vdda dc=3.3\n  alter vddb dc=3.3\n  alter venb dc=3.3\n} $deck] 1
 }
 
 testlib::test "ring bench release deck: three wavefronts, power-down, release" {

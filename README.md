@@ -1,6 +1,6 @@
 # lovthermgrid
 
-lovthermgrid is a library of thick-oxide analog cells for SKY130 (`nfet_g5v0d10v5` and `pfet_g5v0d10v5` on a 3.3 V VDDA) that gives a chip an on-die thermometer and a process monitor. Temperature is read as the ratio of the frequencies of a PTAT-starved ring and a reference ring, counted over a window of the 1.8 V clock, and turned into degrees by trim logic. Two skewed rings give the process codes. Every cell is drawn on the `unithd` row grid, so that it places like a standard cell.
+lovthermgrid is a library of thick-oxide analog cells for SKY130 (`nfet_g5v0d10v5` and `pfet_g5v0d10v5` on a 3.3 V VDDA) that gives a chip an on-die thermometer and a process monitor. Temperature is read as the ratio of the frequencies of a PTAT-starved ring and a reference ring and turned into degrees by trim logic. The window is WIN periods of the reference ring (112 by default), over which the sensing ring's phase is counted coarsely by a Gray counter and finely by samplers on its 30 phases, strobed by the reference ring's own edge. Two skewed rings give the process codes. Every cell is drawn on the `unithd` row grid, so that it places like a standard cell.
 
 ## 1. Commands
 
