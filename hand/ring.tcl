@@ -17,7 +17,7 @@ namespace eval hand {
 # ------------------------------------------------------------------------------
 
 proc hand::positive {what value} {
-    if {![string is double -strict $value] || $value <= 0 || $value == Inf} {
+    if {![string is double -strict $value] || $value != $value || $value <= 0 || $value == Inf} {
         error "hand: $what '$value' must be a positive finite number"
     }
     return $value
@@ -158,6 +158,123 @@ proc hand::wire_per_node {stages wiring_ff} {
     stages $stages
     positive "wiring capacitance" $wiring_ff
     return [expr {$wiring_ff * 1e-15 / (2.0 * $stages)}]
+}
+
+# ------------------------------------------------------------------------------
+# Starving and reference current for a target frequency
+# ------------------------------------------------------------------------------
+
+# Starving current at which the ring runs at target, from bench points
+# {current frequency} given in rising current. Between the two points that
+# bracket the target, f goes as I^n with n from that pair; outside them the
+# two nearest points are extended. Returns a dict: current, exponent, and
+# extrapolated (1 outside the points, else 0).
+proc hand::starving_current {points target} {
+    positive "target frequency" $target
+    if {[llength $points] < 2} {
+        error "hand::starving_current: [llength $points] bench points, at least 2 needed"
+    }
+    set last {}
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "hand::starving_current: point '$point' is not {current frequency}"
+        }
+        lassign $point current freq
+        positive "bench current" $current
+        positive "bench frequency" $freq
+        if {$last ne ""} {
+            lassign $last previous_current previous_freq
+            if {$current <= $previous_current} {
+                error "hand::starving_current: current $current after $previous_current does not increase"
+            }
+            if {$freq <= $previous_freq} {
+                error "hand::starving_current: frequency $freq at $current after $previous_freq\
+                    at $previous_current does not rise with current"
+            }
+        }
+        set last $point
+    }
+
+    # bracketing pair, or the nearest two
+    set count [llength $points]
+    set k 0
+    while {$k < $count - 2 && $target > [lindex $points $k+1 1]} {
+        incr k
+    }
+    lassign [lindex $points $k] i1 f1
+    lassign [lindex $points $k+1] i2 f2
+    set outside [expr {$target < [lindex $points 0 1] || $target > [lindex $points end 1]}]
+
+    set exponent [expr {log($f2 / $f1) / log($i2 / $i1)}]
+    set current [expr {$i1 * pow($target / $f1, 1.0 / $exponent)}]
+    return [dict create current $current exponent $exponent extrapolated $outside]
+}
+
+# Reference current at 27 C that gives the starving current at temp (C),
+# for a current I_ref(T) = I_ref(27) (1 + tilt (T - 27)) scaled by the
+# resistor's current factor at the corner (nominal over corner sheet
+# resistance).
+proc hand::reference_current {starving temp factor tilt} {
+    positive "starving current" $starving
+    positive "resistor current factor" $factor
+    if {![string is double -strict $temp] || $temp != $temp || $temp < -273.15 || $temp == Inf} {
+        error "hand::reference_current: temperature '$temp' is not a temperature in C"
+    }
+    if {![string is double -strict $tilt] || $tilt != $tilt || abs($tilt) == Inf} {
+        error "hand::reference_current: tilt '$tilt' must be a finite number per kelvin"
+    }
+    set scale [expr {1.0 + $tilt * ($temp - 27.0)}]
+    if {$scale <= 0} {
+        error "hand::reference_current: tilt $tilt leaves no current at $temp C"
+    }
+    return [expr {$starving / ($factor * $scale)}]
+}
+
+# ------------------------------------------------------------------------------
+# Sheet resistance of a poly resistor in the kit's parameter files
+# ------------------------------------------------------------------------------
+
+# Sheet resistance (ohm/sq) of a resistor device in one of the kit's
+# parameters_res_*.spice files, from its line
+#   .param sw_DEVICE_rs = {NOMINAL+corner_factor*STEP} + ...
+# with corner_factor = 1, as the model headers set it. The Monte Carlo term
+# is left out, since the headers turn it off.
+proc hand::sheet_resistance {path {device sky130_fd_pr__res_xhigh_po}} {
+    if {![file readable $path]} {
+        error "hand::sheet_resistance: cannot read $path"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set name "sw_${device}_rs"
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(.*)\$" $line -> expression]} {
+            continue
+        }
+        set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+        if {![regexp "^\\{\\s*($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*\\}" \
+                  $expression -> nominal step]} {
+            error "hand::sheet_resistance: garbled value of $name in $path: '$expression'"
+        }
+        lappend found [expr {$nominal + $step}]
+    }
+    if {[llength $found] != 1} {
+        error "hand::sheet_resistance: [llength $found] values of $name in $path"
+    }
+    return [positive "sheet resistance of $device" [lindex $found 0]]
+}
+
+# Current factor of a resistor-set current at a resistor corner (nom, low
+# or high): nominal over corner sheet resistance, from the kit's
+# combined/continuous parameter files under dir.
+proc hand::resistor_factor {dir corner {device sky130_fd_pr__res_xhigh_po}} {
+    if {$corner ni {nom low high}} {
+        error "hand::resistor_factor: resistor corner '$corner' is not nom, low or high"
+    }
+    set nominal [sheet_resistance [file join $dir parameters_res_nom.spice] $device]
+    set value [sheet_resistance [file join $dir parameters_res_$corner.spice] $device]
+    return [expr {$nominal / $value}]
 }
 
 package provide lovtherm::hand_ring 1.0

@@ -271,3 +271,141 @@ testlib::test "sign-off values reader refuses garbled files" {
         hand_ring_value [file join $dir none.csv] ring_oscillates_2ua "tt temp=27"
     }
 }
+
+# ------------------------------------------------------------------------------
+# Starving and reference current for a target frequency
+# ------------------------------------------------------------------------------
+
+testlib::test "hand starving current interpolates between the bracketing points" {
+    # f = 0.7 I^0.95 from 1 to 2 uA and f = 1.35 (I/2)^0.9 from 2 to 4 uA
+    set f2 [expr {0.7 * pow(2, 0.95)}]
+    set f4 [expr {$f2 * pow(2, 0.9)}]
+    set points [list {1 0.7} [list 2 $f2] [list 4 $f4]]
+
+    # upper pair, lower pair, and each point itself
+    set upper [hand::starving_current $points [expr {$f2 * pow(1.5, 0.9)}]]
+    testlib::expect_near "upper current" [dict get $upper current] 3.0 1e-9
+    testlib::expect_near "upper exponent" [dict get $upper exponent] 0.9 1e-9
+    testlib::expect "upper inside" [dict get $upper extrapolated] 0
+    set lower [hand::starving_current $points [expr {0.7 * pow(1.5, 0.95)}]]
+    testlib::expect_near "lower current" [dict get $lower current] 1.5 1e-9
+    testlib::expect_near "lower exponent" [dict get $lower exponent] 0.95 1e-9
+    testlib::expect "lower inside" [dict get $lower extrapolated] 0
+    foreach point $points {
+        lassign $point current freq
+        set at [hand::starving_current $points $freq]
+        testlib::expect_near "at $current" [dict get $at current] $current 1e-9
+        testlib::expect "at $current inside" [dict get $at extrapolated] 0
+    }
+
+    # just past each end: extended from the nearest two, and flagged
+    set below [hand::starving_current $points 0.6999]
+    testlib::expect "below flagged" [dict get $below extrapolated] 1
+    testlib::expect_near "below exponent" [dict get $below exponent] 0.95 1e-9
+    testlib::expect_near "below" [dict get $below current] [expr {pow(0.6999 / 0.7, 1 / 0.95)}] 1e-9
+    set above [hand::starving_current $points [expr {$f4 * 1.0001}]]
+    testlib::expect "above flagged" [dict get $above extrapolated] 1
+    testlib::expect_near "above exponent" [dict get $above exponent] 0.9 1e-9
+    testlib::expect_near "above" [dict get $above current] [expr {4 * pow(1.0001, 1 / 0.9)}] 1e-9
+
+    # two points only
+    set two [hand::starving_current {{2 1.0} {4 1.8}} 1.5]
+    testlib::expect_near "two points" [dict get $two current] \
+        [expr {2 * pow(1.5, log(2) / log(1.8))}] 1e-9
+}
+
+testlib::test "hand starving current refuses bad points and targets" {
+    set points {{1 0.7} {2 1.34} {4 2.57}}
+    testlib::expect_error "zero target" {positive finite} {hand::starving_current $points 0}
+    testlib::expect_error "negative target" {positive finite} {hand::starving_current $points -1.5}
+    testlib::expect_error "garbled target" {positive finite} {hand::starving_current $points 1.5MHz}
+    testlib::expect_error "missing target" {positive finite} {hand::starving_current $points {}}
+    testlib::expect_error "NaN target" {positive finite} {hand::starving_current $points NaN}
+    testlib::expect_error "one point" {1 bench points} {hand::starving_current {{2 1.34}} 1.5}
+    testlib::expect_error "no points" {0 bench points} {hand::starving_current {} 1.5}
+    testlib::expect_error "short point" {not \{current frequency\}} {
+        hand::starving_current {{1 0.7} {2}} 1.5
+    }
+    testlib::expect_error "zero current" {positive finite} {hand::starving_current {{0 0.7} {2 1.34}} 1.5}
+    testlib::expect_error "garbled frequency" {positive finite} {
+        hand::starving_current {{1 0.7} {2 1.34x}} 1.5
+    }
+    testlib::expect_error "zero frequency" {positive finite} {hand::starving_current {{1 0} {2 1.34}} 1.5}
+    testlib::expect_error "falling current" {does not increase} {
+        hand::starving_current {{4 2.57} {2 1.34} {1 0.7}} 1.5
+    }
+    testlib::expect_error "equal current" {does not increase} {
+        hand::starving_current {{1 0.7} {2 1.34} {2 1.4}} 1.5
+    }
+    testlib::expect_error "falling frequency" {does not rise} {
+        hand::starving_current {{1 0.7} {2 1.34} {4 1.33}} 1.5
+    }
+    testlib::expect_error "flat frequency" {does not rise} {
+        hand::starving_current {{1 0.7} {2 1.34} {4 1.34}} 1.5
+    }
+}
+
+testlib::test "hand reference current at 27 C from the starving current" {
+    testlib::expect_near "no tilt, nominal" [hand::reference_current 2.25 -40 1.0 0] 2.25 1e-12
+    testlib::expect_near "high resistor" [hand::reference_current 2.25 -40 [expr {2000.0 / 2300}] 0] \
+        [expr {2.25 * 1.15}] 1e-12
+    # a negative tilt gives more current below 27 C, so less is needed at 27 C
+    testlib::expect_near "tilt at -40 C" [hand::reference_current 2.0 -40 0.8 -5e-4] \
+        [expr {2.0 / (0.8 * (1 + 5e-4 * 67))}] 1e-12
+    testlib::expect_near "tilt at 125 C" [hand::reference_current 2.0 125 0.8 -5e-4] \
+        [expr {2.0 / (0.8 * (1 - 5e-4 * 98))}] 1e-12
+    testlib::expect_near "tilt at 27 C" [hand::reference_current 2.0 27 0.8 -6.5e-4] 2.5 1e-12
+    testlib::expect_near "positive tilt" [hand::reference_current 2.0 -40 1.0 1.5e-4] \
+        [expr {2.0 / (1 - 1.5e-4 * 67)}] 1e-12
+    testlib::expect_error "zero current" {positive finite} {hand::reference_current 0 -40 1 0}
+    testlib::expect_error "garbled current" {positive finite} {hand::reference_current 2uA -40 1 0}
+    testlib::expect_error "zero factor" {positive finite} {hand::reference_current 2 -40 0 0}
+    testlib::expect_error "missing factor" {positive finite} {hand::reference_current 2 -40 {} 0}
+    testlib::expect_error "garbled temperature" {not a temperature} {hand::reference_current 2 cold 1 0}
+    testlib::expect_error "below 0 K" {not a temperature} {hand::reference_current 2 -273.16 1 0}
+    testlib::expect_error "garbled tilt" {finite number} {hand::reference_current 2 -40 1 -5e-4/K}
+    testlib::expect_error "missing tilt" {finite number} {hand::reference_current 2 -40 1 {}}
+    # 1 + a (T - 27) just above and just at 0
+    testlib::expect_near "last current" [hand::reference_current 1e-3 125 1 [expr {-0.999 / 98}]] 1.0 1e-9
+    testlib::expect_error "no current left" {leaves no current} {
+        hand::reference_current 2 125 1 [expr {-1.0001 / 98}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Sheet resistance from the kit's parameter files
+# ------------------------------------------------------------------------------
+
+testlib::test "hand sheet resistance from a parameter file" {
+    set dir [file join $root tests cases ring_floor]
+    testlib::expect_near "xhigh" [hand::sheet_resistance [file join $dir res_good.spice]] 2300.0 1e-9
+    testlib::expect_near "high" \
+        [hand::sheet_resistance [file join $dir res_good.spice] sky130_fd_pr__res_high_po] 370.0 1e-9
+    testlib::expect_error "not in the file" {0 values of sw_sky130_fd_pr__res_xhigh_po_rs} {
+        hand::sheet_resistance [file join $dir res_none.spice]
+    }
+    testlib::expect_error "garbled" {garbled value} {hand::sheet_resistance [file join $dir res_garbled.spice]}
+    testlib::expect_error "twice" {2 values} {hand::sheet_resistance [file join $dir res_twice.spice]}
+    testlib::expect_error "negative" {positive finite} {hand::sheet_resistance [file join $dir res_negative.spice]}
+    testlib::expect_error "no file" {cannot read} {hand::sheet_resistance [file join $dir res_missing.spice]}
+
+    # nominal 2000, high 2500 ohm/sq; no low file
+    set kit [file join $dir kit]
+    testlib::expect_near "factor" [hand::resistor_factor $kit high] 0.8 1e-12
+    testlib::expect_near "nominal" [hand::resistor_factor $kit nom] 1.0 1e-12
+    testlib::expect_error "no low file" {cannot read} {hand::resistor_factor $kit low}
+    testlib::expect_error "corner" {not nom, low or high} {hand::resistor_factor $kit ss}
+}
+
+testlib::test "hand resistor factor of res_xhigh_po from the kit" {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set dir [file join $pdk sky130A libs.tech combined continuous]
+    testlib::expect_near "nominal" [hand::sheet_resistance [file join $dir parameters_res_nom.spice]] 2000.0 1e-9
+    testlib::expect_near "high" [hand::sheet_resistance [file join $dir parameters_res_high.spice]] 2300.0 1e-9
+    testlib::expect_near "low" [hand::sheet_resistance [file join $dir parameters_res_low.spice]] 1700.0 1e-9
+    testlib::expect_near "ss factor" [hand::resistor_factor $dir high] [expr {1 / 1.15}] 1e-12
+    testlib::expect_near "ff factor" [hand::resistor_factor $dir low] [expr {1 / 0.85}] 1e-12
+    testlib::expect_error "other kit" {cannot read} {
+        hand::resistor_factor [file join $pdk nokit libs.tech combined continuous] high
+    }
+}
