@@ -323,3 +323,39 @@ ltg_ring7   not flipped, 2.60 um overlap 1,681         not run         32 nets w
 =========== ============================ ============= =============== ==========================
 
 Two rings of 8.16 um take 13.72 um together instead of 16.32 um, which is 960 um2 less for two ``ltg_ring``. The pair is 0.12 um over five rows of 2.72 um, so ``ltg_tcore`` keeps the saving only if it shares the pair's last row with the bias core (design review TR-1). Raising the line to 1.36 um would give five rows, but it moves the NMOS row up by at least 0.11 um against 0.04 um of slack under the top keep-out, so each ring would need a fourth row. The first pair joined the phases of the fold and the wrap-around of the two rings through the met4 padding that lay on the line (design review DR-40), which is why only a VSS shield lies there now.
+
+15. Reference Ring Floor
+========================
+
+The reference ring is an ``ltg_ring`` starved by the reference current. It must run at 1.5 MHz or more at every locked corner and temperature. The reference ring's 1.5 MHz floor stands 13% above the conversion's 1.32 MHz end, and that margin is kept for the Monte Carlo spread and VDDA at 3.0 V (plan Section 4.1). The worst point is ss at -40 C. The ring bench feeds the ring from an ideal current, so its ss points carry no resistor effect, while the locked ss corner loads the high sheet resistance of ``res_xhigh_po`` and so lowers both bias currents of the bias core.
+
+``benches/ring_floor.tcl`` reads the ring bench's frequencies at 1, 2 and 4 uA at that point from the last sign-off run's values. Between the two points that bracket 1.5 MHz the frequency is taken as a power of the current, f as I^n with n from that pair, which gives the starving current of the floor (``hand::starving_current``, which flags a current outside the points as extrapolated). The script then runs the extracted ring of the same sign-off run at that current, at the same corner and temperature, with the ring bench's bias diodes, model header and reltol 1e-4, and measures stage 1 over the same period as the bench. It fails when the simulated frequency departs from 1.5 MHz by more than 3%, or when an input is missing or does not parse.
+
+The reference current at 27 C that gives a starving current I_s at temperature T is I_s / (k (1 + a (T - 27))), with the starving current taken equal to the reference current (``hand::reference_current``). The tilt a is the reference current's change per kelvin. The factor k is the nominal sheet resistance of ``res_xhigh_po`` over the corner's own. The kit's parameter files under ``combined/continuous`` give 2,000 ohm/sq nominal and 2,300 ohm/sq at the high corner that ss loads, so k is 1/1.15 = 0.8696 at ss (``hand::resistor_factor``, which reads the file that the corner's header includes).
+
+The starving current of the floor and the check by simulation at ss and -40 C are given below (run ``tclsh benches/ring_floor.tcl``, commit 49cf864, on the netlist and values of the sign-off run of commit ebea52d, whose stage has its main NMOS at L = 0.8 um).
+
+=================================== ====================================
+Quantity                            Value
+=================================== ====================================
+ring bench at 1 uA                  0.69148 MHz
+ring bench at 2 uA                  1.34257 MHz
+ring bench at 4 uA                  2.56877 MHz
+exponent n between 2 and 4 uA       0.936
+starving current for 1.5 MHz        2.2515 uA
+simulated frequency at that current 1.5022 MHz (+0.15%)
+resistor current factor k at ss     0.8696
+run time                            13.4 s on one core beside other jobs
+=================================== ====================================
+
+The power law lands within 0.15% of the floor, well inside the script's 3%. The reference current at 27 C for each tilt is given below (same run).
+
+================= =====================
+Tilt a (per K)    I_ref at 27 C (uA)
+================= =====================
+0                 2.589
+-5e-4             2.505
+-6.5e-4           2.481
+================= =====================
+
+A negative tilt gives 3.4% (a = -5e-4) or 4.4% (a = -6.5e-4) more current at -40 C than at 27 C, so less current is needed at 27 C. With no tilt the floor needs 2.59 uA, 4% under the plan's estimate of about 2.7 uA. The same procedures on the bench's figures of every other locked corner and temperature, without a simulation, need less reference current than ss at -40 C. The next is ss at 27 C with 2.44 uA. At fs and -40 C the ring needs the most starving current, 2.29 uA, but that corner loads the nominal sheet resistance.
