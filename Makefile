@@ -81,7 +81,8 @@ check-layout: $(MAGS) $(GDSS) $(LEFS)
 leakage:
 	$(LEAKAGE)
 
-# off current of every drawn finger size, both model sets (about 10 s)
+# off current of every drawn finger size at sf, ff and fs, both model sets
+# (about 1.5 minutes)
 leakage-table:
 	$(TCLSH) hand/leakage_table.tcl
 

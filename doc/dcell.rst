@@ -17,11 +17,11 @@ Device Role                 W      L      m      Gate, drain and source
 XMPS   PMOS starving        1      2      2      VBP, ptop from VDDA
 XMNS   NMOS starving        1      2      1      VBN, nbot from VSS
 XMPE   PMOS enable          1      0.5    2      ENB, vtop from ptop
-XMNE   NMOS enable          1      0.5    1      EN, vbot from nbot
+XMNE   NMOS enable          1      0.8    1      EN, vbot from nbot
 XMP1   main inverter        1      0.5    3      INP, OUTN from vtop
-XMN1   main inverter        1      0.5    3      INP, OUTN from vbot
+XMN1   main inverter        1      0.8    3      INP, OUTN from vbot
 XMP2   main inverter        1      0.5    3      INN, OUTP from vtop
-XMN2   main inverter        1      0.5    3      INN, OUTP from vbot
+XMN2   main inverter        1      0.8    3      INN, OUTP from vbot
 XMP3   latch                0.42   2      1      OUTP, OUTN from ptop
 XMN3   latch                0.42   2      1      OUTP, OUTN from nbot
 XMP4   latch                0.42   2      1      OUTN, OUTP from ptop

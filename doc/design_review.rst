@@ -584,3 +584,28 @@ The tiled ring blocks were measured by a clean clone's ``.ci/run``, the running 
      - serious
      - The budget is counted in units of the ring bench's core time, measured in the same session on the same cores. The whole ``.ci/run`` is held to 36 units, about 42 minutes on two cores of the faster machine and about 52 minutes on eight cores of the slower one, and the accuracy line is 13 units, about 40 core-seconds a run on the faster machine.
      - The two-core record of ``.ci/run`` with the ring bench measured beside it in the same session (``doc/run_time.rst``), renewed by every issue that adds a bench, listed as ``plan:budget:ci_time``.
+
+12. Findings of the Stage Repair
+================================
+
+These were found while the stage's main NMOS was lengthened to 0.8 um (R5-8) and its rows were run again. Each was shown by a run, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-44
+     - The ring bench read the power-down current at 3.6 V by raising only the VDDA source, while ENB and the bias supply stayed at 3.3 V. The PMOS enable switches then saw 0.3 V of gate drive in power-down. On the extracted ring at fs, 125 C, one operating point read 24.86 nA with ENB and the bias supply at 3.3 V and 6.68 nA with both at 3.6 V, the level that the lifted enable has in the macro. The sign-off run of commit 1d1a358 gave the ring 24.86 nA at fs and 19.14 nA at ff, against the 25 nA target of the repair. The same jump from 3.3 to 3.6 V stands in the earlier ring's figures at fs (9.1 and 28.3 nA, ``doc/ring.rst`` before this repair), which were not run again.
+     - moderate
+     - At its 3.6 V point the bench raises VDDA, the bias supply and ENB together, and restores all three before the transients.
+     - The deck test ``ring bench deck starts every current from 0 V in power-down``, which holds the three alter lines in both directions. The sign-off run of commit ebea52d gives 6.68 nA at fs, 125 C and 3.6 V, equal to the separate operating point above to three digits.
+   * - DR-45
+     - A random draw of planted faults in the plan's fourth review flipped the sign of the ring bench's power-down current, and ``ring_powerdown_current`` and ``ring_powerdown_current_high`` passed at -9 to -116 nA, because they held only a ceiling. Only the own test that compares the leakage inventory with the bench caught it.
+     - moderate
+     - Every own row of a power-down current holds a lower bound of 0 as well as its ceiling, now 25 nA (R5-8).
+     - The planted fault ``ring_ipd_sign`` (``tests/faults/ring_ipd_sign.patch``), which must fail ``ring_powerdown_ff_hot``. In the sign-off run of commit ebea52d that row read -9.55 nA under the fault against its 0 to 25 nA. The inventory's comparison with the bench stays in ``tests/test_leakage.tcl``.

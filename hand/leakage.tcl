@@ -7,11 +7,24 @@
 namespace eval leakage {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
+}
+source [file join $leakage::root hand leakage_table.tcl]
+source [file join $leakage::root lib fingers.tcl]
+
+namespace eval leakage {
+    # the table's points and model sets
+    variable corners $leaktable::corners
+    variable temp    $leaktable::temp
+    variable vdd     $leaktable::vdd
+    variable sets    $leaktable::sets
 
     # shortest device that may hold VDDA off or leak into a starved node
     variable long_um 0.8
 
-    variable sets {combined original}
+    # power-down ceiling of one ring at every corner and set, A
+    variable ceiling_cell ltg_ring
+    variable ceiling      25e-9
+
     variable rails {VDDA H VSS L}
 
     # Port levels of each cell in power-down (pd) and while running (run):
@@ -33,7 +46,6 @@ namespace eval leakage {
         }
     }
 }
-source [file join $leakage::root lib fingers.tcl]
 
 # ------------------------------------------------------------------------------
 # Table of off currents
@@ -50,11 +62,18 @@ proc leakage::read_text {path what} {
 }
 
 # Reads the table that hand/leakage_table.tcl writes. Returns a dict with
-# point {process temp vdd} and, for each "model w l", a dict set -> A.
+# one entry for each corner, which holds point {process temp vdd} and, for
+# each "model w l", a dict set -> A. Every corner of the inventory must be
+# there at its temperature and supply, and every corner must list the same
+# sizes.
 proc leakage::read_table {path} {
     variable sets
+    variable corners
+    variable temp
+    variable vdd
     set text [read_text $path table]
     set result [dict create]
+    set corner ""
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -63,12 +82,30 @@ proc leakage::read_table {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
+
+        # point line
         if {[lindex $words 0] eq "point"} {
-            if {[llength $words] != 4 || [dict exists $result point]} {
+            lassign $words -> corner point_temp point_vdd
+            if {[llength $words] != 4 || ![string is double -strict $point_temp] ||
+                ![string is double -strict $point_vdd]} {
                 error "leakage: $path:$number: garbled point line '$line'"
             }
-            dict set result point [lrange $words 1 end]
+            if {$corner ni $corners} {
+                error "leakage: $path:$number: corner '$corner' is not one of the inventory's ([join $corners {, }])"
+            }
+            if {[dict exists $result $corner]} {
+                error "leakage: $path:$number: corner $corner listed twice"
+            }
+            if {$point_temp != $temp || $point_vdd != $vdd} {
+                error "leakage: $path:$number: corner $corner is at $point_temp C and $point_vdd V, not $temp C and $vdd V"
+            }
+            dict set result $corner point [lrange $words 1 end]
             continue
+        }
+
+        # size row
+        if {$corner eq ""} {
+            error "leakage: $path:$number: row before any point line '$line'"
         }
         if {[llength $words] != 3 + [llength $sets]} {
             error "leakage: $path:$number: unparsed line '$line'"
@@ -83,17 +120,42 @@ proc leakage::read_table {path} {
             error "leakage: $path:$number: size '$w $l' is not a number"
         }
         set key [list $model [format %g $w] [format %g $l]]
-        if {[dict exists $result $key]} {
-            error "leakage: $path:$number: size '$key' listed twice"
+        if {[dict exists $result $corner $key]} {
+            error "leakage: $path:$number: size '$key' listed twice at $corner"
         }
         set row [dict create]
         foreach set $sets value [lrange $words 3 end] {
             dict set row $set $value
         }
-        dict set result $key $row
+        dict set result $corner $key $row
     }
-    if {![dict exists $result point]} {
+
+    # every corner, with the same sizes
+    if {![dict size $result]} {
         error "leakage: $path has no point line"
+    }
+    foreach corner $corners {
+        if {![dict exists $result $corner]} {
+            error "leakage: $path has no point line for corner $corner"
+        }
+    }
+    set first [lindex $corners 0]
+    set sizes [lsort [lsearch -all -inline -not -exact [dict keys [dict get $result $first]] point]]
+    if {![llength $sizes]} {
+        error "leakage: $path lists no size at $first"
+    }
+    foreach corner [lrange $corners 1 end] {
+        set other [lsearch -all -inline -not -exact [dict keys [dict get $result $corner]] point]
+        foreach size $sizes {
+            if {$size ni $other} {
+                error "leakage: $path has no row for '$size' at $corner"
+            }
+        }
+        foreach size $other {
+            if {$size ni $sizes} {
+                error "leakage: $path has no row for '$size' at $first"
+            }
+        }
     }
     return $result
 }
@@ -481,6 +543,79 @@ proc leakage::currents {found table} {
     return [dict create pd $pd run $run]
 }
 
+# Currents of one cell at every corner: a dict corner -> {pd run}, each a
+# dict set -> A.
+proc leakage::corner_currents {found table} {
+    variable corners
+    set result [dict create]
+    foreach corner $corners {
+        if {![dict exists $table $corner]} {
+            error "leakage: no corner $corner in the table"
+        }
+        dict set result $corner [currents $found [dict get $table $corner]]
+    }
+    return $result
+}
+
+# Corner of the largest value in a dict corner -> A, and the value. Of two
+# equal values the first corner is kept.
+proc leakage::worst {values} {
+    set worst ""
+    set largest -Inf
+    dict for {corner value} $values {
+        if {![string is double -strict $value]} {
+            error "leakage: current '$value' at $corner is not a number"
+        }
+        if {$value > $largest} {
+            set worst $corner
+            set largest $value
+        }
+    }
+    if {$worst eq ""} {
+        error "leakage: no corner to pick the worst of"
+    }
+    return [list $worst $largest]
+}
+
+# Values of one figure (pd or run) in one set at every corner of a cell's
+# currents, as a dict corner -> A.
+proc leakage::figure {cell_currents figure set} {
+    set result [dict create]
+    dict for {corner current} $cell_currents {
+        dict set result $corner [dict get $current $figure $set]
+    }
+    return $result
+}
+
+# Problems of the ceiling: the power-down current of ceiling_cell over the
+# ceiling at any corner in either set, or not given at one of them.
+proc leakage::gate {currents} {
+    variable ceiling_cell
+    variable ceiling
+    variable corners
+    variable sets
+    if {![dict exists $currents $ceiling_cell]} {
+        return [list "$ceiling_cell is not in the inventory, so its power-down ceiling can't be judged"]
+    }
+    set problems {}
+    foreach corner $corners {
+        foreach set $sets {
+            if {![dict exists $currents $ceiling_cell $corner pd $set]} {
+                lappend problems "$ceiling_cell has no power-down current at $corner in the $set models"
+                continue
+            }
+            set value [dict get $currents $ceiling_cell $corner pd $set]
+            if {![string is double -strict $value]} {
+                lappend problems "$ceiling_cell power-down current '$value' at $corner in the $set models is not a number"
+            } elseif {$value > $ceiling} {
+                lappend problems [format "%s power-down current %.2f nA at %s in the %s models is over the %.0f nA ceiling" \
+                                      $ceiling_cell [expr {$value * 1e9}] $corner $set [expr {$ceiling * 1e9}]]
+            }
+        }
+    }
+    return $problems
+}
+
 # Flattened devices of one cell and their findings.
 proc leakage::inventory {root cell} {
     variable states
@@ -545,19 +680,31 @@ proc leakage::names {devices} {
     return [lsort -unique $result]
 }
 
-proc leakage::report {results currents point} {
-    lassign $point process temp vdd
+# Each cell's currents at every corner and its worst corner of each figure,
+# then the devices of its findings.
+proc leakage::report {results currents} {
+    variable corners
+    variable temp
+    variable vdd
     set lines {}
-    lappend lines "leakage inventory at $process, $temp C, VDDA $vdd V, bias lines held on"
-    lappend lines [format "  %-10s %8s %12s %12s %14s %14s" cell devices \
+    lappend lines "leakage inventory at $temp C, VDDA $vdd V, bias lines held on, corners [join $corners {, }]"
+    lappend lines [format "  %-10s %8s %-6s %12s %12s %14s %14s" cell devices corner \
                        pd_comb_nA pd_orig_nA run_comb_nA run_orig_nA]
     dict for {cell current} $currents {
-        set pd  [dict get $current pd]
-        set run [dict get $current run]
-        lappend lines [format "  %-10s %8d %12.2f %12.2f %14.3f %14.3f" $cell \
-                           [dict get $results $cell devices] \
-                           [expr {[dict get $pd combined] * 1e9}] [expr {[dict get $pd original] * 1e9}] \
-                           [expr {[dict get $run combined] * 1e9}] [expr {[dict get $run original] * 1e9}]]
+        set devices [dict get $results $cell devices]
+        foreach corner $corners {
+            set pd  [dict get $current $corner pd]
+            set run [dict get $current $corner run]
+            lappend lines [format "  %-10s %8d %-6s %12.2f %12.2f %14.3f %14.3f" $cell $devices $corner \
+                               [expr {[dict get $pd combined] * 1e9}] [expr {[dict get $pd original] * 1e9}] \
+                               [expr {[dict get $run combined] * 1e9}] [expr {[dict get $run original] * 1e9}]]
+        }
+        set worst {}
+        foreach {figure set digits} {pd combined 2 pd original 2 run combined 3 run original 3} {
+            lassign [worst [figure $current $figure $set]] corner value
+            lappend worst [format "%.${digits}f %s" [expr {$value * 1e9}] $corner]
+        }
+        lappend lines [format "  %-10s %8d %-6s %12s %12s %14s %14s" $cell $devices worst {*}$worst]
     }
     dict for {cell found} $results {
         lappend lines "  $cell holds VDDA off in power-down with: [join [names [dict get $found holding]] {, }]"
@@ -574,10 +721,13 @@ proc leakage::report {results currents point} {
     return [join $lines \n]
 }
 
-# Prints the findings and the currents; returns 1 when a finding has no
-# pending row, a pending row has no finding, or a current can't be given.
+# Prints the findings, the currents and the ceiling; returns 1 when a
+# finding has no pending row, a pending row has no finding, or the ring is
+# over its ceiling. A table or a current that can't be read is an error.
 proc leakage::main {argv} {
     variable root
+    variable ceiling_cell
+    variable ceiling
     set pending [file join $root signoff pending]
     set table_path [file join $root hand leakage_table.txt]
     set cells [dict keys $leakage::states]
@@ -590,6 +740,8 @@ proc leakage::main {argv} {
             default  { error "leakage: unknown option '$key'" }
         }
     }
+
+    # findings
     set results [dict create]
     set found {}
     foreach cell $cells {
@@ -601,12 +753,23 @@ proc leakage::main {argv} {
     foreach problem $problems {
         puts "leakage: $problem"
     }
+
+    # currents and the ceiling
     set table [read_table $table_path]
     set currents [dict create]
     dict for {cell result} $results {
-        dict set currents $cell [currents $result $table]
+        dict set currents $cell [corner_currents $result $table]
     }
-    puts [report $results $currents [dict get $table point]]
+    puts [report $results $currents]
+    set over [gate $currents]
+    foreach problem $over {
+        puts "leakage: $problem"
+    }
+    if {![llength $over]} {
+        puts [format "leakage: %s power-down current at most %.0f nA at every corner in both sets" \
+                  $ceiling_cell [expr {$ceiling * 1e9}]]
+    }
+    lappend problems {*}$over
     puts "leakage: [expr {[llength $problems] ? "fail" : "pass"}]"
     return [expr {[llength $problems] ? 1 : 0}]
 }
