@@ -45,7 +45,7 @@ In power-down (EN low, ENB high) the enable switches open, and without further d
 
 Every stage of a ring is then in the same state, OUTP high and OUTN low. A stage passes that state on unchanged, except across the crossed wrap-around, where stage 1 sees the opposite of its own state. On release exactly one wavefront therefore starts, at stage 1.
 
-The latch's sources sit on the starving side of the enable switches for this reason. With the latch on the virtual rails, the stage after the wrap-around, whose inputs oppose its held outputs, conducts in power-down from VDDA through XMPC, OUTP, XMN2 (on, its gate INN high), vbot and XMN3 (on, its gate OUTP high) to OUTN and through XMNC to VSS, and on the PMOS side through XMP4 and XMP1. The planted fault ``dcell_latch_on_rails`` builds the cell that way, and its extracted 15-stage ring draws 17.4 to 24.6 uA from VDDA in power-down at 125 C and 3.3 V over the five corners, and 21.5 to 30.2 uA at 3.6 V, about 20 times the whole macro's 1 uA limit (``signoff run signoff/lovtherm.toml --only faults``, commit 3e8fa5a). With the latch on ptop and nbot the open switches part the latch from the main inverters, and the extracted ring draws at most 107 nA at 3.3 V and 116 nA at 3.6 V, at sf and 125 C (``doc/ring.rst`` Section 4). The fault must fail the ring bench's power-down current row, and it does (Section 8).
+The latch's sources sit on the starving side of the enable switches for this reason. With the latch on the virtual rails, the stage after the wrap-around, whose inputs oppose its held outputs, conducts in power-down from VDDA through XMPC, OUTP, XMN2 (on, its gate INN high), vbot and XMN3 (on, its gate OUTP high) to OUTN and through XMNC to VSS, and on the PMOS side through XMP4 and XMP1. The planted fault ``dcell_latch_on_rails`` builds the cell that way, and its extracted 15-stage ring draws 17.4 to 24.6 uA from VDDA in power-down at 125 C and 3.3 V over the five corners, and 21.5 to 30.2 uA at 3.6 V, about 20 times the whole macro's 1 uA limit (``signoff run signoff/lovtherm.toml --only faults``, commit 3e8fa5a). With the main NMOS at 0.8 um it still draws 24.5 uA at ff, 125 C and 3.3 V (sign-off run of commit ebea52d). With the latch on ptop and nbot the open switches part the latch from the main inverters, and the extracted ring draws at most 14.5 nA at 3.3 V and 15.0 nA at 3.6 V, at sf and 125 C (``doc/ring.rst`` Section 4, sign-off run of commit ebea52d). The fault must fail the ring bench's power-down current row, and it does (Section 8).
 
 3. Pins
 =======
@@ -164,7 +164,7 @@ Each arrangement is built in two phases, one with the first row in orientation N
 
 ``make check-layout`` passes on the cell. Its own tests build faulty copies of the cell (a ring deleted or cut, a pin moved 5 nm, a dummy erased, the n-well pushed 10 nm into the keep-out) and a missing and a garbled layout file, and each gives its expected verdict. The check also holds each pin's LEF direction to the one that the schematic gives (``lib/pins.tcl``), and every point of a ring side that faces its rail within 2.0 um of a strap to that rail. The cell's worst point is 1.37 um from its nearest strap, and a copy with one of the nine p+ ring straps to VSS left out (``tests/faults/dcell_ring_strap_missing.patch``) fails at 2.7 um.
 
-The leakage inventory (``make leakage``, ``doc/leakage.rst``) finds the devices that hold VDDA off in power-down or leak into a starved net while running, and fails any of them shorter than 0.8 um with no long device in series. The four power-down devices pass. The main inverter devices and, on the stage after the crossed wrap-around, the enable switches do not (design review DR-36), and stand in ``signoff/pending``. The stage draws 7.7 nA in power-down at sf, 125 C and 3.6 V by the inventory.
+The leakage inventory (``make leakage``, ``doc/leakage.rst``) finds the devices that hold VDDA off in power-down or leak into a starved net while running, and fails any of them shorter than 0.8 um with no long device in series. The four power-down devices pass. The main NMOS devices (XMN1, XMN2) and the NMOS enable switch (XMNE) were 0.5 um long and failed it (design review DR-36), and they are now drawn at 0.8 um and pass. The main PMOS devices (XMP1, XMP2) and, on the stage after the crossed wrap-around, the PMOS enable switch (XMPE) are still 0.5 um long and stand in ``signoff/pending``, because drawing them at 0.8 um would widen the tile from 24.38 to 26.68 um. By the inventory the stage draws 0.97 nA in power-down at sf, 125 C and 3.6 V in the combined models, against 7.7 nA with the short NMOS, and ``ltg_ring`` draws 14.77 nA, under its 25 nA ceiling (run ``tclsh hand/leakage.tcl``, commit 7250538).
 
 LVS cannot see a wrong finger, because the kit's netgen setup merges parallel devices by adding their widths and drops ``nf`` and ``mult``. ``make check-layout`` therefore also extracts each cell with ``signoff extract`` and compares every device's finger W, L and count in that netlist with the schematic (``lib/fingers.tcl``). Devices are matched by model, gate, bulk and the pair of drain and source nets, the ring's schematic is flattened through its ``ltg_dcell`` instances, and the shorted dummies at the ends of the matched groups are left out on both sides. A netlist that is missing, stale or does not parse fails the cell. The check passes on ``ltg_dcell``, ``ltg_ring`` and ``ltg_ring7``. Its tests (``tests/test_fingers.tcl``) include the schematic of commit 1de16f5, which stated XMPS as one device of W = 2 um against the two drawn 1 um fingers and must fail, a finger count off by one either way, a finger W or L off by 5 nm either way, and garbled and missing netlists. The planted fault ``dcell_finger_split`` brings back that schematic and the generator that split each device into fingers of at most 1 um. The layout is then drawn exactly as before and passes LVS, and ``make check-layout`` must report ``ltg_dcell: finger: XMPS``.
 
@@ -180,7 +180,7 @@ Run                                     Wall time    Notes
 ``.ci/run`` on a clean clone            178 s        two cores (``taskset -c 0,1``), empty HOME,
                                                      sign-off with the ring bench and six faults
 ``make placement-search``               136 s        two Magic jobs, outside CI
-sweep of tt and sf at reltol 1e-5      805 s        two workers, outside CI, beside a
+sweep of tt and sf at reltol 1e-5       805 s        two workers, outside CI, beside a
                                                      sign-off run
 ======================================= ============ =========================================
 

@@ -19,7 +19,7 @@ The power-down current of a cell is the largest current that can flow from the h
 2. Off Currents
 ===============
 
-The off current of one finger of each size that the schematics draw is simulated by ``hand/leakage_table.tcl`` (``make leakage-table``, about 1.5 minutes) at sf, ff and fs, 125 C and 3.6 V, gate on source and the full supply across the channel. Each corner is run in the combined continuous models and in the kit's original models (``sky130.lib.spice``, section of the same name). The generated table ``hand/leakage_table.txt`` holds one ``point`` line for each corner, followed by that corner's rows. The NMOS fingers leak most at sf and the PMOS fingers most at fs. Every row is given below in pA (run ``tclsh hand/leakage_table.tcl``, commit COMMIT).
+The off current of one finger of each size that the schematics draw is simulated by ``hand/leakage_table.tcl`` (``make leakage-table``, about 1.5 minutes) at sf, ff and fs, 125 C and 3.6 V, gate on source and the full supply across the channel. Each corner is run in the combined continuous models and in the kit's original models (``sky130.lib.spice``, section of the same name). The generated table ``hand/leakage_table.txt`` holds one ``point`` line for each corner, followed by that corner's rows. The NMOS fingers leak most at sf and the PMOS fingers most at fs. Every row is given below in pA (run ``tclsh hand/leakage_table.tcl``, commit 7250538).
 
 ====================== ======== ======== ======== ======== ======== ========
 Finger (um)            sf,      sf,      ff,      ff,      fs,      fs,
@@ -40,7 +40,7 @@ The two model sets agree within a third for every NMOS finger. The PMOS finger o
 3. Results
 ==========
 
-The inventory gives the currents below at 125 C and VDDA 3.6 V (run ``tclsh hand/leakage.tcl``, commit COMMIT). ``ltg_dcell`` has 16 devices, ``ltg_ring`` 240 and ``ltg_ring7`` 112.
+The inventory gives the currents below at 125 C and VDDA 3.6 V (run ``tclsh hand/leakage.tcl``, commit 7250538). ``ltg_dcell`` has 16 devices, ``ltg_ring`` 240 and ``ltg_ring7`` 112.
 
 =========== ====== =============== =============== ================ ================
 Cell        Corner Power-down,     Power-down,     Running, into    Running, into
@@ -92,17 +92,14 @@ The running figure is checked the same way at sf. An operating point of the ``lt
 4. Share of the Macro
 =====================
 
-The temperature core holds two ``ltg_ring`` blocks. Together they take 235 nA in the combined models, which is 23% of the 1 uA limit and 52% of the 450 nA aim, and 522 nA in the original models, 52% of the 1 uA limit. The bias core, the skewed rings, the samplers and the shifters are not built yet. If a skewed stage leaks like a delay-cell stage, the 30 stages of the two skewed rings would take another 235 nA, and the macro would stand at the aim before its bias core and shifters are counted.
+The temperature core holds two ``ltg_ring`` blocks. At the worst corner of each model set they take 29.5 nA together in the combined models (sf) and 29.5 nA in the original models (ff), which is 3% of the 1 uA limit and 7% of the 450 nA aim. Before the main NMOS was lengthened they took 235 nA in the combined models and 522 nA in the original ones (commit 15f7445). The bias core, the skewed rings, the samplers and the shifters are not built yet. If a skewed stage leaks like a delay-cell stage, the 30 stages of the two skewed rings would take another 30 nA.
 
 5. Findings
 ===========
 
-The inventory fails six devices of ``ltg_dcell``, all at L = 0.5 um, which stand in ``signoff/pending`` (design review DR-36).
+In power-down OUTP is held at VDDA and OUTN at VSS. The inverter whose input is high joins its virtual rail to its own output, so the other inverter's NMOS (XMN2 on an inner stage) stands alone between OUTP and that virtual rail at VSS, with the full supply across three fingers. At L = 0.5 um this path gave 7.4 nA of the stage's 7.7 nA and 111 nA of the ring's 117 nA at sf in the combined models, and the original models gave 261 nA for one ring (design review DR-36 and the plan's finding R5-8). The stage after the crossed wrap-around has its inputs swapped, so XMN1 takes that place there, and its NMOS enable switch XMNE holds the pulled-up vbot off from nbot. XMN1, XMN2 and XMNE are now 0.8 um long, and the ring's power-down figure fell to the 14.77 nA of Section 3.
 
-* In power-down OUTP is held at VDDA and OUTN at VSS. The inverter whose input is high joins its virtual rail to its own output, so the other inverter's NMOS (XMN2 on an inner stage) stands alone between OUTP and that virtual rail at VSS, with the full supply across three fingers. It gives 7.4 nA of the stage's 7.7 nA, and 111 nA of the ring's 117 nA. The PMOS side (XMP1) is the same path through vtop, small at sf and larger at fs.
-* The stage after the crossed wrap-around has its inputs swapped, so XMN1 and XMP2 take those places there, and its enable switches XMNE and XMPE hold the pulled-up vbot (and the pulled-down vtop) off from the starving nets. Pulling VBN to VSS and VBP to VDDA in power-down would not guard them, because the latch joins nbot to OUTN and ptop to OUTP.
-
-These paths are the reason why the original models give 261 nA for one ring, over the ring's own 200 nA row. Either fix removes most of the ring's power-down current: main inverter devices of L = 0.8 um (about 10 nA a ring from 0.23 nA a finger, at a cost in frequency and area), or one enable switch of L = 0.8 um for each inverter in place of the shared one (two more devices a stage). Both change the stage's timing, its layout and the tiles of the ring repair, so they wait for a redesign of the stage.
+Three findings remain, all PMOS devices at L = 0.5 um, and stand in ``signoff/pending``. XMP1 is the PMOS counterpart of XMN2 through vtop, and XMP2 and the PMOS enable switch XMPE take the same places on the stage after the wrap-around. They carry little at sf and ff, but 5.4 of the ring's 6.6 nA at fs in the combined models and 13.1 of 14.4 nA in the original ones. Drawing the three at 0.8 um widens the tile from 24.38 to 26.68 um and ``ltg_ring`` from 3,014.1 to 3,295.7 um2 (one ``make views`` of a copy with those lengths), about 700 um2 more in the running area total, and a schematic ring with all four main devices at 0.8 um ran 21% slower than the stage as built, against 13% for the NMOS alone (the plan's finding R5-8). The ring stays under its 25 nA ceiling at every corner in both sets without them, so they stay at 0.5 um with their rows.
 
 The planted change of the design review (the four power-down devices at L = 0.5 um, ``tests/faults/dcell_pd_short.patch``) gives four new findings, XMPC, XMNC, XMPD and XMND, each held off while running between a rail and an output, and ``make leakage`` fails (own test ``leakage inventory: the shortened power-down devices fail``).
 
