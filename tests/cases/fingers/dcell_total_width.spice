@@ -11,13 +11,13 @@ XMNS nbot VBN VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
 
 * enable switches
 XMPE vtop ENB ptop VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
-XMNE vbot EN  nbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+XMNE vbot EN  nbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 
 * main inverters, on the virtual rails behind the enable switches
 XMP1 OUTN INP vtop VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5
-XMN1 OUTN INP vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5
+XMN1 OUTN INP vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
 XMP2 OUTP INN vtop VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5
-XMN2 OUTP INN vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5
+XMN2 OUTP INN vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.8
 
 * weak cross-coupled latch, on the starving side of the enable switches, so
 * that in power-down the open switches part it from the main inverters and

@@ -13,13 +13,13 @@ XMNS nbot VBN VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2   m=1
 
 * enable switches
 XMPE vtop ENB ptop VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=2
-XMNE vbot EN  nbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1
+XMNE vbot EN  nbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 m=1
 
 * main inverters, on the virtual rails behind the enable switches
 XMP1 OUTN INP vtop VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=3
-XMN1 OUTN INP vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=3
+XMN1 OUTN INP vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 m=3
 XMP2 OUTP INN vtop VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=3
-XMN2 OUTP INN vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=3
+XMN2 OUTP INN vbot VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 m=3
 
 * weak cross-coupled latch, on the starving side of the enable switches, so
 * that in power-down the open switches part it from the main inverters and
