@@ -578,7 +578,7 @@ The tiled ring blocks were measured by a clean clone's ``.ci/run``, the running 
      - In power-down the main NMOS of ``ltg_dcell`` gated by the low input (finger w = 1, l = 0.5 um, m = 3) stands alone between OUTP at VDDA and the virtual rail, which the other inverter's on NMOS joins to OUTN at VSS (the leakage finding DR-36 of Section 9). At sf, 125 C and 3.6 V this path carries about 111 of the ring's 117 nA in the combined models and 16.8 nA a stage in the original ones, where the ring draws 257 nA and four such rings alone exceed the macro's 1 uA (``tclsh hand/leakage.tcl``, commit 7775459). On a schematic ring, main NMOS devices of L = 0.8 um gave 16.4 nA in the combined and 17.4 nA in the original models for 13% less frequency at 2 to 4 uA. One enable switch for each inverter gave 6.6 to 12.7 nA but 0.63 to 0.76 C at sf.
      - moderate
      - XMN1 and XMN2 are 0.8 um long, and the reference current is set for the 1.5 MHz floor of the reference ring (R5-2).
-     - The repair of the stage, which draws XMN1, XMN2 and the NMOS enable switch XMNE of ``ltg_dcell`` at L = 0.8 um. The leakage inventory (``make leakage``, ``hand/leakage.tcl``) at sf, ff and fs, 125 C and 3.6 V in both model sets, with a ceiling of 25 nA on ``ltg_ring`` (FIGURES). The ring bench's power-down rows ``ring_powerdown_current``, ``ring_powerdown_current_high`` and ``ring_powerdown_ff_hot``, tightened and bounded below by 0 (FIGURES). The f(I, T) sweep run again on the new stage (``doc/dcell_sweep.rst``, FIGURES) and the ring bench run again (``doc/ring.rst``, FIGURES).
+     - The repair of the stage, which draws XMN1, XMN2 and the NMOS enable switch XMNE of ``ltg_dcell`` at L = 0.8 um. The leakage inventory (``make leakage``, ``hand/leakage.tcl``) at sf, ff and fs, 125 C and 3.6 V in both model sets, with a ceiling of 25 nA on ``ltg_ring``, which gives 14.77, 10.01 and 6.59 nA in the combined models and 13.36, 14.73 and 14.40 nA in the original ones (commit 7250538), where the stage before the repair gave 117 and 261 nA at sf. The ring bench's power-down rows ``ring_powerdown_current``, ``ring_powerdown_current_high`` and ``ring_powerdown_ff_hot``, held between 0 and 25 nA where they held at most 200 nA, with the largest reading 14.95 nA at sf, 125 C and 3.6 V (sign-off run of commit ebea52d). The f(I, T) sweep run again on the new stage (``doc/dcell_sweep.rst``, FIGURES) and the ring bench run again at every corner and temperature, with every own row met, one wavefront after every start and after every release from a three-wavefront start, and 1.483 MHz at tt, 27 C and 2 uA against 1.732 MHz before (``doc/ring.rst`` Sections 3 to 5).
    * - R5-9
      - A clean clone's ``.ci/run`` of commit 7775459 took 926 s and 24.0 core-minutes on two cores (``taskset -c 0,1``) of one machine, and the ring bench alone 8.65 core-minutes, where ``doc/run_time.rst`` records 220 s, 5.6 and 2.30 core-minutes for the same benches at commit b185449 on another. At that speed the plan's 103 core-minutes would take about 440 core-minutes, 3.7 hours on two cores. The ratio of the whole run to the ring bench stayed within 2.4 to 2.8 on both machines.
      - serious

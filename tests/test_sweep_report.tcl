@@ -116,3 +116,31 @@ testlib::test "sweep report: schematic as drawn fails the gate at sf" {
         testlib::expect "$label residual" $worst $want
     }
 }
+
+# The sweep of the stage with its main NMOS and NMOS enable switch at
+# L = 0.8 um, at tt and sf.
+testlib::test "sweep report: stage with 0.8 um main NMOS fails the gate at sf" {
+    set dir [file join $::root build tests sweep l08]
+    file delete -force $dir
+    file mkdir $dir
+    foreach file [glob -directory [file join $::root tests cases sweep_l08] *.txt] {
+        file copy $file $dir
+    }
+    lassign [sweeptest::report $dir -corners {tt sf}] status output
+    testlib::expect "status" $status 1
+    foreach {label want common} {ideal 0.355 0.198 silicon 0.525 0.388} {
+        if {![regexp "gate, $label sensing: tt tilt \\S+ per K, worst residual (\\S+) C at (\\S+), FAIL" \
+                  $output -> worst corner]} {
+            error "no failing $label gate line in:\n$output"
+        }
+        testlib::expect "$label corner" $corner sf
+        testlib::expect "$label residual" $worst $want
+        if {![regexp "$label sensing, common tilt \\S+ per K: worst residual (\\S+) C at sf" $output -> cworst]} {
+            error "no $label common-tilt line in:\n$output"
+        }
+        testlib::expect "$label common" $cworst $common
+    }
+    if {![regexp -line {^tt\s+4\.4312\s+11\.644\s} $output]} {
+        error "tt line differs from the recorded sweep:\n$output"
+    }
+}
