@@ -70,11 +70,13 @@ VSS     ground    met1 rail, y 0-0.34 um        ground
 4. Operating Point
 ==================
 
-The nominal starving current I0 is 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents into diodes of the stage's fingers and the bias branch not counted, each point started from the power-down state. The tt and sf rows come from the schematic as drawn (run ``tclsh benches/dcell_sweep.tcl -corners "tt sf" -jobs 2``, commit 29c05bf). The other corners were not swept again, and their rows come from the schematic that stated devices by their total width (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit fc7afb8).
+The nominal starving current I0 is 2.5 uA at 27 C. A 15-stage ring of the schematic runs at the following frequencies and VDDA currents at I0 and 27 C, with ideal bias currents into diodes of the stage's fingers and the bias branch not counted, each point started from the power-down state. The rows of commit 1d1a358 come from the stage with its main NMOS and NMOS enable switch at 0.8 um (run ``tclsh benches/dcell_sweep.tcl -corners "tt sf" -jobs 2``, commit 1d1a358), and the tt and sf rows of commit 29c05bf from the schematic as drawn before that change (same command). The other corners were not swept again, and their rows come from the schematic that stated devices by their total width (run ``tclsh benches/dcell_sweep.tcl -jobs 5``, commit fc7afb8).
 
 ====== ========= =========== ============
 Corner Run       Frequency   Ring current
 ====== ========= =========== ============
+tt     1d1a358   4.431 MHz   11.64 uA
+sf     1d1a358   4.478 MHz   11.70 uA
 tt     29c05bf   5.564 MHz   12.70 uA
 sf     29c05bf   5.781 MHz   13.32 uA
 tt     fc7afb8   5.432 MHz   12.41 uA
@@ -84,7 +86,7 @@ sf     fc7afb8   5.617 MHz   13.01 uA
 fs     fc7afb8   5.284 MHz   12.04 uA
 ====== ========= =========== ============
 
-The schematic as drawn runs 2.4% faster at tt and 2.9% faster at sf than the total-width schematic, because its main inverters and enable PMOS are now modelled as the 1 um fingers that the layout draws. The share of each device in that change was not separated. The power-down devices, their loads and the latch's move to the starving side lowered the frequency by about 3% against the cell without them (5.599 MHz at tt, commit 1a7b11e). The ring draws about 5.1 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep of commit fc7afb8 is 24.9 uA, at ff, 125 C and 1.8 I0.
+The 0.8 um main NMOS slows the schematic ring by 20% at tt and 23% at sf, more than the 14% of the extracted ring at tt, 27 C and 2 uA (12 to 19% over its 45 points, ``doc/ring.rst`` Section 3), whose wiring adds the same load to both lengths. The schematic as drawn runs 2.4% faster at tt and 2.9% faster at sf than the total-width schematic, because its main inverters and enable PMOS are now modelled as the 1 um fingers that the layout draws. The share of each device in that change was not separated. The power-down devices, their loads and the latch's move to the starving side lowered the frequency by about 3% against the cell without them (5.599 MHz at tt, commit 1a7b11e). The ring draws about 5.1 uA of VDDA current for each uA of starving current at tt, against about 2.9 uA for the single-ended probe of the plan, because both outputs of each stage swing. The largest ring current of the sweep of commit fc7afb8 is 24.9 uA, at ff, 125 C and 1.8 I0.
 
 The hand equation of ``hand/ring.tcl`` (t_d = C V / I with the node capacitance from the cell's connections and a swing of one thick-oxide threshold, f = 1 / (2 N t_d), ring current 2 N C VDDA f) gives 4.29 MHz and 9.33 uA at 2 uA, tt and 27 C, against 4.55 MHz and 10.40 uA from ngspice (the test's printout in ``tclsh tests/run.tcl``, commit a66403a). It counts each device by its whole width, m W. The test ``hand ring frequency and current against ngspice`` fails when either pair differs by more than a factor of 1.5.
 
@@ -97,6 +99,8 @@ A 15-stage ring of the cell was swept from 0.6 to 1.8 times I0, the span of a PT
 Corner Run       Exponent,       Constant   tt tilt,     Own tilt,    tt tilt,
                  least, greatest reference  ideal        ideal        silicon
 ====== ========= =============== ========== ============ ============ ============
+tt     1d1a358   0.872, 0.924    3.36 C     0.045 C      0.045 C      0.165 C
+sf     1d1a358   0.878, 0.940    3.85 C     0.355 C      0.033 C      0.525 C
 tt     29c05bf   0.870, 0.923    3.32 C     0.089 C      0.089 C      0.206 C
 sf     29c05bf   0.870, 0.932    3.73 C     0.489 C      0.214 C      0.810 C
 tt     fc7afb8   0.888, 0.945    3.27 C     0.100 C      0.100 C      0.216 C
@@ -106,7 +110,7 @@ sf     fc7afb8   0.893, 0.957    3.44 C     0.428 C      0.260 C      0.772 C
 fs     fc7afb8   0.884, 0.937    3.08 C     0.250 C      0.120 C      0.527 C
 ====== ========= =============== ========== ============ ============ ============
 
-The aim of 0.3 C with one tilt fitted at tt is met at tt and missed at sf with the schematic as drawn, 0.489 C with the ideal sensing current and 0.810 C with the silicon one. The total-width schematic met it at tt, ss, ff and fs with the ideal current and missed it at sf (0.428 C). The sweep's gate fails, and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs with the ideal current over the narrower span.
+The aim of 0.3 C with one tilt fitted at tt is met at tt and missed at sf with the stage of 0.8 um main NMOS, 0.355 C with the ideal sensing current and 0.525 C with the silicon one, where the stage before it left 0.489 C and 0.810 C. The total-width schematic met it at tt, ss, ff and fs with the ideal current and missed it at sf (0.428 C). The sweep's gate fails, and the ring term stays open in ``signoff/pending``. The first sizing that was laid out (attempt B of ``doc/dcell_sweep.rst``) left 1.59 C at fs with the ideal current over the narrower span.
 
 At tt, 27 C and I0 the frequency does not move in its seventh digit when the largest step is halved, because the tolerances set the step, and moves by -1.4e-5 when reltol is cut from 1e-5 to 1e-6 (run of commit 29c05bf). The sweep therefore runs at reltol 1e-5, which meets the plan's 1e-4 criterion.
 
