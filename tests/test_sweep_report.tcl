@@ -16,13 +16,16 @@ proc sweeptest::report {dir args} {
     return [list $status $output]
 }
 
-# fresh copy of the committed sweep results
-proc sweeptest::copy {name} {
+# fresh copy of committed sweep results, by default those of every corner
+proc sweeptest::copy {name {from ""}} {
     variable cases
+    if {$from eq ""} {
+        set from $cases
+    }
     set dir [file join $::root build tests sweep $name]
     file delete -force $dir
     file mkdir $dir
-    foreach file [glob -directory $cases *.txt] {
+    foreach file [glob -directory $from *.txt] {
         file copy $file $dir
     }
     return $dir
@@ -99,12 +102,7 @@ testlib::test "sweep report: a missing corner file fails" {
 
 # The sweep of the schematic as drawn (m fingers of w by l) at tt and sf.
 testlib::test "sweep report: schematic as drawn fails the gate at sf" {
-    set dir [file join $::root build tests sweep drawn]
-    file delete -force $dir
-    file mkdir $dir
-    foreach file [glob -directory [file join $::root tests cases sweep_drawn] *.txt] {
-        file copy $file $dir
-    }
+    set dir [sweeptest::copy drawn [file join $::root tests cases sweep_drawn]]
     lassign [sweeptest::report $dir -corners {tt sf}] status output
     testlib::expect "status" $status 1
     foreach {label want} {ideal 0.489 silicon 0.810} {
@@ -120,12 +118,7 @@ testlib::test "sweep report: schematic as drawn fails the gate at sf" {
 # The sweep of the stage with its main NMOS and NMOS enable switch at
 # L = 0.8 um, at tt and sf.
 testlib::test "sweep report: stage with 0.8 um main NMOS fails the gate at sf" {
-    set dir [file join $::root build tests sweep l08]
-    file delete -force $dir
-    file mkdir $dir
-    foreach file [glob -directory [file join $::root tests cases sweep_l08] *.txt] {
-        file copy $file $dir
-    }
+    set dir [sweeptest::copy l08 [file join $::root tests cases sweep_l08]]
     lassign [sweeptest::report $dir -corners {tt sf}] status output
     testlib::expect "status" $status 1
     foreach {label want common} {ideal 0.355 0.198 silicon 0.525 0.388} {
