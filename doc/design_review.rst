@@ -414,8 +414,8 @@ Building the leakage inventory, the pin check and the cases of the third review'
    * - DR-36
      - The leakage inventory fails six devices of ``ltg_dcell`` at L = 0.5 um. In power-down OUTP is held at VDDA and OUTN at VSS, and the inverter whose input is high joins the shared virtual rail to OUTN, so the other inverter's NMOS (three fingers) stands alone across the full supply. It gives 111 of the ring's 117 nA at sf, 125 C and 3.6 V, and in the original models the inventory gives 261 nA for the ring and an operating point of the extracted ring 257 nA, over the ring's own 200 nA row. The stage after the crossed wrap-around adds its enable switches, which no bias level in power-down guards, because the latch joins the starving nets to the outputs.
      - moderate
-     - Not taken yet. Main inverter devices of L = 0.8 um (about 10 nA a ring) or one long enable switch for each inverter would remove most of the current. Both change the stage's timing, layout and tiles, so they wait for a redesign of the stage.
-     - ``make leakage``, which fails until the six rows ``plan:leakage:ltg_dcell:*`` of ``signoff/pending`` are met and removed (``doc/leakage.rst`` Section 5).
+     - Taken in the repair of R5-8 (Section 11). XMN1, XMN2 and XMNE are 0.8 um long, and their three rows are closed. The inventory gives the ring 14.77 nA at sf in the combined models and at most 14.73 nA in the original ones (commit 7250538). XMP1, XMP2 and XMPE stay at 0.5 um, because they carry little at sf and ff and drawing them at 0.8 um widens ``ltg_ring`` by 281.6 um2.
+     - ``make leakage``, which fails a short device without its row and a row without its device, and fails ``ltg_ring`` over 25 nA at sf, ff or fs in either model set. The three PMOS rows ``plan:leakage:ltg_dcell:XMP1``, ``XMP2`` and ``XMPE`` stay in ``signoff/pending`` with their figures (``doc/leakage.rst`` Section 5).
    * - DR-37
      - Three planted faults of the third review's draw passed every check: a met4 pad of the wrap-around connection P15 cut short (about 1.4 fF less in the extracted netlist), one VSS shield strap of ``ltg_ring`` left out, and one strap from the p+ ring of ``ltg_dcell`` to VSS left out. In each case the net stays joined through the others.
      - moderate
