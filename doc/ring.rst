@@ -231,7 +231,7 @@ Three more planted faults guard the ring block of tiles. ``tile_bar_gap.patch`` 
 11. Run Time
 ============
 
-The whole ``.ci/run`` and its parts are measured on two cores in ``doc/run_time.rst``. In the ``.ci/run`` of commit b185449, with the bench at reltol 1e-4, the ring bench took 2.30 core-minutes for its 15 runs against the 5 of plan Section 7.5, and the fault stage about 1.0 core-minute. In the ``.ci/run`` of commit 7d03ecf, at reltol 1e-3, the 15 runs took 5.4 to 6.0 s each and 1.44 core-minutes, and before the one-run fault rows (commit 7566fc9) 1.74 core-minutes.
+The whole ``.ci/run`` and its parts are measured on two cores in ``doc/run_time.rst``, where the ring bench is the unit of the budget. With the stage's main NMOS at 0.8 um (commit a5e8827) the ring bench took 6.26 to 7.39 core-minutes in three runs alone on two cores of a machine on which the same bench of commit 7775459 took 7.06, so the slower ring adds about 4%. In the ``.ci/run`` of commit b185449, on a faster machine, with the bench at reltol 1e-4, the ring bench took 2.30 core-minutes for its 15 runs against the 5 of plan Section 7.5, and the fault stage about 1.0 core-minute. In the ``.ci/run`` of commit 7d03ecf, at reltol 1e-3, the 15 runs took 5.4 to 6.0 s each and 1.44 core-minutes, and before the one-run fault rows (commit 7566fc9) 1.74 core-minutes.
 
 The times of the runs outside CI are given below.
 
@@ -243,6 +243,8 @@ Run                                            Time            Notes
 ``tclsh benches/ring_schematic.tcl tt``        about 100 s     commit 29c05bf, one core beside other
                                                                jobs
 ``tclsh benches/diode_finger.tcl``             18 s            commit a66403a, two runs of one core
+``tclsh benches/ring_floor.tcl``               13.4 s          commit 49cf864, one run of one core
+                                                               beside other jobs
 ``tclsh benches/ring_tolerance.tcl``           about 33 s      commit f8b568b, three runs on two
                                                                cores at ff, 125 C (Section 13)
 ============================================== =============== ==========================================
