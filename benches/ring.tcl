@@ -483,6 +483,41 @@ proc ringbench::hand_fundamental {text cell stages} {
     return [expr {[hand::cell_freq $stages [expr {$release_ua * 1e-6}] $devices $wire] / 1e6}]
 }
 
+# One figure of a sign-off run's spec/values.csv: the value of row at
+# where ("CORNER temp=TEMP"), printed in unit on the layout netlist. A missing
+# file or header, a garbled line, another unit or netlist, and a row found
+# other than once are errors.
+proc ringbench::signoff_value {path row where unit} {
+    if {![file readable $path]} {
+        error "cannot read $path (run signoff first)"
+    }
+    set fd [open $path]
+    set lines [split [string trim [read $fd]] \n]
+    close $fd
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "unexpected header '[lindex $lines 0]' in $path"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != 5} {
+            error "garbled line '$line' in $path"
+        }
+        lassign $fields name place value figure_unit netlist
+        if {$name ne $row || $place ne $where} {
+            continue
+        }
+        if {![string is double -strict $value] || $figure_unit ne $unit || $netlist ne "layout"} {
+            error "$row at $where is '$value $figure_unit' on the '$netlist' netlist"
+        }
+        lappend found $value
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] values of $row at $where in $path"
+    }
+    return [lindex $found 0]
+}
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------

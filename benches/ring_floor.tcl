@@ -34,43 +34,12 @@ source [file join $ringfloor::root benches ring.tcl]
 proc ringfloor::points {path corner temp} {
     variable currents
     variable row
-    if {![file readable $path]} {
-        error "ring floor: cannot read $path (run signoff first)"
-    }
-    set fd [open $path]
-    set lines [split [string trim [read $fd]] \n]
-    close $fd
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "ring floor: unexpected header '[lindex $lines 0]' in $path"
-    }
-    set where "$corner temp=$temp"
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "ring floor: garbled line '$line' in $path"
-        }
-        lassign $fields name place value unit netlist
-        if {$place ne $where} {
-            continue
-        }
-        foreach ua $currents {
-            if {$name ne [format $row $ua]} {
-                continue
-            }
-            if {![string is double -strict $value] || $unit ne "MHz" || $netlist ne "layout"} {
-                error "ring floor: $name at $where is '$value $unit' on the '$netlist' netlist"
-            }
-            dict lappend found $ua $value
-        }
-    }
     set result {}
     foreach ua $currents {
-        set values [expr {[dict exists $found $ua] ? [dict get $found $ua] : {}}]
-        if {[llength $values] != 1} {
-            error "ring floor: [llength $values] values of [format $row $ua] at $where in $path"
+        if {[catch {ringbench::signoff_value $path [format $row $ua] "$corner temp=$temp" MHz} value]} {
+            error "ring floor: $value"
         }
-        lappend result [list $ua [lindex $values 0]]
+        lappend result [list $ua $value]
     }
     return $result
 }

@@ -170,37 +170,6 @@ testlib::test "hand ring frequency and current against ngspice" {
 # One point against the extracted ring of the sign-off run
 # ------------------------------------------------------------------------------
 
-# Value of one row at one place from the sign-off run's values.csv.
-proc hand_ring_value {path row where} {
-    if {![file readable $path]} {
-        error "no sign-off values $path (run signoff first)"
-    }
-    set fd [open $path]
-    set lines [split [string trim [read $fd]] \n]
-    close $fd
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "values.csv: unexpected header '[lindex $lines 0]'"
-    }
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "values.csv: garbled line '$line'"
-        }
-        lassign $fields name place value unit netlist
-        if {$name eq $row && $place eq $where} {
-            if {![string is double -strict $value] || $netlist ne "layout"} {
-                error "values.csv: $row at $where is '$value' on the '$netlist' netlist"
-            }
-            lappend found $value
-        }
-    }
-    if {[llength $found] != 1} {
-        error "values.csv: [llength $found] values of $row at $where"
-    }
-    return [lindex $found 0]
-}
-
 # Sign-off figure from report.json.
 proc hand_ring_figure {path name} {
     package require json
@@ -220,8 +189,8 @@ proc hand_ring_figure {path name} {
 # of the output nodes shared among them, within a factor of 1.5.
 testlib::test "hand ring frequency with wiring against the extracted ring" {
     set run [file join $root build signoff lovtherm]
-    set f [expr {1e6 * [hand_ring_value [file join $run spec values.csv] \
-        ring_oscillates_2ua "tt temp=27"]}]
+    set f [expr {1e6 * [ringbench::signoff_value [file join $run spec values.csv] \
+        ring_oscillates_2ua "tt temp=27" MHz]}]
     set total [hand_ring_figure [file join $run report.json] ltg_ring.wiring_fF]
     set path [file join $run netlists ltg_ring.spice]
     if {![file readable $path]} {
@@ -254,21 +223,21 @@ testlib::test "hand ring wiring share refuses bad input" {
 
 testlib::test "sign-off values reader refuses garbled files" {
     set dir [file join $root tests cases ring_values]
-    testlib::expect "good" [hand_ring_value [file join $dir good.csv] ring_oscillates_2ua "tt temp=27"] 1.97
+    testlib::expect "good" [ringbench::signoff_value [file join $dir good.csv] ring_oscillates_2ua "tt temp=27" MHz] 1.97
     testlib::expect_error "header" {unexpected header} {
-        hand_ring_value [file join $dir bad_header.csv] ring_oscillates_2ua "tt temp=27"
+        ringbench::signoff_value [file join $dir bad_header.csv] ring_oscillates_2ua "tt temp=27" MHz
     }
     testlib::expect_error "garbled" {garbled line} {
-        hand_ring_value [file join $dir garbled.csv] ring_oscillates_2ua "tt temp=27"
+        ringbench::signoff_value [file join $dir garbled.csv] ring_oscillates_2ua "tt temp=27" MHz
     }
     testlib::expect_error "schematic" {schematic} {
-        hand_ring_value [file join $dir schematic.csv] ring_oscillates_2ua "tt temp=27"
+        ringbench::signoff_value [file join $dir schematic.csv] ring_oscillates_2ua "tt temp=27" MHz
     }
     testlib::expect_error "missing" {0 values} {
-        hand_ring_value [file join $dir good.csv] ring_oscillates_2ua "ss temp=27"
+        ringbench::signoff_value [file join $dir good.csv] ring_oscillates_2ua "ss temp=27" MHz
     }
-    testlib::expect_error "no file" {no sign-off values} {
-        hand_ring_value [file join $dir none.csv] ring_oscillates_2ua "tt temp=27"
+    testlib::expect_error "no file" {cannot read} {
+        ringbench::signoff_value [file join $dir none.csv] ring_oscillates_2ua "tt temp=27" MHz
     }
 }
 

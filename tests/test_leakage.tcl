@@ -425,20 +425,10 @@ testlib::test "leakage inventory: the shortened power-down devices fail" {
 # the ring bench's power-down figure at one corner, 125 C and 3.6 V, from
 # the last sign-off run
 proc leaktest::bench_ipd {corner} {
-    set path [file join $leaktest::root build signoff lovtherm spec values.csv]
-    if {![file exists $path]} {
-        error "no sign-off values $path; run signoff first"
-    }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    foreach line [split $text \n] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq "ring_powerdown_current_high" && [lindex $fields 1] eq "$corner temp=125"} {
-            return [lindex $fields 2]
-        }
-    }
-    error "no ring_powerdown_current_high at $corner temp=125 in $path"
+    namespace eval :: [list source [file join $leaktest::root benches ring.tcl]]
+    return [ringbench::signoff_value \
+                [file join $leaktest::root build signoff lovtherm spec values.csv] \
+                ring_powerdown_current_high "$corner temp=125" nA]
 }
 
 foreach corner {sf ff fs} {
